@@ -1,0 +1,47 @@
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set: it must name the folder that holds the kit ihp-sg13g2)
+endif
+ifndef PYTHON_EXE
+$(error PYTHON_EXE is not set: it must name the Python that has KLayout's klayout module)
+endif
+
+NPROC ?= $(shell nproc)
+CELLS := wp_dxor2_1
+
+KIT := $(PDK_ROOT)/ihp-sg13g2
+KIT_GDS := $(KIT)/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+CMAKE_DIR := build/cmake
+WEFTPAD := $(CMAKE_DIR)/weftpad
+TEMPLATE := build/tech/row_template.txt
+TIMED := scripts/timed
+
+CELL_GDS := $(CELLS:%=build/gds/%.gds)
+CELL_LEF := $(CELLS:%=build/lef/%.lef)
+CELL_MANIFEST := $(CELLS:%=build/gds/%.manifest)
+
+.PHONY: all check
+
+all: $(CELL_GDS) $(CELL_LEF) $(CELL_MANIFEST)
+
+# cmake decides what is stale, so the tool is always handed to it
+$(WEFTPAD): FORCE
+	$(TIMED) tool sh -c 'cmake -S . -B $(CMAKE_DIR) && cmake --build $(CMAKE_DIR) -j $(NPROC)'
+
+$(TEMPLATE): scripts/row_template.py $(KIT_GDS)
+	$(TIMED) row_template $(PYTHON_EXE) scripts/row_template.py $@
+
+define cell_rule
+build/gds/$(1).gds build/lef/$(1).lef build/gds/$(1).manifest &: cells/$(1)/$(1).stick $(TEMPLATE) $(WEFTPAD)
+	@mkdir -p build/gds build/lef
+	$(TIMED) "cell $(1)" $(WEFTPAD) cell --kit $(KIT) --template $(TEMPLATE) --stick cells/$(1)/$(1).stick \
+		--gds build/gds/$(1).gds --lef build/lef/$(1).lef --manifest build/gds/$(1).manifest
+endef
+$(foreach cell,$(CELLS),$(eval $(call cell_rule,$(cell))))
+
+check: all
+	$(TIMED) ctest ctest --test-dir $(CMAKE_DIR) --output-on-failure
+	$(TIMED) readback $(PYTHON_EXE) tests/readback/gds_readback.py \
+		$(foreach cell,$(CELLS),--pair build/gds/$(cell).gds build/gds/$(cell).manifest)
+	$(TIMED) signoff scripts/signed_off signoff/weftpad.toml
+
+FORCE:

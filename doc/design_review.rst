@@ -1,0 +1,42 @@
+Design review table
+===================
+
+The plan of weftpad was reviewed once before design work began, and the review accepted ten findings. This table gives each finding by the number that the review gives it, with the test or run of this project that covers it. Where no test covers a finding yet, the table names the part that is still missing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 60
+
+   * - No.
+     - Finding
+     - Coverage in this project
+   * - 1
+     - Mismatch samples on the slice bench would overrun the CI time limit.
+     - Not covered yet. The slice bench and the carry gate's mismatch bench are not written, so there is no bench run time to measure.
+   * - 2
+     - The time budget held only on eight cores and had no row for the die.
+     - Partly covered. ``make check`` and ``.ci/run`` print the wall time of each step and the total, but only the tool, the row template and the sum gate's layout flow exist to be timed. The die flow, whose cost the finding concerns, is not built.
+   * - 3
+     - Characterising the carry gate one point per run would take thousands of runs.
+     - Not covered yet. The characteriser, which is to print its run count for each cell, is not written.
+   * - 4
+     - An operand launched on the precharge edge can race the clock into the gates.
+     - Not covered yet. The generator gate and its Liberty setup and hold constraints are not built, and neither is the routed block that OpenSTA would check.
+   * - 5
+     - Shifting the scan chain while the clock is high breaks the monotonic inputs.
+     - Not covered yet. The capture latch and the die's scan test in Icarus are not built.
+   * - 6
+     - The clamp's leakage and clamping limits could not both hold at the hot corners.
+     - Not covered yet. The supply pad and its clamp benches are not built, and the pad configuration is not written.
+   * - 7
+     - The RC window of the clamp allowed a crowbar at power-up and a clamp that releases too early.
+     - Not covered yet. The supply pad and its power-up and discharge benches are not built.
+   * - 8
+     - The length bound of a pair could not hold for a pair that turns back into its own row.
+     - Not covered yet. The pin order of the sum gate's pairs is set in its stick file. The router that needs it is not built.
+   * - 9
+     - The routed block would lose the clock buffer and leave the reference gate unused.
+     - Not covered yet. The demo block and its flow configuration are not set up, so the routed check of sign-off is pending.
+   * - 10
+     - The adder supply could join the core supply through the wells and taps of the kit's pads.
+     - Not covered yet. The rail-break, the ring test strip and the ring check are not built.

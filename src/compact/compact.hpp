@@ -1,0 +1,49 @@
+#pragma once
+
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "compact/constraint_graph.hpp"
+#include "compact/row_template.hpp"
+#include "geometry/layout.hpp"
+#include "rules/rules.hpp"
+#include "stick/stick.hpp"
+
+namespace weftpad::compact {
+
+// a stick that the row can't hold: a short, a lane too many, a width the row has no room for
+class LayoutError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+// a net with a jog column has two lanes, part 0 for its nmos side and part 1 for its pmos side
+struct Lane {
+    std::string net;
+    int part = 0;
+    stick::WireLayer layer = stick::WireLayer::metal1;
+    int slot = 0;
+    int first = 0;  // columns
+    int last = 0;
+};
+
+struct Result {
+    CellLayout layout;
+    std::vector<Coord> column_x;
+    std::vector<Lane> lanes;
+    std::vector<Coord> slot_y;
+};
+
+// a lane position across the row: in the channel between the strips any wire may run; over a strip only a
+// Metal2 wire whose terminals are all contacts of that strip
+enum class SlotKind { nmos, channel, pmos };
+
+// lanes for every routed net, slots counted from the bottom; throws LayoutError naming the nets of a cycle,
+// or when the slots run out
+std::vector<Lane> assign_lanes(const stick::Cell& cell, const std::vector<SlotKind>& slots);
+
+Result compact(const stick::Cell& cell, const Rules& rules, const RowTemplate& row);
+
+}  // namespace weftpad::compact

@@ -1,0 +1,94 @@
+# weftpad
+
+weftpad is a library of dual-rail precharged adder cells for the IHP SG13G2 kit, with a shuttle die to measure them. Its centre is a four-bit carry-lookahead gate in multi-output DCVS logic that builds all four carries and their complements in one cell. Generator, sum, capture latch and clock buffer cells complete a four-bit adder slice, and two slices form an eight-bit adder. The cells use sg13_lv devices at 1.2 V and are drawn in rows of 3.78 um that abut sg13g2_stdcell. For the die, the library also holds a core supply pad with an RC-triggered rail clamp and a rail-break that isolates the adder's supply segment in the pad ring.
+
+The layouts are not drawn by hand. Each cell is described by a stick file that gives its topology without coordinates, and the project's `weftpad` tool compacts it into GDS and LEF using rule values read from the kit's own files.
+
+## Cells
+
+| cell | purpose |
+|---|---|
+| wp_gpn_1 | generate, kill and propagate terms of one operand bit |
+| wp_cla4_1 | carries C1 to C4 and their complements for four bits |
+| wp_dxor2_1 | sum bit, the exclusive OR of a propagate and a carry pair |
+| wp_drlatch_1 | capture latch that holds a dual-rail result through precharge |
+| wp_pckbuf_4 | precharge clock buffer for one eight-bit adder |
+| wp_cla4ref_1 | conventional reference carry gate with the same pins, for comparison |
+| wp_padvdd_clamp | core supply pad of the adder supply, with its rail clamp |
+| wp_railbreak | pad ring spacer that cuts the core supply and carries the others through |
+| wp_padfill_*, wp_padcorner | pad filler and corner cells |
+
+All signals between the row cells are pairs of wires, a true rail `X` and its complement `X_N`. Both wires are low while `CLK` is low, and exactly one rises while `CLK` is high. Whatever is not built or not met yet is listed in `signoff/pending`.
+
+## Building and testing
+
+On a fresh machine, with the environment described below, the project is built and tested by two commands.
+
+```
+make
+make check
+```
+
+`make` configures and builds the `weftpad` tool with CMake in `build/cmake`, derives the row template `build/tech/row_template.txt` from the kit's sg13g2_stdcell GDS, and draws every cell of the library into `build/gds` and `build/lef`. `make check` first does all that `make` does. It then runs the unit tests through CTest, reads every cell's GDS back with KLayout and compares it with the manifest that the tool wrote beside it, and finally runs `signoff run signoff/weftpad.toml`. Both commands print the wall time of each step.
+
+The environment must provide two variables. `PDK_ROOT` names the folder that holds the kit `ihp-sg13g2`, and `PYTHON_EXE` names a Python that has KLayout's `klayout` module. The Makefile stops at once if either is unset. `NPROC` sets the number of compile jobs and defaults to the number of cores.
+
+`.ci/run` is the script that CI runs. It installs the Debian packages that the build needs, checks that the tools which come with the machine image are present, and calls `make check` with an empty home folder.
+
+## Tools
+
+| tool | used for | source |
+|---|---|---|
+| signoff | the project's sign-off | machine image |
+| IHP SG13G2 kit | rules, layers, device models and reference cells, under `$PDK_ROOT/ihp-sg13g2` | machine image |
+| KLayout's Python | row template and GDS read-back, at `$PYTHON_EXE` | machine image |
+| Magic and Netgen | extraction and LVS, called by `signoff` | machine image |
+| ngspice | simulation, called by `signoff` and by the characteriser | machine image |
+| CMake, g++ | building the `weftpad` tool | Debian packages |
+| Boost 1.83 | Polygon, Graph, PropertyTree and Test | Debian packages |
+
+## Drawing a cell
+
+The Makefile draws each cell with one call of the tool.
+
+```
+weftpad cell --kit $PDK_ROOT/ihp-sg13g2 --template build/tech/row_template.txt \
+    --stick cells/CELL/CELL.stick --gds build/gds/CELL.gds --lef build/lef/CELL.lef \
+    --manifest build/gds/CELL.manifest
+```
+
+| option | meaning |
+|---|---|
+| --kit | the kit's root folder, from which rules, layers and LEF figures are read |
+| --template | the row template generated from the kit's standard cells |
+| --stick | the cell's stick description |
+| --gds | the layout to write |
+| --lef | the abstract to write |
+| --manifest | a record of what was written, which the read-back compares with the GDS |
+
+The row template holds the heights of the wells, implants, taps and rails of the kit's row cells, in um, one figure a line. `scripts/row_template.py` takes each as the most common value over the kit's cells, fillers and decaps aside, and fails if a figure is found in fewer than half of them. The file is generated and is not edited by hand.
+
+## Sign-off
+
+Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason. `make check` accepts OPEN so that the work in progress can be tested, but OPEN is not a sign-off. Any other verdict, PARTIAL included, fails `make check`.
+
+Rows of `signoff/pending` whose key begins with `plan:` are the project's own. They list the cells, configurations, benches, checks and planted faults of the plan that are not built yet and that `signoff` does not know about. The plan has three configurations, `signoff/weftpad.toml` for the row cells, `signoff/weftpad_io.toml` for the pad cells and `signoff/weftpad_die.toml` for the die. Only the first is written so far. The files `signoff/*.limits.toml` are equal copies of the locked specification and are never edited here.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| src/ | C++17 sources of the `weftpad` tool |
+| cells/CELL/ | stick file, schematic and logic function of each cell |
+| benches/ | SPICE benches |
+| views/ | committed views of the library |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| tests/unit/ | unit tests |
+| tests/readback/ | read-back of written GDS with KLayout |
+| tests/cases/ | test inputs written for this project |
+| tests/fixtures/ | test inputs taken from elsewhere |
+| tests/faults/ | patches of the planted faults |
+| scripts/ | row template generator and build helpers |
+| doc/ | the project's documents, among them the design review table |
+| .ci/ | the CI script |
+| build/ | everything built, not committed |
