@@ -60,6 +60,10 @@ struct Rulebook {
     Coord implant_around_pmos_gate, implant_to_nmos_gate;
     double m1_area;
 
+    // Magic closes the gap between two Via1 cuts that stand exactly V1_b apart and reads them as one contact,
+    // which joins the nets above and below both; one grid step more keeps them apart
+    Coord magic_grid;
+
     explicit Rulebook(const Rules& r)
         : gate_endcap(r.length("Gat_c")),
           poly_space(r.length("Gat_b")),
@@ -88,14 +92,15 @@ struct Rulebook {
           well_to_nmos(r.length("NW_d")),
           implant_around_pmos_gate(r.length("pSD_i")),
           implant_to_nmos_gate(r.length("pSD_j")),
-          m1_area(r.area("M1_d")) {}
+          m1_area(r.area("M1_d")),
+          magic_grid(r.length("grid")) {}
 
     Coord space(Layer layer) const {
         switch (layer) {
             case Layer::poly: return poly_space;
             case Layer::cont: return cont_space;
             case Layer::metal1: return m1_space;
-            case Layer::via1: return via_space;
+            case Layer::via1: return via_space + magic_grid;
             case Layer::metal2: return m2_space;
         }
         return 0;
@@ -104,8 +109,7 @@ struct Rulebook {
     // a Metal1 lane holds a contact, or a via with its side enclosure
     Coord lane_height() const { return round_up(std::max(cont, via + 2 * via_in_m1), 10); }
     Coord m2_lane_height() const { return round_up(std::max(m2_width, via + 2 * via_in_m2), 10); }
-    // Metal2 lanes in neighbouring slots would be too close, so the lane assignment keeps them apart in x
-    Coord slot_pitch() const { return lane_height() + m1_space; }
+    Coord slot_pitch() const { return std::max(lane_height() + m1_space, m2_lane_height() + m2_space); }
     Coord head() const { return cont / 2 + cont_in_poly; }
     Coord pad_half(bool via_too) const {
         return via_too ? via / 2 + via_m1_endcap : cont / 2 + m1_endcap;
@@ -308,8 +312,12 @@ std::vector<Lane> assign_lanes(const stick::Cell& cell, const std::vector<SlotKi
                     high_role = t.role;
                 }
             }
-        if (low && high && low->net != high->net)
-            order(low->id(), high->id(), low_role == Role::gate && high_role == Role::gate ? 2 : 1);
+        // two poly heads, or two vias, need a slot between them
+        if (low && high && low->net != high->net) {
+            bool heads = low_role == Role::gate && high_role == Role::gate;
+            bool vias = low->layer == WireLayer::metal2 && high->layer == WireLayer::metal2;
+            order(low->id(), high->id(), heads || vias ? 2 : 1);
+        }
 
         // a strap climbs through every Metal1 lane below its own
         for (const auto& p : parts) {
@@ -387,11 +395,6 @@ std::vector<Lane> assign_lanes(const stick::Cell& cell, const std::vector<SlotKi
             }
             if (ready) any_ready = true;
             bool fits = ready && !blocked && allowed(*part, slots[s]);
-            if (fits && part->layer == WireLayer::metal2 && s > 0)
-                for (const auto& [id, k] : slot)
-                    if (k == s - 1 && by_id[id]->layer == WireLayer::metal2 &&
-                        !(part->span.last < by_id[id]->span.first || by_id[id]->span.last < part->span.first))
-                        fits = false;
             for (const Part* other : here) {
                 if (!fits) break;
                 bool apart = part->span.last < other->span.first || other->span.last < part->span.first;
@@ -578,9 +581,11 @@ private:
                 Coord high = lane_y(net, 1);
                 via_pad(c, net, low);
                 via_pad(c, net, high);
+                // the Metal2 endcaps over the two vias point along the lanes, so the jog stays inside their bands
                 Coord half_m2 = rb_.m2_lane_height() / 2;
                 Coord end = half_via + rb_.via_m2_endcap;
-                add(c, {Layer::metal2, net, half_m2, half_m2, std::min(low, high) - end, std::max(low, high) + end, "jog " + net});
+                add(c, {Layer::metal2, net, half_m2, half_m2, std::min(low, high) - half_m2, std::max(low, high) + half_m2, "jog " + net});
+                for (Coord y : {low, high}) add(c, {Layer::metal2, net, end, end, y - half_m2, y + half_m2, "jog end " + net});
                 continue;
             }
             if (!column.pin.empty()) {
@@ -732,6 +737,10 @@ private:
                 for (const auto& a : features_[i])
                     for (const auto& b : features_[j]) {
                         if (a.layer != b.layer) continue;
+
+                        // pads of one net in one lane merge into it
+                        bool metal = a.layer == Layer::metal1 || a.layer == Layer::metal2;
+                        if (metal && a.net == b.net && a.bottom == b.bottom && a.top == b.top) continue;
                         Coord space = rb_.space(a.layer);
                         if (!facing(a.bottom, a.top, b.bottom, b.top, space)) continue;
                         graph_.arc(v[i], v[j], a.right + space + b.left, a.what + " to " + b.what);
@@ -753,6 +762,8 @@ private:
                         graph_.arc(v[lane.last], v[c], right_reach + space + f.left, "lane " + lane.net + " to " + f.what);
                     else if (f.net != lane.net && facing(band.y0, band.y1, f.bottom, f.top, 0))
                         throw LayoutError(column_text(cell_, c) + ": " + f.what + " crosses the lane of " + lane.net);
+                    else if (f.net != lane.net)
+                        throw LayoutError(column_text(cell_, c) + ": " + f.what + " comes too near the lane of " + lane.net);
                 }
             for (const auto& other : lanes_) {
                 if (&other == &lane || other.layer != lane.layer) continue;
@@ -764,6 +775,14 @@ private:
                 else if (other.last >= lane.first && other.net != lane.net)
                     throw LayoutError(cell_.file + ": the lanes of " + lane.net + " and " + other.net + " overlap");
             }
+        }
+
+        // a Metal1 lane long enough for M1_d
+        for (const auto& lane : lanes_) {
+            if (lane.layer != WireLayer::metal1 || lane.first == lane.last) continue;
+            Coord length = static_cast<Coord>(std::ceil(rb_.m1_area / rb_.lane_height()));
+            Coord gap = round_up(length, 5) - reach(lane, lane.first, true) - reach(lane, lane.last, false);
+            if (gap > 0) graph_.arc(v[lane.first], v[lane.last], gap, "lane " + lane.net + " at M1_d");
         }
 
         // half a space from each side, so that any neighbour may abut
@@ -941,13 +960,23 @@ private:
         using namespace gtl::operators;
         for (auto a = by_net.begin(); a != by_net.end(); ++a)
             for (auto b = std::next(a); b != by_net.end(); ++b) {
-                if (a->first.first != b->first.first || a->first.first == Layer::cont || a->first.first == Layer::via1) continue;
+                if (a->first.second == b->first.second) continue;
+                Layer la = a->first.first;
+                Layer lb = b->first.first;
+
+                // a cut joins the layers above and below it, so it must meet no other net there
+                auto joins = [](Layer cut, Layer metal) {
+                    return (cut == Layer::via1 && (metal == Layer::metal1 || metal == Layer::metal2)) ||
+                           (cut == Layer::cont && (metal == Layer::metal1 || metal == Layer::poly));
+                };
+                bool conductors = la == lb && la != Layer::cont && la != Layer::via1;
+                if (!conductors && !joins(la, lb) && !joins(lb, la)) continue;
                 gtl::polygon_90_set_data<Coord> grown = a->second;
-                gtl::bloat(grown, 1);
+                if (conductors) gtl::bloat(grown, 1);
                 gtl::polygon_90_set_data<Coord> touch = grown & b->second;
                 if (!gtl::empty(touch))
-                    throw LayoutError(cell_.file + ": nets " + a->first.second + " and " + b->first.second + " touch on " +
-                                      layer_name(a->first.first));
+                    throw LayoutError(cell_.file + ": nets " + a->first.second + " and " + b->first.second + " meet on " +
+                                      layer_name(la) + (la == lb ? "" : std::string(" and ") + layer_name(lb)));
             }
     }
 

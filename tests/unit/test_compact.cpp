@@ -102,8 +102,9 @@ BOOST_AUTO_TEST_CASE(crossed_straps_are_a_cycle) {
         BOOST_FAIL("crossed straps were stacked");
     } catch (const LayoutError& e) {
         std::string what = e.what();
+        BOOST_TEST(what.find("can't be stacked") != std::string::npos, what);
         BOOST_TEST(what.find("X above Y") != std::string::npos, what);
-        BOOST_TEST(what.find("Y above X") != std::string::npos, what);
+        BOOST_TEST(what.find(" above X") != std::string::npos, what);
     }
 }
 

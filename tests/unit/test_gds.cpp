@@ -495,9 +495,17 @@ BOOST_AUTO_TEST_CASE(manifest_lines) {
 #ifdef WEFTPAD_CASES
 // the kept case: the writer still gives the same bytes and manifest (if the format changes on purpose, write
 // them anew with `test_gds --write DIR` and copy DIR/sample.gds and DIR/sample.manifest)
+// the sample's bytes are kept as their length and FNV-1a hash, so that no stream file is committed
 BOOST_AUTO_TEST_CASE(kept_sample_is_unchanged) {
+    const std::string bytes = bytes_of(sample_library());
+    std::uint64_t hash = 0xcbf29ce484222325ULL;
+    for (unsigned char b : bytes) {
+        hash ^= b;
+        hash *= 0x100000001b3ULL;
+    }
+    BOOST_TEST(bytes.size() == 800u);
+    BOOST_TEST(hash == 0x053eee06bcb9110fULL);
     const fs::path dir = fs::path(WEFTPAD_CASES) / "gds";
-    BOOST_TEST(same_bytes(file_bytes(dir / "sample.gds"), bytes_of(sample_library())));
     BOOST_TEST(file_bytes(dir / "sample.manifest") == manifest_of(sample_library()));
 }
 #endif

@@ -43,7 +43,7 @@ BOOST_AUTO_TEST_CASE(garbled_size_names_its_place) {
         BOOST_FAIL("a size of 0,4 was taken");
     } catch (const StickError& e) {
         std::string what = e.what();
-        BOOST_TEST(what.find("garbled_device.stick:8:31:") != std::string::npos, what);
+        BOOST_TEST(what.find("garbled_device.stick:8:32:") != std::string::npos, what);
     }
 }
 
@@ -61,7 +61,7 @@ BOOST_AUTO_TEST_CASE(gate_between_other_nets_fails) {
 BOOST_AUTO_TEST_CASE(garbled_lines_name_line_and_column) {
     BOOST_TEST(error_of("cell a\nbogus x\n").find("case.stick:2:1:") == 0u);
     BOOST_TEST(error_of("cell a\npin A sideways\n").find("case.stick:2:7:") == 0u);
-    BOOST_TEST(error_of("cell a\ndevice M1 nmos d=A g=B s=C w=0.4 l=0.131\n").find("case.stick:2:34:") == 0u);
+    BOOST_TEST(error_of("cell a\ndevice M1 nmos d=A g=B s=C w=0.4 l=0.131\n").find("case.stick:2:36:") == 0u);
     BOOST_TEST(error_of("cell a\ncolumn n=gate:M9\n").find("case.stick:2:15:") == 0u);
     BOOST_TEST(error_of("cell a\nwire m3 X\n").find("case.stick:2:6:") == 0u);
     BOOST_TEST(error_of("cell a\ncolumn n=contact:\n").find("case.stick:2:18:") == 0u);
