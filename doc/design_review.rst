@@ -33,10 +33,30 @@ The plan of weftpad was reviewed once before design work began, and the review a
      - Not covered yet. The supply pad and its power-up and discharge benches are not built.
    * - 8
      - The length bound of a pair could not hold for a pair that turns back into its own row.
-     - Not covered yet. The pin order of the sum gate's pairs is set in its stick file. The router that needs it is not built.
+     - Partly covered. The compactor puts the Metal1 pins of each pair of a cell on adjacent Metal2 tracks, true rail first, and the CTest case ``pairs_sit_on_adjacent_tracks_true_rail_first`` holds the sum gate to it. The pair router and the pair length check are not built.
    * - 9
      - The routed block would lose the clock buffer and leave the reference gate unused.
      - Not covered yet. The demo block and its flow configuration are not set up, so the routed check of sign-off is pending.
    * - 10
      - The adder supply could join the core supply through the wells and taps of the kit's pads.
      - Not covered yet. The rail-break, the ring test strip and the ring check are not built.
+
+Second review
+-------------
+
+A second reading of the plan and the specification raised two more cases. Nothing was simulated for them, because the parts that they concern are not built yet. Each case stands as a row of ``signoff/pending`` until the part exists, and the rule it asks for is part of that part's description.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 60
+
+   * - No.
+     - Case
+     - State in this project
+   * - 1
+     - The eight-bit vector never uses the upper slice's carry input, so a cascade with C4 and C4_N exchanged at the upper carry gate's C0 pins still gives the expected sum. A=00011111, B=00000001 would show it, and no bench runs the longest carry path through the upper gate.
+     - Not built yet. The eight-bit bench is to add A=11111111, B=00000000 with Cin=0 and Cin=1 at both corners, in a row of the project's own configuration with no mismatch allowed, and the Icarus testbench is to run the eight-bit Verilog over all operands. Pending as ``plan:bench:vector8_carry_through``.
+   * - 2
+     - The static carry-in of the lower slice has no setup or hold constraint, so timing analysis passes a C0 that changes after CLK rises and raises both rails.
+     - Not built yet. The Liberty of ``wp_cla4_1`` (C0, C0_N) and of ``wp_dxor2_1`` (C, C_N) is to hold a setup constraint before CLK rising for falling data only, and a hold constraint after CLK falling for rising data only, as the cell reference states for the sum gate. Pending as ``plan:constraint:carry_in``.
+

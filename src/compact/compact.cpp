@@ -62,7 +62,7 @@ struct Rulebook {
 
     // Magic closes the gap between two Via1 cuts that stand exactly V1_b apart and reads them as one contact,
     // which joins the nets above and below both; one grid step more keeps them apart
-    Coord magic_grid;
+    Coord via_margin;
 
     explicit Rulebook(const Rules& r)
         : gate_endcap(r.length("Gat_c")),
@@ -93,14 +93,14 @@ struct Rulebook {
           implant_around_pmos_gate(r.length("pSD_i")),
           implant_to_nmos_gate(r.length("pSD_j")),
           m1_area(r.area("M1_d")),
-          magic_grid(r.length("grid")) {}
+          via_margin(r.length("grid")) {}
 
     Coord space(Layer layer) const {
         switch (layer) {
             case Layer::poly: return poly_space;
             case Layer::cont: return cont_space;
             case Layer::metal1: return m1_space;
-            case Layer::via1: return via_space + magic_grid;
+            case Layer::via1: return via_space + via_margin;
             case Layer::metal2: return m2_space;
         }
         return 0;
@@ -794,7 +794,13 @@ private:
             }
             for (Channel side : {Channel::nmos, Channel::pmos}) {
                 if (element(c, side).kind != Kind::contact) continue;
-                Coord end = rb_.cont / 2 + rb_.cont_in_active + half_up(rb_.active_space);
+                Coord margin = half_up(rb_.active_space);
+
+                // the row's implant and well stop short beyond the side, so pmos diffusion keeps its enclosure inside
+                if (side == Channel::pmos)
+                    margin = std::max({margin, rb_.implant_around_pmos - row_.pmos_implant_beyond_side,
+                                       rb_.well_around_pmos - row_.nwell_beyond_side});
+                Coord end = rb_.cont / 2 + rb_.cont_in_active + margin;
                 graph_.arc(graph_.origin(), v[c], end, "diffusion to the left edge");
                 graph_.arc(v[c], right, end, "diffusion to the right edge");
             }
@@ -818,6 +824,15 @@ private:
         for (const auto& p : cell_.pins)
             if (p.use != "POWER" && p.use != "GROUND" && !pin_column.count(p.name))
                 throw LayoutError(p.where.str() + ": pin " + p.name + " has no pin column");
+        // every pin on a Metal2 track of its own, for the router's vias
+        int previous_pin = -1;
+        for (int c = 0; c < columns; ++c) {
+            if (cell_.columns[c].pin.empty()) continue;
+            if (previous_pin >= 0)
+                graph_.arc(v[previous_pin], v[c], pitch, "pins " + cell_.columns[previous_pin].pin + " and " +
+                                                             cell_.columns[c].pin + " on separate tracks");
+            previous_pin = c;
+        }
         for (const auto& pair : cell_.pairs) {
             int t = pin_column.at(pair.true_rail);
             int f = pin_column.at(pair.complement);

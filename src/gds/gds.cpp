@@ -38,18 +38,19 @@ enum : std::uint16_t {
 };
 
 constexpr int stream_version = 600;
-constexpr double user_unit = 1e-3;       // database unit in user units (um)
+constexpr double user_unit = 1e-3;       // database unit in um
 constexpr double database_unit = 1e-9;   // database unit in metres
-constexpr std::size_t max_record = 65534;  // the length field is 16 bits, records have even length
+constexpr std::size_t max_record = 65534;  // 16-bit length field, even lengths only
 
-// modification and access time of the library and of every structure: 2000-01-01 00:00:00, twice
+// fixed modification and access times
 constexpr std::int16_t timestamps[12] = {2000, 1, 1, 0, 0, 0, 2000, 1, 1, 0, 0, 0};
 
 [[noreturn]] void fail(const std::string& what) { throw std::runtime_error("gds: " + what); }
 
+// twice the area of a 32-bit ring can overflow 64 bits
 __extension__ typedef __int128 Wide;
 
-// ---- validation ----
+// validation
 
 bool fits32(Coord v) {
     return v >= std::numeric_limits<std::int32_t>::min() && v <= std::numeric_limits<std::int32_t>::max();
@@ -109,7 +110,7 @@ void check(const Library& library) {
     }
 }
 
-// ---- ordering ----
+// element order
 
 bool point_less(const Point& a, const Point& b) { return std::tie(a.x, a.y) < std::tie(b.x, b.y); }
 bool point_equal(const Point& a, const Point& b) { return a.x == b.x && a.y == b.y; }
@@ -118,7 +119,7 @@ bool points_less(const std::vector<Point>& a, const std::vector<Point>& b) {
     return std::lexicographical_compare(a.begin(), a.end(), b.begin(), b.end(), point_less);
 }
 
-// a structure's elements as they are written: rings normalised, everything sorted
+// elements as written
 struct Sorted {
     std::vector<Boundary> boundaries;
     std::vector<Text> texts;
@@ -147,12 +148,12 @@ Sorted sorted(const Structure& s) {
     return out;
 }
 
-// ---- records ----
+// record writer
 
 class Records {
 public:
     void begin(std::uint16_t type, std::size_t payload) {
-        if (payload + 4 > max_record) fail("record too long");  // guarded by check(); a last line of defence
+        if (payload + 4 > max_record) fail("record too long");  // check() catches this first
         put16(static_cast<std::uint16_t>(payload + 4));
         put16(type);
     }
@@ -230,12 +231,11 @@ std::uint64_t encode_real(double value) {
         sign = std::uint64_t{1} << 63;
         value = -value;
     }
-    // value = fraction * 2^power, fraction in [0.5, 1): its 53 bits as an integer m53 = fraction * 2^53
+    // 53 mantissa bits of the binary fraction in [0.5, 1)
     int power = 0;
     double fraction = std::frexp(value, &power);
     auto m53 = static_cast<std::uint64_t>(std::ldexp(fraction, 53));
-    // value = M * 2^(4 * (E - 64) - 56) with 2^52 <= M < 2^56, so that the first hex digit is not zero:
-    // M = m53 * 2^s with s = power + 3 - 4 * (E - 64) in 0..3
+    // GDS wants M * 16^(E - 64) / 2^56 with a non-zero first hex digit, so m53 is shifted left by 0 to 3
     int e16 = (power + 3 >= 0) ? (power + 3) / 4 : -((-(power + 3) + 3) / 4);  // floor((power + 3) / 4)
     int shift = power + 3 - 4 * e16;
     std::uint64_t mantissa = m53 << shift;
@@ -260,6 +260,7 @@ std::vector<Point> normalised_ring(const std::vector<Point>& ring) {
     while (points.size() > 1 && point_equal(points.front(), points.back())) points.pop_back();
     if (points.empty()) return points;
 
+    // direction by signed area
     Wide twice_area = 0;
     for (std::size_t i = 0; i < points.size(); ++i) {
         const Point& a = points[i];
@@ -270,6 +271,7 @@ std::vector<Point> normalised_ring(const std::vector<Point>& ring) {
     if (twice_area >= 0) directions.push_back(points);
     if (twice_area <= 0) directions.emplace_back(points.rbegin(), points.rend());
 
+    // smallest reading from the lowest point
     auto lower = [](const Point& a, const Point& b) { return std::tie(a.y, a.x) < std::tie(b.y, b.x); };
     const Point lowest = *std::min_element(points.begin(), points.end(), lower);
     std::vector<Point> best;
@@ -331,7 +333,7 @@ void write(const Library& library, std::ostream& out) {
 
 void write(const Library& library, const std::filesystem::path& path) {
     std::ostringstream buffer(std::ios::binary);
-    write(library, buffer);  // complete before the file is touched, so that a bad library leaves no file
+    write(library, buffer);  // before the file is opened, so that a bad library leaves no file
     std::ofstream file(path, std::ios::binary | std::ios::trunc);
     if (!file) fail("cannot open " + path.string() + " for writing");
     const std::string bytes = buffer.str();

@@ -14,7 +14,7 @@ namespace weftpad::gds {
 struct Boundary {
     int layer = 0;
     int datatype = 0;
-    std::vector<Point> points;  // open ring; the writer closes it
+    std::vector<Point> points;  // open ring, closed by the writer
 };
 
 struct Text {
@@ -43,39 +43,33 @@ struct Library {
     std::vector<Structure> structures;
 };
 
-// the most points that one BOUNDARY may have, counted as normalised_ring gives them (its XY record repeats
-// the first one, 8191 pairs in all); a longer one makes write and write_manifest throw std::runtime_error.
-// Records of more than 32767 bytes (boundaries of more than 4095 points) are legal, but KLayout warns of them
-// as it reads them
+// Counted after normalised_ring. The XY record repeats the first point, so it holds one pair more. Records
+// over 32767 bytes (more than 4095 points) are legal, but KLayout warns about them when it reads the file.
 constexpr std::size_t max_boundary_points = 8190;
 
-// an 8-byte GDS real (excess-64, base 16, 56-bit mantissa) as a big-endian integer: the exact value of the
-// double (every double in range fits), 0 as all zero; throws std::runtime_error for NaN, infinity or a
-// magnitude outside the format's range
+// The 8-byte GDS real (excess-64, base 16, 56-bit mantissa) as a big-endian integer. Every double within
+// the format's range is encoded exactly.
 std::uint64_t encode_real(double value);
 double decode_real(std::uint64_t bits);
 
-// a ring in the form that the writer and the manifest use: a point equal to the one before it dropped
-// (and so a closing repeat of the first point; KLayout drops those too, and they are no geometry),
-// counter-clockwise (a ring of zero area: the direction that reads smaller), starting at its lowest point
-// (smallest y, then smallest x; of several such starts, the one whose sequence reads smallest by y, then x);
-// throws std::runtime_error for a coordinate outside the 32-bit range of GDS
+// Repeated points go, and with them a closing repeat of the first point, as in KLayout. The ring then runs
+// counter-clockwise from its lowest, then leftmost, point. A ring of zero area, or one that visits that point
+// twice, takes whichever reading is smallest by y, then x.
 std::vector<Point> normalised_ring(const std::vector<Point>& ring);
 
-// 1 nm database unit, 1e-3 user unit; fixed timestamps and sorted records, so that equal input gives equal bytes
+// Timestamps are fixed and elements sorted, so that equal libraries give equal bytes.
 void write(const Library& library, std::ostream& out);
 void write(const Library& library, const std::filesystem::path& path);
 
-// a plain listing of every boundary and text, one a line, sorted, for the read-back test
-// (tests/readback/gds_readback.py):
+// listing for tests/readback/gds_readback.py
 //   library NAME
-//   units 0.001 1e-09                      user unit, database unit in metres
-//   structure NAME                         the items below it, up to the next structure line, are its
-//   boundary L D x0,y0 x1,y1 ...           ring as normalised_ring gives it, not closed
+//   units 0.001 1e-09                      user unit, and database unit in metres
+//   structure NAME                         owns the items up to the next structure line
+//   boundary L D x0,y0 x1,y1 ...           normalised ring, not closed
 //   text L T STRING x,y
 //   reference NAME x,y MIRROR ANGLE        MIRROR 0 or 1, ANGLE 0, 90, 180 or 270
-// structures by name, each with its boundaries, texts and references in the order that write gives them;
-// names and strings escape every byte outside '!'..'~', and '%', as %XX (hexadecimal, upper case)
+// Structures come in name order, their items in the order that write gives them. Names and strings write
+// every byte outside '!'..'~', and '%' itself, as %XX in upper-case hexadecimal.
 void write_manifest(const Library& library, std::ostream& out);
 
 }  // namespace weftpad::gds

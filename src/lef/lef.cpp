@@ -19,7 +19,7 @@ using Unit = long long;
 using Region = gtl::polygon_90_set_data<Unit>;
 using Box = gtl::rectangle_data<Unit>;
 
-// the routing layers that OBS covers, each with the drawing layer that holds its metal
+// OBS routing and drawing layers
 const std::vector<std::pair<std::string, std::string>> obstruction_layers = {
     {"Metal1", "Metal1.drawing"},
     {"Metal2", "Metal2.drawing"},
@@ -47,7 +47,7 @@ bool rect_less(const Rect& a, const Rect& b) {
     return std::tie(a.x0, a.y0, a.x1, a.y1) < std::tie(b.x0, b.y0, b.x1, b.y1);
 }
 
-// a rectilinear ring without repeated or collinear points, or an error naming the polygon
+// repeated and collinear points dropped
 std::vector<gtl::point_data<Unit>> rectilinear_ring(const Polygon& polygon, const std::string& cell) {
     const std::string context = "cell " + cell + ": polygon on " + polygon.layer;
     std::vector<Point> ring;
@@ -61,7 +61,7 @@ std::vector<gtl::point_data<Unit>> rectilinear_ring(const Polygon& polygon, cons
             fail(context + " is not rectilinear: edge " + std::to_string(a.x) + "," + std::to_string(a.y) + " to " +
                  std::to_string(b.x) + "," + std::to_string(b.y));
     }
-    // drop each point whose neighbours lie on one line with it, until none is left
+    // drop collinear points
     bool changed = true;
     while (changed && ring.size() >= 3) {
         changed = false;
@@ -145,7 +145,7 @@ PinText checked_pin(const Pin& pin, const std::string& cell) {
 
 std::string microns(Coord nm) {
     const bool negative = nm < 0;
-    // magnitude without overflow for the most negative value
+    // safe for the most negative value
     const unsigned long long magnitude =
         negative ? static_cast<unsigned long long>(-(nm + 1)) + 1 : static_cast<unsigned long long>(nm);
     std::string text = std::to_string(magnitude / 1000);
@@ -175,7 +175,7 @@ void write(const CellLayout& cell, const RowFacts& row, std::ostream& out) {
         if (!names.insert(pin.name).second) fail(context + ": pin " + pin.name + " twice");
     }
 
-    // OBS: the metal of each layer less its pins, as sorted rectangles
+    // metal less pins as OBS
     std::vector<std::pair<std::string, std::vector<Rect>>> obstructions;
     for (const auto& [routing, drawing] : obstruction_layers) {
         using namespace gtl::operators;
@@ -243,7 +243,7 @@ void write(const CellLayout& cell, const RowFacts& row, std::ostream& out) {
 
 void write(const CellLayout& cell, const RowFacts& row, const std::filesystem::path& path) {
     std::ostringstream buffer;
-    write(cell, row, buffer);  // complete before the file is touched, so that a bad cell leaves no file
+    write(cell, row, buffer);  // before the file is opened, so that a bad cell leaves no file
     std::ofstream file(path, std::ios::trunc);
     if (!file) fail("cannot open " + path.string() + " for writing");
     file << buffer.str();

@@ -34,7 +34,6 @@ namespace {
     throw RuleError(file.string() + ":" + std::to_string(line) + ": " + what);
 }
 
-// the whole file as text, or RuleError naming it and what it should have been
 std::string read_text(const fs::path& file, const char* kind) {
     std::error_code ec;
     if (!fs::exists(file, ec)) fail(file, std::string("no such file (the kit's ") + kind + ")");
@@ -54,7 +53,7 @@ std::string trim(const std::string& s) {
     return s.substr(first, s.find_last_not_of(space) - first + 1);
 }
 
-// a decimal number as the files spell it ("0.13", "4", "3.49E-05"), independent of the locale
+// from_chars, unlike strtod, ignores the locale's decimal point
 std::optional<double> parse_number(const std::string& text) {
     std::string s = trim(text);
     if (!s.empty() && s.front() == '+') s.erase(0, 1);
@@ -67,7 +66,7 @@ std::optional<double> parse_number(const std::string& text) {
 
 Coord micrometres_to_nm(double um) { return static_cast<Coord>(std::llround(um * 1000.0)); }
 
-// ---- the rule table ---------------------------------------------------------------------------
+// rule table
 
 void read_rule_table(const fs::path& file, std::map<std::string, double>& values,
                      std::map<std::string, std::string>& unvalued) {
@@ -82,13 +81,13 @@ void read_rule_table(const fs::path& file, std::map<std::string, double>& values
     if (!rules) fail(file, "no \"drc_rules\" object");
     for (const auto& [name, node] : *rules) {
         if (name.empty()) fail(file, "\"drc_rules\" is not an object");
-        if (!node.empty()) {  // an object or an array: no single value
+        if (!node.empty()) {  // object or array
             unvalued[name] = "(a JSON object or array)";
             values.erase(name);
             continue;
         }
         if (const auto v = parse_number(node.data())) {
-            values[name] = *v;  // a repeated key: the last one counts, as in most JSON readers
+            values[name] = *v;  // last of a repeated key wins
             unvalued.erase(name);
         } else {
             unvalued[name] = node.data();
@@ -98,9 +97,9 @@ void read_rule_table(const fs::path& file, std::map<std::string, double>& values
     if (values.empty()) fail(file, "\"drc_rules\" holds no numeric rule");
 }
 
-// ---- the layer properties ---------------------------------------------------------------------
+// layer properties
 
-// "8/2", "8/2@1", "Metal1 (8/2)", "8/2@1 (r90)" -> 8/2; wildcards and names alone give nothing
+// Sources may read "8/2", "8/2@1", "Metal1 (8/2)" or "8/2@1 (r90)". Wildcards and bare names give nothing.
 std::optional<LayerNumber> parse_source(const std::string& source) {
     std::string s = source.substr(0, source.find('@'));
     static const std::regex number(R"((^|[\s(])(\d+)\s*/\s*(\d+)($|[\s)]))");
@@ -119,10 +118,10 @@ void take_layer(const pt::ptree& entry, std::map<std::string, LayerNumber>& laye
     if (dot == std::string::npos || dot == 0 || dot + 1 == name.size()) return;
     const auto number = parse_source(entry.get<std::string>("source", ""));
     if (!number) return;
-    layers.emplace(name, *number);  // the first entry of a name counts
+    layers.emplace(name, *number);  // first entry of a name wins
 }
 
-// <properties> entries and the <group-members> nested in them, to any depth
+// group members at any depth
 void collect_layers(const pt::ptree& node, std::map<std::string, LayerNumber>& layers) {
     for (const auto& [key, child] : node) {
         if (key == "properties" || key == "group-members") {
@@ -151,11 +150,11 @@ void read_layer_table(const fs::path& file, std::map<std::string, LayerNumber>& 
     if (layers.empty()) fail(file, "no layer (no <properties> with <name>X.purpose</name> and <source>L/D</source>)");
 }
 
-// ---- LEF --------------------------------------------------------------------------------------
+// LEF reading
 
 struct Token {
     std::string text;
-    std::string key;  // the text in upper case: LEF keywords are case-insensitive ("Via"), names are not
+    std::string key;  // upper case, as LEF keywords ignore case and names do not
     unsigned long line = 0;
 };
 
@@ -165,7 +164,7 @@ Token make_token(std::string text, unsigned long line) {
     return {std::move(text), std::move(key), line};
 }
 
-// words, quoted strings as one word, ";" always a word of its own; "#" starts a comment
+// A ";" is a word of its own even where it touches the word before.
 std::vector<Token> tokenize_lef(const fs::path& file, const char* kind) {
     const std::string text = read_text(file, kind);
     std::vector<Token> tokens;
@@ -208,7 +207,7 @@ std::vector<Token> tokenize_lef(const fs::path& file, const char* kind) {
 using Tokens = std::vector<Token>;
 using Statement = std::vector<Token>;
 
-// the index of "END name" in [from, to), or to; a keyword (END UNITS) in any case, a name as it is
+// keywords match in any case, names exactly
 std::size_t find_end(const Tokens& t, std::size_t from, std::size_t to, const std::string& name,
                      bool keyword = false) {
     for (std::size_t i = from; i + 1 < to; ++i)
@@ -216,7 +215,7 @@ std::size_t find_end(const Tokens& t, std::size_t from, std::size_t to, const st
     return to;
 }
 
-// the words up to the next ";" from i; i moves past it
+// leaves i past the ";"
 Statement next_statement(const Tokens& t, std::size_t& i, std::size_t to) {
     Statement s;
     while (i < to && t[i].text != ";") s.push_back(t[i++]);
@@ -225,14 +224,14 @@ Statement next_statement(const Tokens& t, std::size_t& i, std::size_t to) {
 }
 
 struct Block {
-    std::string kind;  // LAYER, SITE, MACRO, ...
+    std::string kind;
     std::string name;
-    std::size_t begin = 0;  // the body: tokens [begin, end)
+    std::size_t begin = 0;  // body tokens, end excluded
     std::size_t end = 0;
     unsigned long line = 0;
 };
 
-// the top-level blocks of a LEF file
+// top-level blocks
 std::vector<Block> lef_blocks(const fs::path& file, const Tokens& t) {
     static const std::vector<std::string> named = {"LAYER", "SITE", "MACRO", "VIA", "VIARULE", "NONDEFAULTRULE",
                                                    "ARRAY"};
@@ -288,7 +287,7 @@ struct Track {
     std::optional<Coord> offset;
 };
 
-// PITCH and OFFSET of a routing LAYER; of two values ("PITCH x y") the one across the layer's direction
+// Of two values ("PITCH x y"), the one across the layer's direction counts.
 Track read_track(const fs::path& file, const Tokens& t, const std::vector<Block>& blocks,
                  const std::string& layer) {
     const Block* b = find_block(blocks, "LAYER", layer);
@@ -311,7 +310,7 @@ Track read_track(const fs::path& file, const Tokens& t, const std::vector<Block>
     }
     auto across = [&](const std::vector<double>& v) {
         if (v.size() == 1) return v[0];
-        return direction == "HORIZONTAL" ? v[1] : v[0];  // "x y": x for vertical tracks, y for horizontal
+        return direction == "HORIZONTAL" ? v[1] : v[0];  // x for vertical tracks, y for horizontal
     };
     if (!pitch) fail(file, "LAYER " + layer + " has no PITCH");
     Track track;
@@ -331,7 +330,7 @@ void read_technology_lef(const fs::path& file, RowFacts& row) {
     row.metal2_offset = *metal2.offset;
 }
 
-// "SIZE w BY h" -> w, h in nm
+// SIZE w BY h in nm
 std::pair<Coord, Coord> read_size(const fs::path& file, const Tokens& t, const Block& b, const std::string& item) {
     std::size_t i = b.begin;
     while (i < b.end) {
@@ -347,7 +346,7 @@ std::pair<Coord, Coord> read_size(const fs::path& file, const Tokens& t, const B
     fail(file, item + " has no SIZE");
 }
 
-// the RECTs of a PIN's PORTs, on any layer
+// port rectangles on any layer
 std::vector<Rect> pin_rects(const fs::path& file, const Tokens& t, std::size_t begin, std::size_t end,
                             const std::string& item) {
     std::vector<Rect> rects;
@@ -366,7 +365,7 @@ std::vector<Rect> pin_rects(const fs::path& file, const Tokens& t, std::size_t b
                        micrometres_to_nm(std::max(v[0], v[2])), micrometres_to_nm(std::max(v[1], v[3]))};
                 rects.push_back(r);
             }
-            ++i;  // past the PORT's END
+            ++i;  // past the port's END
         } else {
             next_statement(t, i, end);
         }
@@ -389,7 +388,8 @@ void read_cell_lef(const fs::path& file, RowFacts& row) {
     const std::string item = "MACRO " + macro->name;
     const Coord cell_width = read_size(file, t, *macro, item).first;
 
-    std::map<std::string, Coord> rails;  // pin name -> rail height
+    // rails of the first macro
+    std::map<std::string, Coord> rails;  // height by pin name
     std::size_t i = macro->begin;
     while (i < macro->end) {
         const std::string& word = t[i].key;

@@ -9,7 +9,7 @@
 
 namespace weftpad {
 
-// a missing or garbled kit file, or a name that the files lack; what() names the file and the name
+// what() names the kit file and, where one was asked for, the missing name
 class RuleError : public std::runtime_error {
 public:
     using std::runtime_error::runtime_error;
@@ -21,20 +21,20 @@ struct LayerNumber {
 };
 
 struct KitFiles {
-    std::filesystem::path rule_table;      // libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json
-    std::filesystem::path layer_table;     // libs.tech/klayout/tech/sg13g2.lyp
-    std::filesystem::path technology_lef;  // libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
-    std::filesystem::path cell_lef;        // libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
+    std::filesystem::path rule_table;
+    std::filesystem::path layer_table;
+    std::filesystem::path technology_lef;
+    std::filesystem::path cell_lef;
 
     static KitFiles under(const std::filesystem::path& kit_root);  // $PDK_ROOT/ihp-sg13g2
 };
 
-// the row facts that the kit's LEF files state
+// row facts from the LEF
 struct RowFacts {
-    std::string site;            // CoreSite
-    Coord site_width = 0;        // 480
-    Coord row_height = 0;        // 3780
-    Coord rail_width = 0;        // full width of the VDD and VSS rails, centred on the cell's edges
+    std::string site;
+    Coord site_width = 0;
+    Coord row_height = 0;
+    Coord rail_width = 0;        // full width of a rail centred on the cell edge
     Coord metal1_pitch = 0;      // horizontal Metal1 tracks
     Coord metal2_pitch = 0;      // vertical Metal2 tracks
     Coord metal2_offset = 0;
@@ -44,13 +44,12 @@ class Rules {
 public:
     static Rules load(const KitFiles& files);
 
-    // a rule of the kit's rule table by its name there ("Gat_a"), in nanometres, rounded to the nearest nm
+    // rules by table name, rounded to whole nm or nm2
     Coord length(const std::string& name) const;
-    // the same for an area rule ("M1_d"), in square nanometres
     double area(const std::string& name) const;
     bool has(const std::string& name) const;
 
-    // a layer by its name in the layer properties ("Metal1.pin")
+    // by layer properties name, such as Metal1.pin
     LayerNumber layer(const std::string& name) const;
     const std::map<std::string, LayerNumber>& layers() const { return layers_; }
 
@@ -59,10 +58,10 @@ public:
 
 private:
     KitFiles files_;
-    std::map<std::string, double> values_;  // in um or um2, as the table gives them
-    std::map<std::string, std::string> unvalued_;  // rules whose value is no number ("LBE_h": "No value")
+    std::map<std::string, double> values_;  // um or um2, as in the table
+    std::map<std::string, std::string> unvalued_;  // the table also holds rules without a number
 
-    double value(const std::string& name) const;  // values_[name], or RuleError naming the file
+    double value(const std::string& name) const;
     std::map<std::string, LayerNumber> layers_;
     RowFacts row_;
 };

@@ -1,32 +1,4 @@
 #!/usr/bin/env python3
-"""Read-back test of weftpad's GDS writer: read each GDS with KLayout and compare it with its manifest.
-
-  gds_readback.py TEST_GDS
-      runs `TEST_GDS --write DIR` into a new temporary folder, compares every DIR/NAME.gds with
-      DIR/NAME.manifest, then checks on them that a wrong manifest, a missing file and a garbled line
-      are reported (the script's self-test)
-  gds_readback.py --pair GDS MANIFEST [GDS MANIFEST ...] [--pair GDS MANIFEST ...]
-      compares the given pairs, for a GDS that another program wrote
-  gds_readback.py --expect-mismatch GDS MANIFEST [GDS MANIFEST ...]
-      the negative case: exits 0 only when every given pair fails to compare, and 1 when any pair compares
-      equal
-
-Exit status: 0 when all is as expected; 1 on a difference (each one printed, naming the file and the item);
-2 on wrong usage.
-
-The manifest (src/gds/gds.hpp, write_manifest) has one item a line:
-  library NAME                     optional; compared with the GDS LIBNAME
-  units USER DATABASE              optional; user unit and database unit in metres, "0.001 1e-09"
-  structure NAME                   the items below it, up to the next structure line, are its
-  boundary L D x0,y0 x1,y1 ...     a ring, not closed
-  text L T STRING x,y
-  reference NAME x,y MIRROR ANGLE  MIRROR 0 or 1 (about the x axis, before the rotation), ANGLE 0/90/180/270
-Blank lines and lines starting with # are skipped. Names and strings escape bytes outside '!'..'~', and '%',
-as %XX. Rings on both sides are compared in one normal form: a point equal to the one before it dropped
-(so also a closing repeat of the first point), counter-clockwise, starting at the lowest (then leftmost)
-point, as normalised_ring in src/gds/gds.cpp does; no point is dropped or merged otherwise. Every file must
-hold database unit 0.001 um.
-"""
 
 import argparse
 import collections
@@ -48,10 +20,10 @@ class Problems(list):
     """The differences found, each a line that names the file and the item."""
 
 
-# ---- normal forms ----
+# ring normal form
 
 def normalised_ring(points):
-    """The ring in the writer's normal form (see the module's doc)."""
+    """The same normal form as normalised_ring in src/gds/gds.cpp."""
     pts = []
     for p in points:
         if not pts or pts[-1] != p:
@@ -136,7 +108,7 @@ class Listing:
         self.structures = {}       # name -> Counter of items
 
 
-# ---- the manifest ----
+# manifest reading
 
 def _point(token):
     m = _POINT.match(token)
@@ -224,13 +196,13 @@ def read_manifest(path, problems):
     return listing
 
 
-# ---- the GDS, read by KLayout ----
+# GDS read by KLayout
 
 _read_cache = {}
 
 
 def read_gds(path, problems):
-    """The GDS as KLayout reads it; read once per run for each unchanged file."""
+    """The GDS as KLayout reads it, read once per run for each unchanged file."""
     try:
         stat = os.stat(path)
         key = (os.path.abspath(path), stat.st_mtime_ns, stat.st_size)
@@ -309,7 +281,7 @@ def _read_gds(path, problems):
     return listing
 
 
-# ---- comparing ----
+# comparison
 
 def compare(gds_path, manifest_path):
     """The differences between a GDS and its manifest, as Problems (empty when they agree)."""
@@ -348,7 +320,7 @@ def count_items(manifest_path):
     return sum(sum(c.values()) for c in listing.structures.values())
 
 
-# ---- the self-test: wrong manifests must be reported ----
+# self-test with wrong manifests
 
 def self_test(gds_path, manifest_path, scratch):
     """Problems if a wrong manifest, a missing file or a garbled line are not reported."""
@@ -389,7 +361,7 @@ def self_test(gds_path, manifest_path, scratch):
     return failures
 
 
-# ---- modes ----
+# command modes
 
 def pairs_of(groups, option):
     flat = [p for group in groups for p in group]
@@ -475,7 +447,8 @@ def run_binary(binary):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description="Read-back test of weftpad's GDS writer: read each GDS with KLayout "
+                                                 "and compare it with its manifest.")
     parser.add_argument("binary", nargs="?", help="the test_gds executable, run with --write DIR")
     parser.add_argument("--pair", nargs="+", action="append", metavar="PATH", help="GDS MANIFEST [GDS MANIFEST ...]")
     parser.add_argument("--expect-mismatch", nargs="+", action="append", metavar="PATH",

@@ -1,8 +1,3 @@
-// Unit tests of the GDS writer, and the libraries for the read-back test.
-//
-//   test_gds                 runs the Boost.Test cases
-//   test_gds --write DIR     writes every read-back library as DIR/NAME.gds beside DIR/NAME.manifest and
-//                            exits 0; tests/readback/gds_readback.py reads them back with KLayout
 #define BOOST_TEST_MODULE gds
 #define BOOST_TEST_NO_MAIN
 #include <boost/test/unit_test.hpp>
@@ -31,13 +26,13 @@ using namespace weftpad::gds;
 
 namespace {
 
-// ---- libraries, shared by the test cases and --write ----
+// read-back libraries
 
 Boundary rect(int layer, int datatype, Coord x0, Coord y0, Coord x1, Coord y1) {
     return {layer, datatype, {{x0, y0}, {x1, y0}, {x1, y1}, {x0, y1}}};
 }
 
-// the library whose bytes and manifest are kept in tests/cases/gds/ (sample.gds, sample.manifest)
+// kept as tests/cases/gds/sample.manifest and as a hash of its bytes
 Library sample_library() {
     Library lib;
     lib.name = "sample";
@@ -61,8 +56,7 @@ Library sample_library() {
     return lib;
 }
 
-// every shape kind and the awkward values: negative and 32-bit extreme coordinates, a closing point given,
-// a collinear point, clockwise rings, strings with a space, a percent sign and odd lengths
+// awkward shapes and strings
 Library shapes_library() {
     Library lib;
     lib.name = "shapes";
@@ -114,11 +108,11 @@ Library hierarchy_library() {
     top.references.push_back({"EXTERNAL_CELL", {123, 456}, false, 0});
     Structure empty;
     empty.name = "EMPTY";
-    lib.structures = {top, mid, leaf, empty};  // not in name order: the file keeps this order
+    lib.structures = {top, mid, leaf, empty};  // not in name order, which the file keeps
     return lib;
 }
 
-// a staircase ring of n points (n even, at least 4): (0,0), then steps of 10 up to the right, then back
+// n must be even and at least 4
 std::vector<Point> staircase(std::size_t n) {
     std::vector<Point> points{{0, 0}};
     const Coord steps = static_cast<Coord>((n - 2) / 2);
@@ -157,7 +151,7 @@ int write_readback(const fs::path& dir) {
     return 0;
 }
 
-// ---- helpers ----
+// helpers
 
 std::string bytes_of(const Library& lib) {
     std::ostringstream out(std::ios::binary);
@@ -182,7 +176,7 @@ struct Record {
     std::string payload;
 };
 
-// splits a stream into its records, checking the framing
+// records, framing checked
 std::vector<Record> records_of(const std::string& bytes) {
     std::vector<Record> out;
     std::size_t at = 0;
@@ -210,7 +204,7 @@ std::vector<const Record*> of_type(const std::vector<Record>& records, std::uint
     return out;
 }
 
-// equal bytes, or where they first differ (printing both whole would flood the log)
+// only the first difference, as whole dumps would flood the log
 boost::test_tools::predicate_result same_bytes(const std::string& a, const std::string& b) {
     if (a == b) return true;
     std::size_t at = 0;
@@ -220,14 +214,14 @@ boost::test_tools::predicate_result same_bytes(const std::string& a, const std::
     return result;
 }
 
-// turns a ring round and starts it elsewhere (a given closing point first dropped)
+// reverse and restart a ring
 void turn(std::vector<Point>& ring, std::size_t start) {
     if (ring.size() > 1 && ring.front().x == ring.back().x && ring.front().y == ring.back().y) ring.pop_back();
     std::rotate(ring.begin(), ring.begin() + static_cast<std::ptrdiff_t>(start % ring.size()), ring.end());
     std::reverse(ring.begin(), ring.end());
 }
 
-// the same library with the elements of each structure reversed, and every ring started elsewhere and turned round
+// same library, shuffled order
 Library scrambled(Library lib) {
     for (Structure& s : lib.structures) {
         std::reverse(s.boundaries.begin(), s.boundaries.end());
@@ -278,11 +272,11 @@ BOOST_AUTO_TEST_CASE(structures_keep_their_order) {
 }
 
 BOOST_AUTO_TEST_CASE(real_encoding) {
-    // the exact value of each double: the bytes that KLayout writes and that the kit's own GDS files hold
+    // exact values, as KLayout writes them and the kit's GDS holds them
     BOOST_TEST(encode_real(1e-3) == 0x3E4189374BC6A7F0ULL);
     BOOST_TEST(encode_real(1e-9) == 0x3944B82FA09B5A54ULL);
-    // the bytes that are often quoted for these units (3E4189374BC6A7EF, 3944B82FA09B5A53) are their decimal
-    // values cut or rounded to 56 bits; read back, they give the same doubles
+    // The often quoted unit bytes 3E4189374BC6A7EF and 3944B82FA09B5A53 are the decimal values cut or rounded
+    // to 56 bits. They read back as the same doubles.
     BOOST_TEST(decode_real(0x3E4189374BC6A7EFULL) == 1e-3);
     BOOST_TEST(decode_real(0x3944B82FA09B5A53ULL) == 1e-9);
     BOOST_TEST(encode_real(0.0) == 0ULL);
@@ -373,7 +367,7 @@ BOOST_AUTO_TEST_CASE(reference_records) {
     s.references.push_back({"D", {7, 8}, true, 0});
     lib.structures.push_back(s);
     const std::vector<Record> records = records_of(bytes_of(lib));
-    // per reference: the STRANS and ANGLE records between its SNAME and its XY
+    // STRANS and ANGLE of each reference
     std::vector<std::string> seen;
     std::string current;
     for (const Record& r : records) {
@@ -398,7 +392,7 @@ BOOST_AUTO_TEST_CASE(too_many_points_throw) {
     s.boundaries.push_back({1, 0, staircase(max_boundary_points)});
     lib.structures.push_back(s);
     BOOST_CHECK_NO_THROW(bytes_of(lib));
-    // 8190 points and the closing one: the longest XY record, 4 + 8 * 8191 bytes
+    // longest XY record, closing point included
     const std::vector<Record> records = records_of(bytes_of(lib));
     const auto xy = of_type(records, 0x1003);
     BOOST_TEST(xy.at(0)->payload.size() == 8U * 8191U);
@@ -471,11 +465,11 @@ BOOST_AUTO_TEST_CASE(ring_normalisation) {
     BOOST_TEST(same_points(normalised_ring({{100, 50}, {100, 0}, {0, 0}, {0, 50}}), expected));
     BOOST_TEST(same_points(normalised_ring({{0, 50}, {0, 0}, {100, 0}, {100, 50}}), expected));
     BOOST_TEST(same_points(normalised_ring({{0, 0}, {100, 0}, {100, 50}, {0, 50}, {0, 0}}), expected));
-    // lowest first, then leftmost: (5,0) comes before (0,10)
+    // lowest, then leftmost, start
     BOOST_TEST(same_points(normalised_ring({{0, 10}, {5, 0}, {10, 10}}), {{5, 0}, {10, 10}, {0, 10}}));
-    // repeated points go, a closing one too
+    // repeats and closing point dropped
     BOOST_TEST(same_points(normalised_ring({{100, 0}, {100, 0}, {100, 50}, {0, 50}, {0, 0}, {0, 0}, {100, 0}}), expected));
-    // zero area: the direction that reads smaller
+    // zero area reads the smaller way
     BOOST_TEST(same_points(normalised_ring({{0, 0}, {0, 10}, {0, 5}}), {{0, 0}, {0, 5}, {0, 10}}));
     BOOST_CHECK_THROW(normalised_ring({{0, 0}, {Coord{1} << 40, 0}, {0, 1}}), std::runtime_error);
 }
@@ -493,9 +487,8 @@ BOOST_AUTO_TEST_CASE(manifest_lines) {
 }
 
 #ifdef WEFTPAD_CASES
-// the kept case: the writer still gives the same bytes and manifest (if the format changes on purpose, write
-// them anew with `test_gds --write DIR` and copy DIR/sample.gds and DIR/sample.manifest)
-// the sample's bytes are kept as their length and FNV-1a hash, so that no stream file is committed
+// The sample's bytes are kept as their length and FNV-1a hash, so that no stream file is committed. After a
+// deliberate format change, take the new manifest from `test_gds --write DIR` and update length and hash.
 BOOST_AUTO_TEST_CASE(kept_sample_is_unchanged) {
     const std::string bytes = bytes_of(sample_library());
     std::uint64_t hash = 0xcbf29ce484222325ULL;
@@ -510,6 +503,7 @@ BOOST_AUTO_TEST_CASE(kept_sample_is_unchanged) {
 }
 #endif
 
+// --write DIR writes the read-back libraries for tests/readback/gds_readback.py
 int main(int argc, char* argv[]) {
     if (argc >= 2 && std::string(argv[1]) == "--write") {
         if (argc != 3) {

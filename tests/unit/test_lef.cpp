@@ -39,8 +39,7 @@ Polygon box(const std::string& layer, Coord x0, Coord y0, Coord x1, Coord y1) {
     return {layer, {{x0, y0}, {x1, y0}, {x1, y1}, {x0, y1}}};
 }
 
-// two sites wide: VDD and VSS rails, input A (its metal reaches above its pin), output Y, one internal
-// Metal1 wire and one Metal2 wire, and shapes on other layers that the LEF leaves out
+// two sites wide, with shapes on layers the LEF leaves out
 CellLayout small_cell() {
     CellLayout cell;
     cell.name = "wp_test_1";
@@ -72,7 +71,7 @@ std::string lef_of(const CellLayout& cell, const RowFacts& row = row_facts()) {
     return out.str();
 }
 
-// ---- a small reader of what the writer writes ----
+// reader for the output
 
 struct ParsedPin {
     std::string direction;
@@ -153,7 +152,7 @@ Coord overlap_area(const Rect& a, const Rect& b) {
     return (w > 0 && h > 0) ? w * h : 0;
 }
 
-// rectangles as "x0,y0 x1,y1", to compare and print
+// "x0,y0 x1,y1" strings
 std::vector<std::string> tuples(const std::vector<Rect>& rects) {
     std::vector<std::string> out;
     for (const Rect& r : rects)
@@ -221,7 +220,7 @@ BOOST_AUTO_TEST_CASE(internal_wires_are_obstructions) {
     BOOST_REQUIRE(lef.obstructions.count("Metal1"));
     BOOST_REQUIRE(lef.obstructions.count("Metal2"));
     BOOST_TEST(lef.obstructions.size() == 2U);  // nothing of Metal3 or Activ
-    // Metal1: the internal wire, and the part of A's metal above its pin
+    // internal wire and A above its pin
     BOOST_TEST(tuples(lef.obstructions.at("Metal1")) == tuples({{100, 1900, 300, 2200}, {350, 2500, 550, 3000}}),
                boost::test_tools::per_element());
     BOOST_TEST(tuples(lef.obstructions.at("Metal2")) == tuples({{400, 500, 540, 3000}}),
@@ -230,7 +229,7 @@ BOOST_AUTO_TEST_CASE(internal_wires_are_obstructions) {
 
 BOOST_AUTO_TEST_CASE(no_obstruction_overlaps_a_pin) {
     CellLayout cell = small_cell();
-    // metal that runs through pins: a Metal1 bar over VSS, A and Y, and a Metal1 plate under everything
+    // Metal1 running through the pins
     cell.polygons.push_back(box("Metal1.drawing", 0, 0, 960, 1700));
     cell.polygons.push_back({"Metal1.drawing", {{50, 50}, {900, 50}, {900, 3700}, {700, 3700}, {700, 400}, {50, 400}}});
     const ParsedLef lef = parse(lef_of(cell));
@@ -282,7 +281,7 @@ BOOST_AUTO_TEST_CASE(equal_cells_give_equal_text) {
         }
         BOOST_TEST(lef_of(cell) == expected);
     }
-    // pieces of one wire, overlapping, and a collinear point: the same metal
+    // overlapping pieces, collinear point
     cell = small_cell();
     cell.polygons[4] = box("Metal1.drawing", 350, 2500, 550, 2800);
     cell.polygons.push_back(box("Metal1.drawing", 350, 2700, 550, 3000));
@@ -314,7 +313,7 @@ BOOST_AUTO_TEST_CASE(bad_cells_throw) {
     cell.polygons.push_back({"Metal1.drawing", {{0, 0}, {100, 0}, {50, 80}}});
     BOOST_CHECK_THROW(lef_of(cell), std::runtime_error);
     cell = good;
-    cell.width = 1000;  // not a whole number of 480 nm sites
+    cell.width = 1000;  // not a whole number of sites
     BOOST_CHECK_THROW(lef_of(cell), std::runtime_error);
     cell = good;
     cell.height = 3000;

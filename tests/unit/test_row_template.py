@@ -9,7 +9,7 @@ import klayout.db as db
 SCRIPT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "scripts", "row_template.py")
 KIT_GDS = os.path.join("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")
 
-# the figures that the kit notes give for sg13g2_stdcell
+# expected sg13g2_stdcell figures
 EXPECTED = {
     "nwell_bottom": 1.75,
     "nwell_top": 4.17,
@@ -40,9 +40,16 @@ def run(kit_root, output):
     )
 
 
+KIT_LAYERS = os.path.join("ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
+
+
+# a kit folder with the real layer properties and room for a GDS of the test's own
 def fake_kit(folder):
     path = os.path.join(folder, KIT_GDS)
     os.makedirs(os.path.dirname(path))
+    layers = os.path.join(folder, KIT_LAYERS)
+    os.makedirs(os.path.dirname(layers))
+    os.symlink(os.path.join(os.environ["PDK_ROOT"], KIT_LAYERS), layers)
     return path
 
 
@@ -72,9 +79,16 @@ class RowTemplate(unittest.TestCase):
             self.assertAlmostEqual(figures[name], value, places=6, msg=name)
 
     def test_missing_gds(self):
+        fake_kit(self.folder.name)
         result = run(self.folder.name, self.output)
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("no file", result.stderr)
+        self.assertFalse(os.path.exists(self.output))
+
+    def test_missing_layer_table(self):
+        result = run(self.folder.name, self.output)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("sg13g2.lyp", result.stderr)
         self.assertFalse(os.path.exists(self.output))
 
     def test_garbled_gds(self):

@@ -28,7 +28,7 @@ const Rules& kit() {
     return rules;
 }
 
-// the kit's rule table as the test reads it itself, in um
+// the test's own read of the rule table, in um
 const boost::property_tree::ptree& kit_table() {
     static const boost::property_tree::ptree table = [] {
         boost::property_tree::ptree tree;
@@ -42,7 +42,7 @@ Coord kit_nm(const std::string& name) {
     return static_cast<Coord>(std::llround(kit_table().get<double>(name) * 1000.0));
 }
 
-// the RuleError that f throws; a test failure if it throws none
+// what() of the RuleError that f throws
 std::string rule_error(const std::function<void()>& f) {
     try {
         f();
@@ -71,13 +71,13 @@ BOOST_AUTO_TEST_CASE(kit_files_are_under_the_kit_root) {
 
 BOOST_AUTO_TEST_CASE(lengths_are_the_kit_values_in_nm) {
     const Rules& rules = kit();
-    // the values the kit states, as this test knows them
+    // known kit values
     BOOST_TEST(rules.length("Gat_a") == 130);
     BOOST_TEST(rules.length("Cnt_a") == 160);
     BOOST_TEST(rules.length("M1_a") == 160);
     BOOST_TEST(rules.length("M1_b") == 180);
     BOOST_TEST(rules.length("Act_a") == 150);
-    // and the same as the test reads them from the kit's file itself
+    // same as the file
     for (const char* name : {"Gat_a", "Cnt_a", "M1_a", "M1_b", "Act_a", "grid"}) {
         BOOST_TEST_CONTEXT(name) { BOOST_TEST(rules.length(name) == kit_nm(name)); }
     }
@@ -103,7 +103,7 @@ BOOST_AUTO_TEST_CASE(every_numeric_rule_of_the_table_is_read) {
 
 BOOST_AUTO_TEST_CASE(areas_are_in_square_nm) {
     const Rules& rules = kit();
-    BOOST_TEST(rules.area("M1_d") == 90000.0);  // 0.09 um2
+    BOOST_TEST(rules.area("M1_d") == 90000.0);
     BOOST_TEST(rules.area("M1_d") == std::round(kit_table().get<double>("M1_d") * 1e6));
 }
 
@@ -135,7 +135,7 @@ BOOST_AUTO_TEST_CASE(grouped_layers_and_source_suffixes_are_read) {
     KitFiles files = KitFiles::under(kit_root);
     files.layer_table = cases / "grouped_layers.lyp";
     const Rules rules = Rules::load(files);
-    BOOST_TEST(rules.layers().size() == 5u);  // "Metal1", "Metal1.pins" have no L/D; "unnamed" no purpose
+    BOOST_TEST(rules.layers().size() == 5u);  // Metal1 and Metal1.pins lack L/D, unnamed lacks a purpose
     BOOST_TEST(rules.layer("Activ.drawing").layer == 1);
     BOOST_TEST(rules.layer("Activ.drawing").datatype == 0);
     BOOST_TEST(rules.layer("Metal1.drawing").layer == 8);
