@@ -6,17 +6,17 @@ The layouts are not drawn by hand. Each cell is described by a stick file that g
 
 ## Cells
 
-| cell | purpose |
-|---|---|
-| wp_gpn_1 | generate, kill and propagate terms of one operand bit |
-| wp_cla4_1 | carries C1 to C4 and their complements for four bits |
-| wp_dxor2_1 | sum bit, the exclusive OR of a propagate and a carry pair |
-| wp_drlatch_1 | capture latch that holds a dual-rail result through precharge |
-| wp_pckbuf_4 | precharge clock buffer for one eight-bit adder |
-| wp_cla4ref_1 | conventional reference carry gate with the same pins, for comparison |
-| wp_padvdd_clamp | core supply pad of the adder supply, with its rail clamp |
-| wp_railbreak | pad ring spacer that cuts the core supply and carries the others through |
-| wp_padfill_*, wp_padcorner | pad filler and corner cells |
+| cell | purpose | state |
+|---|---|---|
+| wp_gpn_1 | generate, kill and propagate terms of one operand bit | planned |
+| wp_cla4_1 | carries C1 to C4 and their complements for four bits | planned |
+| wp_dxor2_1 | sum bit, the exclusive OR of a propagate and a carry pair | drawn, drawn checks pass |
+| wp_drlatch_1 | capture latch that holds a dual-rail result through precharge | planned |
+| wp_pckbuf_4 | precharge clock buffer for one eight-bit adder | planned |
+| wp_cla4ref_1 | conventional reference carry gate with the same pins, for comparison | planned |
+| wp_padvdd_clamp | core supply pad of the adder supply, with its rail clamp | planned |
+| wp_railbreak | pad ring spacer that cuts the core supply and carries the others through | planned |
+| wp_padfill_*, wp_padcorner | pad filler and corner cells | planned |
 
 All signals between the row cells are pairs of wires, a true rail `X` and its complement `X_N`. Both wires are low while `CLK` is low, and exactly one rises while `CLK` is high. Whatever is not built or not met yet is listed in `signoff/pending`.
 
@@ -73,6 +73,14 @@ The row template holds the heights of the wells, implants, taps and rails of the
 Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason. `make check` accepts OPEN so that the work in progress can be tested, but OPEN is not a sign-off. Any other verdict, PARTIAL included, fails `make check`.
 
 Rows of `signoff/pending` whose key begins with `plan:` are the project's own. They list the cells, configurations, benches, checks and planted faults of the plan that are not built yet and that `signoff` does not know about. The plan has three configurations, `signoff/weftpad.toml` for the row cells, `signoff/weftpad_io.toml` for the pad cells and `signoff/weftpad_die.toml` for the die. Only the first is written so far. The files `signoff/*.limits.toml` are equal copies of the locked specification and are never edited here.
+
+## Documents
+
+| document | contents |
+|---|---|
+| doc/cells.md | the cell reference: function, pins, devices and layout of each row cell |
+| doc/stick_format.md | the stick format that describes a cell's topology |
+| doc/design_review.rst | the project's review table, with the coverage of each finding |
 
 ## Repository
 
