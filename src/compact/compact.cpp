@@ -518,7 +518,10 @@ private:
                               row_.pmos_implant_top - rb_.implant_around_pmos_gate,
                               row_.vdd_rail_bottom - rb_.m1_space - rb_.m1_endcap + rb_.cont_in_active});
         Coord widest_n = 0, widest_p = 0;
-        for (const auto& p : pieces_) (p.side == Channel::nmos ? widest_n : widest_p) = std::max(p.side == Channel::nmos ? widest_n : widest_p, p.width);
+        for (const auto& p : pieces_) {
+            Coord& widest = p.side == Channel::nmos ? widest_n : widest_p;
+            widest = std::max(widest, p.width);
+        }
         Coord nmos_limit = std::min({row_.nwell_bottom - rb_.well_to_nmos, row_.pmos_implant_bottom - rb_.implant_to_nmos,
                                      row_.pmos_implant_bottom - rb_.implant_to_nmos_gate});
         Coord pmos_limit = std::max({row_.nwell_bottom + rb_.well_around_pmos, row_.pmos_implant_bottom + rb_.implant_around_pmos,
@@ -605,7 +608,7 @@ private:
             // a poly line shared by both strips
             bool shared = shared_gate(cell_, column);
             if (shared && cell_.device(column.n.device)->length != cell_.device(column.p.device)->length)
-                throw LayoutError(column.where.str() + ": a shared gate has one length on both strips");
+                throw LayoutError(column.where.str() + ": the two gates on one poly line differ in length");
 
             for (Channel side : {Channel::nmos, Channel::pmos}) {
                 const auto& e = element(c, side);
@@ -613,7 +616,6 @@ private:
                 if (e.kind == Kind::contact) {
                     const Piece& piece = piece_at(c, side);
                     Coord bottom = n ? nmos_bottom_ : pmos_top_ - piece.width;
-                    Coord top = bottom + piece.width;
                     auto [low, high] = contact_stack(piece.width);
                     int count = contact_count(piece.width);
                     Coord stack = high - low;
@@ -633,7 +635,6 @@ private:
                         if (on_metal2(e.net)) via_pad(c, e.net, y);
                     }
                     add(c, {Layer::metal1, e.net, half_cont, half_cont, strap_bottom, strap_top, "strap " + e.net});
-                    (void)top;
                 } else if (e.kind == Kind::gate) {
                     if (shared && !n) continue;
                     const auto* d = cell_.device(e.device);

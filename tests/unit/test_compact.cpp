@@ -117,3 +117,21 @@ BOOST_AUTO_TEST_CASE(too_few_slots_fail) {
 BOOST_AUTO_TEST_CASE(missing_row_template_fails) {
     BOOST_CHECK_THROW(RowTemplate::read(cases("compact/no_such_template.txt")), TemplateError);
 }
+
+BOOST_AUTO_TEST_CASE(faults_of_a_stick_are_reported) {
+    const std::vector<std::pair<std::string, std::string>> faults = {
+        {"compact/wide_nmos.stick", "don't fit under the well"},
+        {"compact/stray_wire.stick", "net Z has no terminal"},
+        {"compact/metal2_jog.stick", "a jog joins two Metal1 lanes"},
+    };
+    for (const auto& [file, words] : faults) {
+        auto cell = stick::parse_file(cases(file));
+        try {
+            compact::compact(cell, kit(), row());
+            BOOST_ERROR(file + " was drawn");
+        } catch (const LayoutError& e) {
+            std::string what = e.what();
+            BOOST_TEST(what.find(words) != std::string::npos, what);
+        }
+    }
+}
