@@ -403,6 +403,10 @@ std::vector<Lane> assign_lanes(const stick::Cell& cell, const std::vector<SlotKi
                     const Part& m1 = part->layer == WireLayer::metal1 ? *part : *other;
                     const Part& m2 = part->layer == WireLayer::metal1 ? *other : *part;
                     if (terminal_in(m2, m1.span)) fits = false;
+
+                    // the Metal2 ends of a jog would meet a Metal2 lane that passes over it
+                    for (const auto& t : m1.terminals)
+                        if (t.role == Role::jog && m2.span.first <= t.column && t.column <= m2.span.last) fits = false;
                 }
             }
             if (fits) {
