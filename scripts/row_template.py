@@ -37,6 +37,8 @@ LAYERS = {
     "METAL1_TEXT": "Metal1.text",
 }
 
+NUMBERS = {}
+
 THIN_TAP_UM = 0.4
 THIN_RAIL_UM = 0.5
 
@@ -100,10 +102,10 @@ def microns(value, dbu):
 
 
 def pin_rail(layout, cell, frame, name):
-    index = layout.find_layer(*METAL1_TEXT)
+    index = layout.find_layer(*NUMBERS["METAL1_TEXT"])
     if index is None:
         return None
-    pins = across(merged(layout, cell, METAL1_PIN), frame)
+    pins = across(merged(layout, cell, NUMBERS["METAL1_PIN"]), frame)
     for shape in cell.shapes(index).each():
         if not shape.is_text() or shape.text.string != name:
             continue
@@ -117,20 +119,20 @@ def pin_rail(layout, cell, frame, name):
 def measure(layout, cell, thin_tap, thin_rail):
     found = {}
     pins = {}
-    frame = merged(layout, cell, BOUNDARY).bbox()
+    frame = merged(layout, cell, NUMBERS["BOUNDARY"]).bbox()
     if frame.empty():
         return found, pins
     middle = frame.center().y
     found["boundary_height"] = frame.height()
 
     # well and implants
-    well = merged(layout, cell, NWELL).bbox()
+    well = merged(layout, cell, NUMBERS["NWELL"]).bbox()
     if not well.empty():
         found["nwell_bottom"] = well.bottom
         found["nwell_top"] = well.top
         found["nwell_beyond_side"] = beyond(well, frame)
 
-    implants = across(merged(layout, cell, PSD), frame)
+    implants = across(merged(layout, cell, NUMBERS["PSD"]), frame)
     for prefix, upper in (("pmos_implant", True), ("tap_implant", False)):
         box = pick(implants, upper, middle)
         if box is not None:
@@ -139,7 +141,7 @@ def measure(layout, cell, thin_tap, thin_rail):
             found[f"{prefix}_beyond_side"] = beyond(box, frame)
 
     # thin Activ taps
-    taps = [box for box in across(merged(layout, cell, ACTIV), frame) if box.height() < thin_tap]
+    taps = [box for box in across(merged(layout, cell, NUMBERS["ACTIV"]), frame) if box.height() < thin_tap]
     for prefix, upper in (("well_tap", True), ("substrate_tap", False)):
         box = pick(taps, upper, middle)
         if box is not None:
@@ -147,7 +149,7 @@ def measure(layout, cell, thin_tap, thin_rail):
             found[f"{prefix}_top"] = box.top
 
     # thin Metal1 rails
-    strips = [box for box in across(merged(layout, cell, METAL1), frame) if box.height() < thin_rail]
+    strips = [box for box in across(merged(layout, cell, NUMBERS["METAL1"]), frame) if box.height() < thin_rail]
     for prefix, upper in (("vdd_rail", True), ("vss_rail", False)):
         box = pick(strips, upper, middle)
         if box is not None:
@@ -173,7 +175,7 @@ def main():
     kit = os.environ.get("PDK_ROOT")
     if not kit:
         fail("PDK_ROOT is not set")
-    globals().update(layer_numbers(os.path.join(kit, "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")))
+    NUMBERS.update(layer_numbers(os.path.join(kit, "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")))
     gds = os.path.join(kit, "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")
     if not os.path.isfile(gds):
         fail(f"there is no file {gds}")
