@@ -703,6 +703,17 @@ private:
         return {0, y - half, 0, y + half};
     }
 
+    // a Metal1 pad that lies wholly in the band of its net's lane, and that lane passes both columns
+    bool in_lane(const Feature& f, int first, int last) const {
+        if (f.layer != Layer::metal1) return false;
+        for (const auto& lane : lanes_) {
+            if (lane.net != f.net || lane.layer != WireLayer::metal1 || lane.first > first || lane.last < last) continue;
+            Rect band = lane_band(lane);
+            if (f.bottom >= band.y0 && f.top <= band.y1) return true;
+        }
+        return false;
+    }
+
     static bool facing(Coord b0, Coord t0, Coord b1, Coord t1, Coord space) { return b1 < t0 + space && b0 < t1 + space; }
 
     void graph() {
@@ -744,8 +755,7 @@ private:
                         if (a.layer != b.layer) continue;
 
                         // pads of one net in one lane merge into it
-                        bool metal = a.layer == Layer::metal1 || a.layer == Layer::metal2;
-                        if (metal && a.net == b.net && a.bottom == b.bottom && a.top == b.top) continue;
+                        if (a.net == b.net && in_lane(a, i, j) && in_lane(b, i, j)) continue;
                         Coord space = rb_.space(a.layer);
                         if (!facing(a.bottom, a.top, b.bottom, b.top, space)) continue;
                         graph_.arc(v[i], v[j], a.right + space + b.left, a.what + " to " + b.what);

@@ -241,11 +241,12 @@ void write(const CellLayout& cell, const RowFacts& row, std::ostream& out) {
     if (!out) fail(context + ": cannot write the LEF");
 }
 
-void write(const CellLayout& cell, const RowFacts& row, const std::filesystem::path& path) {
+void write(const CellLayout& cell, const RowFacts& row, const std::filesystem::path& path, const std::string& comment) {
     std::ostringstream buffer;
     write(cell, row, buffer);  // before the file is opened, so that a bad cell leaves no file
     std::ofstream file(path, std::ios::trunc);
     if (!file) fail("cannot open " + path.string() + " for writing");
+    if (!comment.empty()) file << "# " << comment << "\n";
     file << buffer.str();
     file.close();
     if (!file) fail("cannot write " + path.string());
