@@ -41,6 +41,8 @@ void report(const compact::Result& result, const stick::Cell& cell) {
         std::cout << "  lane " << lane.slot << " at " << result.slot_y[lane.slot] / 1000.0 << " um, "
                   << (lane.layer == stick::WireLayer::metal1 ? "Metal1 " : "Metal2 ") << lane.net
                   << (lane.part ? " pmos side" : "") << ", columns " << lane.first << " to " << lane.last << "\n";
+    std::cout << "  the width is set by\n";
+    for (const auto& arc : result.widest_path) std::cout << "    " << arc << "\n";
 }
 
 int cell_command(const std::vector<std::string>& args) {

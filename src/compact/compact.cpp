@@ -5,6 +5,7 @@
 #include <boost/polygon/polygon.hpp>
 #include <functional>
 #include <map>
+#include <optional>
 #include <set>
 #include <sstream>
 
@@ -55,7 +56,7 @@ struct Rulebook {
     Coord m1_space, m1_endcap;
     Coord via, via_space, via_in_m1, via_m1_endcap;
     Coord m2_width, m2_space, via_in_m2, via_m2_endcap;
-    Coord active_space;
+    Coord active_space, active_extension;
     Coord implant_around_pmos, implant_to_nmos, well_around_pmos, well_to_nmos;
     Coord implant_around_pmos_gate, implant_to_nmos_gate;
     double m1_area;
@@ -86,6 +87,7 @@ struct Rulebook {
           // the rule table has no Metal2 endcap over Via1; Vn_c1 states the same endcap for the vias above
           via_m2_endcap(r.length("Vn_c1")),
           active_space(r.length("Act_b")),
+          active_extension(r.length("Act_c")),
           implant_around_pmos(r.length("pSD_c")),
           implant_to_nmos(r.length("pSD_d")),
           well_around_pmos(r.length("NW_c")),
@@ -281,6 +283,22 @@ std::string circle(const std::string& file, const std::vector<std::string>& wait
 
 std::vector<Lane> assign_lanes(const stick::Cell& cell, const std::vector<SlotKind>& slots) {
     auto nets = nets_of(cell);
+    auto only = [&](const Lane& lane, Channel side) {
+        if (lane.layer != WireLayer::metal2) return false;
+        const Net& net = nets.at(lane.net);
+        for (const auto& t : net.terminals)
+            if (t.role != Role::strap || t.side != side) return false;
+        return true;
+    };
+    return assign_lanes(cell, static_cast<int>(slots.size()), [&](const Lane& lane) {
+        SlotKind kind = slots.at(lane.slot);
+        if (kind == SlotKind::channel) return true;
+        return only(lane, kind == SlotKind::nmos ? Channel::nmos : Channel::pmos);
+    });
+}
+
+std::vector<Lane> assign_lanes(const stick::Cell& cell, int slots, const SlotTest& fits, LaneOptions options) {
+    auto nets = nets_of(cell);
     auto parts = parts_of(cell, nets);
     std::map<std::string, const Part*> by_id;
     for (const auto& p : parts) by_id[p.id()] = &p;
@@ -347,7 +365,9 @@ std::vector<Lane> assign_lanes(const stick::Cell& cell, const std::vector<SlotKi
     std::map<std::string, int> slot;
     std::vector<const Part*> waiting;
     for (const auto& p : parts) waiting.push_back(&p);
-    std::sort(waiting.begin(), waiting.end(), [](const Part* a, const Part* b) {
+    std::sort(waiting.begin(), waiting.end(), [&](const Part* a, const Part* b) {
+        int length_a = a->span.last - a->span.first, length_b = b->span.last - b->span.first;
+        if (options.longest_first && length_a != length_b) return length_a > length_b;
         if (a->span.first != b->span.first) return a->span.first < b->span.first;
         if (a->span.last != b->span.last) return a->span.last < b->span.last;
         return a->id() < b->id();
@@ -359,23 +379,17 @@ std::vector<Lane> assign_lanes(const stick::Cell& cell, const std::vector<SlotKi
         return false;
     };
 
-    auto only = [](const Part& p, Channel side) {
-        if (p.layer != WireLayer::metal2) return false;
-        for (const auto& t : p.terminals)
-            if (t.role != Role::strap || t.side != side) return false;
-        return true;
-    };
-    auto allowed = [&](const Part& p, SlotKind kind) {
-        if (kind == SlotKind::channel) return true;
-        return only(p, kind == SlotKind::nmos ? Channel::nmos : Channel::pmos);
-    };
 
     std::vector<Lane> lanes;
     for (int s = 0; !waiting.empty(); ++s) {
-        if (s == static_cast<int>(slots.size())) {
+        if (s == slots) {
             std::ostringstream out;
-            out << cell.file << ": the row holds " << slots.size() << " lanes, and these wires find none:";
-            for (const Part* p : waiting) out << " " << p->id();
+            out << cell.file << ": the row holds " << slots << " lanes, and these wires find none:";
+            for (const Part* p : waiting) out << " " << p->id() << " (columns " << p->span.first << " to " << p->span.last << ")";
+            out << "\nthe lanes given so far:";
+            for (const auto& lane : lanes)
+                out << "\n  lane " << lane.slot << " " << (lane.layer == WireLayer::metal1 ? "Metal1 " : "Metal2 ")
+                    << (lane.part ? lane.net + " (pmos side)" : lane.net) << ", columns " << lane.first << " to " << lane.last;
             throw LayoutError(out.str());
         }
         std::vector<const Part*> here;
@@ -394,25 +408,26 @@ std::vector<Lane> assign_lanes(const stick::Cell& cell, const std::vector<SlotKi
                 if (slot[low] + g->second > s) blocked = true;
             }
             if (ready) any_ready = true;
-            bool fits = ready && !blocked && allowed(*part, slots[s]);
+            Lane lane{part->net, part->part, part->layer, s, part->span.first, part->span.last};
+            bool room = ready && !blocked && fits(lane);
             for (const Part* other : here) {
-                if (!fits) break;
+                if (!room) break;
                 bool apart = part->span.last < other->span.first || other->span.last < part->span.first;
-                if (!apart) fits = false;
+                if (!apart && (!options.stacked || part->layer == other->layer)) room = false;
                 if (part->layer != other->layer) {
                     const Part& m1 = part->layer == WireLayer::metal1 ? *part : *other;
                     const Part& m2 = part->layer == WireLayer::metal1 ? *other : *part;
-                    if (terminal_in(m2, m1.span)) fits = false;
+                    if (terminal_in(m2, m1.span)) room = false;
 
                     // the Metal2 ends of a jog would meet a Metal2 lane that passes over it
                     for (const auto& t : m1.terminals)
-                        if (t.role == Role::jog && m2.span.first <= t.column && t.column <= m2.span.last) fits = false;
+                        if (t.role == Role::jog && m2.span.first <= t.column && t.column <= m2.span.last) room = false;
                 }
             }
-            if (fits) {
+            if (room) {
                 here.push_back(part);
                 slot[part->id()] = s;
-                lanes.push_back({part->net, part->part, part->layer, s, part->span.first, part->span.last});
+                lanes.push_back(lane);
             } else {
                 still.push_back(part);
             }
@@ -429,29 +444,35 @@ std::vector<Lane> assign_lanes(const stick::Cell& cell, const std::vector<SlotKi
 
 namespace {
 
+// a contact between gates of two widths takes the wider, so the diffusion steps at its column
 struct Piece {
     Channel side;
     int first;  // columns of its end contacts
     int last;
-    Coord width;
+    std::map<int, Coord> width;  // by column, gates and contacts alike
+    Coord widest = 0;
+    Coord narrowest = 0;
 };
 
 class Compactor {
 public:
-    Compactor(const stick::Cell& cell, const Rules& rules, const RowTemplate& row)
-        : cell_(cell), rules_(rules), row_(row), rb_(rules), nets_(nets_of(cell)), rails_(rails_of(cell)) {}
+    Compactor(const stick::Cell& cell, const Rules& rules, const RowTemplate& row, LaneOptions options)
+        : cell_(cell), rules_(rules), row_(row), rb_(rules), nets_(nets_of(cell)), rails_(rails_of(cell)), options_(options) {}
 
     Result run() {
         pieces();
         heights();
-        lanes_ = assign_lanes(cell_, slot_kind_);
+        lanes_ = assign_lanes(cell_, static_cast<int>(slot_y_.size()), [this](const Lane& lane) { return fits(lane); }, options_);
         for (const auto& lane : lanes_) lane_of_[{lane.net, lane.part}] = &lane;
         features();
+        actives();
+        bridges();
         graph();
         Result result;
         result.column_x = x_;
         result.lanes = lanes_;
         result.slot_y = slot_y_;
+        result.widest_path = widest_path_;
         result.layout = draw();
         return result;
     }
@@ -464,52 +485,82 @@ private:
     // continuous diffusion, from contact to contact
     void pieces() {
         for (Channel side : {Channel::nmos, Channel::pmos}) {
-            int start = -1;
-            int previous = -1;
-            Coord width = 0;
+            std::vector<int> held;
             for (int c = 0; c < static_cast<int>(cell_.columns.size()); ++c) {
                 const auto& e = element(c, side);
                 if (e.kind == Kind::none) continue;
                 if (e.kind == Kind::gap) {
-                    if (start >= 0) close(side, start, previous, width, e.where);
-                    start = -1;
+                    if (!held.empty()) close(side, held, e.where);
+                    held.clear();
                     continue;
                 }
-                if (start < 0) {
-                    if (e.kind != Kind::contact) throw LayoutError(e.where.str() + ": a diffusion piece starts with a contact");
-                    start = c;
-                    width = 0;
-                } else {
-                    const auto& p = element(previous, side);
+                if (held.empty() && e.kind != Kind::contact)
+                    throw LayoutError(e.where.str() + ": a diffusion piece starts with a contact");
+                if (!held.empty()) {
                     bool diffusion_here = e.kind != Kind::gate;
-                    bool diffusion_before = p.kind != Kind::gate;
-                    if (diffusion_here && diffusion_before)
-                        throw LayoutError(e.where.str() + ": two diffusion elements without a gate between them");
+                    bool diffusion_before = element(held.back(), side).kind != Kind::gate;
+                    if (diffusion_here == diffusion_before)
+                        throw LayoutError(e.where.str() + (diffusion_here ? ": two diffusion elements without a gate between them"
+                                                                          : ": two gates without diffusion between them"));
                 }
-                if (e.kind == Kind::gate) {
-                    const auto* d = cell_.device(e.device);
-                    if (width != 0 && d->width != width)
-                        throw LayoutError(e.where.str() + ": gate of " + e.device +
-                                          " is not as wide as the others of its diffusion piece; steps are not drawn");
-                    width = d->width;
-                }
-                previous = c;
+                held.push_back(c);
             }
-            if (start >= 0) close(side, start, previous, width, cell_.columns[previous].where);
+            if (!held.empty()) close(side, held, cell_.columns[held.back()].where);
         }
     }
 
-    void close(Channel side, int first, int last, Coord width, const stick::Where& where) {
-        if (element(last, side).kind != Kind::contact)
+    void close(Channel side, const std::vector<int>& held, const stick::Where& where) {
+        if (element(held.back(), side).kind != Kind::contact)
             throw LayoutError(where.str() + ": a diffusion piece ends with a contact");
-        if (width == 0) throw LayoutError(where.str() + ": a diffusion piece holds no gate");
-        pieces_.push_back({side, first, last, width});
+        if (held.size() < 3) throw LayoutError(where.str() + ": a diffusion piece holds no gate");
+        Piece piece{side, held.front(), held.back(), {}, 0, 0};
+        for (std::size_t k = 1; k < held.size(); k += 2) {
+            const auto& e = element(held[k], side);
+            const auto* d = cell_.device(e.device);
+            piece.width[held[k]] = d->width;
+            piece.widest = std::max(piece.widest, d->width);
+            piece.narrowest = piece.narrowest == 0 ? d->width : std::min(piece.narrowest, d->width);
+        }
+        for (std::size_t k = 0; k < held.size(); k += 2) {
+            Coord before = k > 0 ? piece.width[held[k - 1]] : 0;
+            Coord after = k + 1 < held.size() ? piece.width[held[k + 1]] : 0;
+            piece.width[held[k]] = std::max(before, after);
+        }
+        pieces_.push_back(piece);
     }
 
-    const Piece& piece_at(int c, Channel side) const {
+    const Piece* piece_at(int c, Channel side) const {
         for (const auto& p : pieces_)
-            if (p.side == side && p.first <= c && c <= p.last) return p;
-        throw LayoutError(column_text(cell_, c) + ": no diffusion piece here");
+            if (p.side == side && p.first <= c && c <= p.last) return &p;
+        return nullptr;
+    }
+
+    Coord width_at(int c, Channel side) const {
+        const Piece* p = piece_at(c, side);
+        if (!p || !p->width.count(c)) throw LayoutError(column_text(cell_, c) + ": no diffusion here");
+        return p->width.at(c);
+    }
+
+    // a gate long enough that a wider contact beside it stays clear of its poly contact in x
+    bool clears_steps(const stick::Device& d) const {
+        Coord clearance = std::max(rb_.cont_to_gate, rb_.poly_to_active + rb_.cont_in_active) - rb_.cont_in_active;
+        Coord reach = d.length / 2 + clearance;
+        return reach >= rb_.head() + rb_.poly_to_active && reach >= rb_.cont / 2 + rb_.poly_cont_to_active;
+    }
+
+    // the widest diffusion at this column and at its neighbours along the strip, which a poly contact must clear
+    Coord diffusion_near(int c, Channel side) const {
+        const Piece* p = piece_at(c, side);
+        Coord widest = 0;
+        if (p) {
+            auto it = p->width.lower_bound(c);
+            if (it != p->width.end()) {
+                widest = std::max(widest, it->second);
+                if (it->first == c && std::next(it) != p->width.end()) widest = std::max(widest, std::next(it)->second);
+            }
+            if (it != p->width.begin()) widest = std::max(widest, std::prev(it)->second);
+        }
+        return widest;
     }
 
     void heights() {
@@ -521,10 +572,13 @@ private:
                               row_.pmos_implant_top - rb_.implant_around_pmos, row_.well_tap_bottom - rb_.active_space,
                               row_.pmos_implant_top - rb_.implant_around_pmos_gate,
                               row_.vdd_rail_bottom - rb_.m1_space - rb_.m1_endcap + rb_.cont_in_active});
-        Coord widest_n = 0, widest_p = 0;
+        Coord widest_n = 0, widest_p = 0, narrowest_n = 0, narrowest_p = 0;
         for (const auto& p : pieces_) {
-            Coord& widest = p.side == Channel::nmos ? widest_n : widest_p;
-            widest = std::max(widest, p.width);
+            bool n = p.side == Channel::nmos;
+            Coord& widest = n ? widest_n : widest_p;
+            Coord& narrowest = n ? narrowest_n : narrowest_p;
+            widest = std::max(widest, p.widest);
+            narrowest = narrowest == 0 ? p.narrowest : std::min(narrowest, p.narrowest);
         }
         Coord nmos_limit = std::min({row_.nwell_bottom - rb_.well_to_nmos, row_.pmos_implant_bottom - rb_.implant_to_nmos,
                                      row_.pmos_implant_bottom - rb_.implant_to_nmos_gate});
@@ -537,34 +591,60 @@ private:
             throw LayoutError(cell_.file + ": pmos devices " + std::to_string(widest_p) + " nm wide don't fit in the well; " +
                               std::to_string(pmos_top_ - pmos_limit) + " nm do");
 
-        // the lowest lane clears the nmos straps and keeps poly contacts off the diffusion
+        // the channel over the narrowest devices sets the grid; fits() keeps each lane clear of the wider ones
         Coord half = rb_.lane_height() / 2;
-        Coord strap_top = nmos_bottom_ + contact_stack(widest_n).second + rb_.m1_endcap;
-        Coord lowest = std::max({strap_top + rb_.m1_space + half, nmos_bottom_ + widest_n + rb_.poly_cont_to_active + rb_.cont / 2,
-                                 nmos_bottom_ + widest_n + rb_.poly_to_active + rb_.head()});
-        Coord strap_bottom = pmos_top_ - widest_p + contact_stack(widest_p).first - rb_.m1_endcap;
-        Coord highest = std::min({strap_bottom - rb_.m1_space - half, pmos_top_ - widest_p - rb_.poly_cont_to_active - rb_.cont / 2,
-                                  pmos_top_ - widest_p - rb_.poly_to_active - rb_.head()});
+        Coord strap_top = nmos_bottom_ + contact_stack(narrowest_n).second + rb_.m1_endcap;
+        Coord lowest = std::max({strap_top + rb_.m1_space + half, nmos_bottom_ + narrowest_n + rb_.poly_cont_to_active + rb_.cont / 2,
+                                 nmos_bottom_ + narrowest_n + rb_.poly_to_active + rb_.head()});
+        Coord strap_bottom = pmos_top_ - narrowest_p + contact_stack(narrowest_p).first - rb_.m1_endcap;
+        Coord highest = std::min({strap_bottom - rb_.m1_space - half, pmos_top_ - narrowest_p - rb_.poly_cont_to_active - rb_.cont / 2,
+                                  pmos_top_ - narrowest_p - rb_.poly_to_active - rb_.head()});
         const Coord pitch = rb_.slot_pitch();
         int room = highest < lowest ? 0 : static_cast<int>((highest - lowest) / pitch) + 1;
         if (room == 0) throw LayoutError(cell_.file + ": the strips leave no channel between them");
 
-        // channel lanes centred between the strips, then Metal2 lanes over each strip while their vias clear the rails
+        // channel lanes centred between the strips, and more over each strip while their vias clear the rails
         Coord first = round_up(lowest + ((highest - lowest) - (room - 1) * pitch) / 2 - 4, 5);
         Coord floor = row_.vss_rail_top + rb_.m1_space + half;
         Coord ceiling = row_.vdd_rail_bottom - rb_.m1_space - half;
-        for (Coord y = first - pitch; y >= floor; y -= pitch) {
-            slot_y_.insert(slot_y_.begin(), y);
-            slot_kind_.insert(slot_kind_.begin(), SlotKind::nmos);
+        for (Coord y = first - pitch; y >= floor; y -= pitch) slot_y_.insert(slot_y_.begin(), y);
+        for (Coord y = first; y <= ceiling; y += pitch) slot_y_.push_back(y);
+    }
+
+    // a lane keeps its Metal1 clear of the contact stacks of other nets in every column that it crosses, and
+    // its poly contacts clear of the diffusion beside them
+    bool fits(const Lane& lane) const {
+        const Coord y = slot_y_.at(lane.slot);
+        const Coord half = rb_.lane_height() / 2;
+        const Coord head = std::max(rb_.head() + rb_.poly_to_active, rb_.cont / 2 + rb_.poly_cont_to_active);
+        const Net& net = nets_.at(lane.net);
+        std::map<int, bool> terminal;  // column -> holds a gate of this lane
+        for (const auto& t : net.terminals)
+            if (t.role == Role::jog || part_of(net, t) == lane.part) terminal[t.column] |= t.role == Role::gate;
+
+        for (int c = lane.first; c <= lane.last; ++c) {
+            bool metal = lane.layer == WireLayer::metal1 || terminal.count(c);
+            for (Channel side : {Channel::nmos, Channel::pmos}) {
+                bool n = side == Channel::nmos;
+                const auto& e = element(c, side);
+                if (metal && e.kind == Kind::contact && e.net != lane.net) {
+                    Coord width = width_at(c, side);
+                    auto [low, high] = contact_stack(width);
+                    Coord bottom = n ? nmos_bottom_ : pmos_top_ - width;
+                    if (n && y - half < bottom + high + rb_.m1_endcap + rb_.m1_space) return false;
+                    if (!n && y + half > bottom + low - rb_.m1_endcap - rb_.m1_space) return false;
+                }
+                if (terminal.count(c) && terminal.at(c)) {
+                    Coord width = diffusion_near(c, side);
+                    if (e.kind == Kind::gate && cell_.device(e.device)->gate == lane.net && clears_steps(*cell_.device(e.device)))
+                        width = width_at(c, side);
+                    if (width == 0) continue;
+                    if (n && y - head < nmos_bottom_ + width) return false;
+                    if (!n && y + head > pmos_top_ - width) return false;
+                }
+            }
         }
-        for (int s = 0; s < room; ++s) {
-            slot_y_.push_back(first + s * pitch);
-            slot_kind_.push_back(SlotKind::channel);
-        }
-        for (Coord y = first + room * pitch; y <= ceiling; y += pitch) {
-            slot_y_.push_back(y);
-            slot_kind_.push_back(SlotKind::pmos);
-        }
+        return true;
     }
 
     int part_for(const std::string& net, Channel side) const {
@@ -574,6 +654,19 @@ private:
     bool on_metal2(const std::string& net) const { return lane_of_.at({net, 0})->layer == WireLayer::metal2; }
 
     void add(int c, Feature f) { features_[c].push_back(std::move(f)); }
+
+    // the diffusion of each contact column, which poly from outside its piece keeps Gat_d from
+    void actives() {
+        active_.assign(cell_.columns.size(), {});
+        Coord half = rb_.cont / 2 + rb_.cont_in_active;
+        for (int c = 0; c < static_cast<int>(cell_.columns.size()); ++c)
+            for (Channel side : {Channel::nmos, Channel::pmos}) {
+                if (element(c, side).kind != Kind::contact) continue;
+                Coord width = width_at(c, side);
+                Coord bottom = side == Channel::nmos ? nmos_bottom_ : pmos_top_ - width;
+                active_[c].push_back({Layer::poly, "", half, half, bottom, bottom + width, "diffusion"});
+            }
+    }
 
     void features() {
         features_.assign(cell_.columns.size(), {});
@@ -618,10 +711,10 @@ private:
                 const auto& e = element(c, side);
                 bool n = side == Channel::nmos;
                 if (e.kind == Kind::contact) {
-                    const Piece& piece = piece_at(c, side);
-                    Coord bottom = n ? nmos_bottom_ : pmos_top_ - piece.width;
-                    auto [low, high] = contact_stack(piece.width);
-                    int count = contact_count(piece.width);
+                    Coord width = width_at(c, side);
+                    Coord bottom = n ? nmos_bottom_ : pmos_top_ - width;
+                    auto [low, high] = contact_stack(width);
+                    int count = contact_count(width);
                     Coord stack = high - low;
                     Coord first = bottom + low;
                     for (int k = 0; k < count; ++k) {
@@ -716,6 +809,43 @@ private:
 
     static bool facing(Coord b0, Coord t0, Coord b1, Coord t1, Coord space) { return b1 < t0 + space && b0 < t1 + space; }
 
+    // neighbouring pads of a Metal2 wire's net in its slot are joined on Metal1 where nothing else lies between
+    // them in that band, which saves the space that two separate pads would keep
+    void bridges() {
+        Coord half = rb_.lane_height() / 2;
+        for (const auto& lane : lanes_) {
+            if (lane.layer != WireLayer::metal2) continue;
+            Coord y = slot_y_[lane.slot];
+            std::vector<int> pads;
+            for (int c = lane.first; c <= lane.last; ++c)
+                for (const auto& f : features_[c])
+                    if (f.layer == Layer::metal1 && f.net == lane.net && f.bottom <= y - half && f.top >= y + half) {
+                        pads.push_back(c);
+                        break;
+                    }
+            for (std::size_t k = 0; k + 1 < pads.size(); ++k) {
+                int i = pads[k], j = pads[k + 1];
+                bool clear = true;
+                for (int c = i + 1; c < j && clear; ++c)
+                    for (const auto& f : features_[c])
+                        if (f.layer == Layer::metal1 && facing(y - half, y + half, f.bottom, f.top, rb_.m1_space)) clear = false;
+                for (const auto& other : lanes_)
+                    if (other.layer == WireLayer::metal1 && other.last >= i && other.first <= j &&
+                        facing(y - half, y + half, lane_band(other).y0, lane_band(other).y1, rb_.m1_space))
+                        clear = false;
+                if (clear) bridges_.push_back({lane.net, i, j, y - half, y + half});
+            }
+        }
+    }
+
+    bool bridged(const std::string& net, int i, int j, const Feature& a, const Feature& b) const {
+        for (const auto& bridge : bridges_)
+            if (bridge.net == net && bridge.first == i && bridge.last == j && a.bottom <= bridge.bottom && a.top >= bridge.top &&
+                b.bottom <= bridge.bottom && b.top >= bridge.top)
+                return true;
+        return false;
+    }
+
     void graph() {
         const int columns = static_cast<int>(cell_.columns.size());
         std::vector<int> v(columns);
@@ -742,7 +872,7 @@ private:
                     graph_.arc(v[piece_end], v[c], 2 * end + rb_.active_space, "Act_b between diffusion pieces");
                     piece_end = -1;
                 }
-                if (previous >= 0) graph_.arc(v[previous], v[c], strip_gap(element(previous, side), e), "diffusion strip");
+                if (previous >= 0) graph_.arc(v[previous], v[c], strip_gap(previous, c, side), "diffusion strip");
                 previous = c;
             }
         }
@@ -756,10 +886,30 @@ private:
 
                         // pads of one net in one lane merge into it
                         if (a.net == b.net && in_lane(a, i, j) && in_lane(b, i, j)) continue;
+                        if (a.net == b.net && a.layer == Layer::metal1 && bridged(a.net, i, j, a, b)) continue;
                         Coord space = rb_.space(a.layer);
                         if (!facing(a.bottom, a.top, b.bottom, b.top, space)) continue;
                         graph_.arc(v[i], v[j], a.right + space + b.left, a.what + " to " + b.what);
                     }
+
+        // poly from outside a piece keeps off its diffusion
+        for (int i = 0; i < columns; ++i)
+            for (int j = 0; j < columns; ++j) {
+                if (i == j) continue;
+                for (const auto& d : active_[i]) {
+                    Channel side = d.bottom < (nmos_bottom_ + pmos_top_) / 2 ? Channel::nmos : Channel::pmos;
+                    const Piece* piece = piece_at(i, side);
+                    if (piece && piece->first <= j && j <= piece->last) continue;
+                    for (const auto& f : features_[j]) {
+                        if (f.layer != Layer::poly && f.layer != Layer::cont) continue;
+                        if (f.layer == Layer::cont && f.what.rfind("gate contact", 0) != 0) continue;
+                        Coord space = f.layer == Layer::poly ? rb_.poly_to_active : rb_.poly_cont_to_active;
+                        if (!facing(d.bottom, d.top, f.bottom, f.top, space)) continue;
+                        if (i < j) graph_.arc(v[i], v[j], d.right + space + f.left, "diffusion to " + f.what);
+                        else graph_.arc(v[j], v[i], f.right + space + d.left, f.what + " to diffusion");
+                    }
+                }
+            }
 
         // lanes against shapes and other lanes
         for (const auto& lane : lanes_) {
@@ -873,18 +1023,38 @@ private:
                 throw LayoutError(cell_.file + ": pin " + name + " could not be put on a Metal2 track");
 
         width_ = round_up(x_[right], rules_.row().site_width);
+        widest_path_ = graph_.tight_path(x_, right);
         std::vector<Coord> x(columns);
         for (int c = 0; c < columns; ++c) x[c] = x_[v[c]];
         x_ = x;
     }
 
-    Coord strip_gap(const stick::Element& a, const stick::Element& b) const {
-        const stick::Element& gate = a.kind == Kind::gate ? a : b;
-        const stick::Element& other = a.kind == Kind::gate ? b : a;
+    Coord strip_gap(int left, int right, Channel side) const {
+        const stick::Element& a = element(left, side);
+        const stick::Element& b = element(right, side);
+        bool gate_first = a.kind == Kind::gate;
+        const stick::Element& gate = gate_first ? a : b;
+        const stick::Element& other = gate_first ? b : a;
         Coord length = cell_.device(gate.device)->length;
-        Coord side = a.kind == Kind::gate ? length - length / 2 : length / 2;
-        if (other.kind == Kind::contact) return rb_.cont / 2 + rb_.cont_to_gate + side;
-        return side + half_up(rb_.poly_space);
+        Coord half = gate_first ? length - length / 2 : length / 2;
+        Coord gate_width = width_at(gate_first ? left : right, side);
+
+        // shared diffusion without a contact steps at its own column: Gat_d from the narrow gate's poly, and Act_c
+        // of source or drain left beside the wide gate
+        if (other.kind != Kind::contact) {
+            const Piece* piece = piece_at(left, side);
+            auto at = piece->width.find(gate_first ? right : left);
+            auto beyond = gate_first ? std::next(at) : std::prev(at);
+            Coord far_width = beyond->second;
+            if (far_width == gate_width) return half + half_up(rb_.poly_space);
+            return half + std::max(half_up(rb_.poly_space), gate_width < far_width ? rb_.poly_to_active : rb_.active_extension);
+        }
+
+        // where the contact's diffusion is wider than the gate, the step keeps Gat_d from the gate's poly
+        Coord clearance = rb_.cont_to_gate;
+        if (width_at(gate_first ? right : left, side) > gate_width)
+            clearance = std::max(clearance, rb_.poly_to_active + rb_.cont_in_active);
+        return rb_.cont / 2 + clearance + half;
     }
 
     CellLayout draw() {
@@ -926,8 +1096,17 @@ private:
         // diffusion and gates
         const Coord end = rb_.cont / 2 + rb_.cont_in_active;
         for (const auto& p : pieces_) {
-            Coord bottom = p.side == Channel::nmos ? nmos_bottom_ : pmos_top_ - p.width;
-            box("Activ.drawing", x_[p.first] - end, bottom, x_[p.last] + end, bottom + p.width);
+            auto diffusion = [&](Coord x0, Coord x1, Coord width) {
+                Coord bottom = p.side == Channel::nmos ? nmos_bottom_ : pmos_top_ - width;
+                box("Activ.drawing", x0, bottom, x1, bottom + width);
+            };
+            for (auto it = p.width.begin(); it != p.width.end(); ++it) {
+                auto next = std::next(it);
+                if (element(it->first, p.side).kind == Kind::contact) diffusion(x_[it->first] - end, x_[it->first] + end, it->second);
+                if (next == p.width.end()) continue;
+                bool gate_here = element(it->first, p.side).kind == Kind::gate;
+                diffusion(x_[it->first], x_[next->first], gate_here ? it->second : next->second);
+            }
         }
 
         // column shapes
@@ -943,6 +1122,9 @@ private:
             shape(lane.layer == WireLayer::metal1 ? Layer::metal1 : Layer::metal2, lane.net, r.x0, r.y0, r.x1, r.y1);
             if (lane.part == 0) lane_rect[lane.net] = r;
         }
+
+        for (const auto& bridge : bridges_)
+            shape(Layer::metal1, bridge.net, x_[bridge.first], bridge.bottom, x_[bridge.last], bridge.top);
 
         shorts(by_net);
         areas(by_net);
@@ -1034,17 +1216,48 @@ private:
     std::vector<Piece> pieces_;
     Coord nmos_bottom_ = 0, pmos_top_ = 0;
     std::vector<Coord> slot_y_;
-    std::vector<SlotKind> slot_kind_;
     std::vector<std::vector<Feature>> features_;
+    std::vector<std::vector<Feature>> active_;
+    struct Bridge {
+        std::string net;
+        int first, last;
+        Coord bottom, top;
+    };
+    std::vector<Bridge> bridges_;
+    LaneOptions options_;
     ConstraintGraph graph_;
     std::vector<Coord> x_;
+    std::vector<std::string> widest_path_;
     Coord width_ = 0;
 };
 
 }  // namespace
 
+// lanes of both metals stacked in one slot leave more room, and the longest wires first can use them better,
+// but the greedy choice can also cost width, so every way is drawn and the narrowest kept
 Result compact(const stick::Cell& cell, const Rules& rules, const RowTemplate& row) {
-    return Compactor(cell, rules, row).run();
+    std::optional<Result> best;
+    std::vector<std::string> failures;
+    for (bool longest_first : {false, true})
+        for (bool stacked : {false, true}) {
+            try {
+                Result result = Compactor(cell, rules, row, {stacked, longest_first}).run();
+                if (!best || result.layout.width < best->layout.width) best = std::move(result);
+            } catch (const std::runtime_error& error) {
+                if (!dynamic_cast<const LayoutError*>(&error) && !dynamic_cast<const CycleError*>(&error)) throw;
+                std::string way = std::string(stacked ? "lanes of both metals stacked" : "one metal a lane") +
+                                  (longest_first ? ", longest wires first" : ", leftmost wires first");
+                failures.push_back(way + ": " + error.what());
+            }
+        }
+    if (best) return std::move(*best);
+    std::string message = failures.front().substr(failures.front().find(": ") + 2);
+    bool same = true;
+    for (const auto& f : failures) same = same && f.substr(f.find(": ") + 2) == message;
+    if (same) throw LayoutError(message);
+    message.clear();
+    for (const auto& f : failures) message += (message.empty() ? "" : "\n") + f;
+    throw LayoutError(message);
 }
 
 }  // namespace weftpad::compact

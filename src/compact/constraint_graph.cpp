@@ -86,4 +86,35 @@ std::vector<Coord> ConstraintGraph::solve() const {
     return position;
 }
 
+std::vector<std::string> ConstraintGraph::tight_path(const std::vector<Coord>& position, int to) const {
+    std::vector<std::string> path;
+    std::vector<bool> seen(names_.size(), false);
+    while (to != origin() && !seen[to]) {
+        seen[to] = true;
+
+        // the arc with the least slack, where arcs from the origin count only when nothing else leads here;
+        // the slack is what rounding onto a track added
+        const Arc* best = nullptr;
+        Coord least = 0;
+        for (const auto& a : arcs_) {
+            if (a.to != to) continue;
+            Coord slack = position[to] - position[a.from] - a.gap;
+            if (a.gap < 0 || seen[a.from]) continue;
+            bool better = !best || (best->from == origin() && a.from != origin()) ||
+                          ((best->from == origin()) == (a.from == origin()) && slack < least);
+            if (better) {
+                best = &a;
+                least = slack;
+            }
+        }
+        if (!best) break;
+        std::ostringstream line;
+        line << names_[best->from] << " -> " << names_[to] << " " << best->gap << " nm (" << best->reason << ")";
+        if (least > 0) line << ", " << least << " nm more";
+        path.insert(path.begin(), line.str());
+        to = best->from;
+    }
+    return path;
+}
+
 }  // namespace weftpad::compact

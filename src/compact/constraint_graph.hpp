@@ -26,6 +26,9 @@ public:
 
     std::vector<Coord> solve() const;
 
+    // the arcs of least slack that lead from the origin to this position
+    std::vector<std::string> tight_path(const std::vector<Coord>& position, int to) const;
+
     int origin() const { return 0; }
     std::size_t size() const { return names_.size(); }
     const std::string& name(int vertex) const { return names_.at(vertex); }
