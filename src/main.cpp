@@ -6,6 +6,7 @@
 #include <vector>
 
 #include "compact/compact.hpp"
+#include "count/count.hpp"
 #include "gds/gds.hpp"
 #include "lef/lef.hpp"
 #include "rules/rules.hpp"
@@ -16,7 +17,8 @@ namespace {
 using namespace weftpad;
 
 int usage() {
-    std::cerr << "usage: weftpad cell --kit DIR --template FILE --stick FILE --gds FILE --lef FILE [--manifest FILE] [--report]\n";
+    std::cerr << "usage: weftpad cell --kit DIR --template FILE --stick FILE --gds FILE --lef FILE [--manifest FILE] [--report]\n"
+                 "       weftpad count --schematic FILE [--extracted FILE] [--schematic FILE [--extracted FILE] ...]\n";
     return 2;
 }
 
@@ -76,6 +78,32 @@ int cell_command(const std::vector<std::string>& args) {
     return 0;
 }
 
+std::string counted(int number, const std::string& noun) {
+    return std::to_string(number) + " " + noun + (number == 1 ? "" : "s");
+}
+
+// every file is read before anything is printed, so a netlist that cannot be read leaves no partial table
+int count_command(const std::vector<std::string>& args) {
+    std::vector<std::pair<std::string, std::string>> files;
+    for (std::size_t i = 0; i < args.size(); i += 2) {
+        if ((args[i] != "--schematic" && args[i] != "--extracted") || i + 1 >= args.size()) return usage();
+        files.push_back({args[i].substr(2), args[i + 1]});
+    }
+    if (files.empty()) return usage();
+
+    std::vector<std::pair<std::string, count::Netlist>> netlists;
+    for (const auto& [kind, file] : files) netlists.push_back({kind, count::parse_file(file)});
+
+    for (const auto& [kind, netlist] : netlists)
+        for (const auto& cell : netlist.subcircuits) {
+            auto counts = count::count(cell);
+            std::cout << cell.name << " " << kind << ": " << counted(counts.written, "device") << ", " << counts.merged
+                      << " after merging fingers, " << counted(counts.keepers, "keeper") << ", "
+                      << counts.without_keepers() << " without keepers\n";
+        }
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -85,6 +113,7 @@ int main(int argc, char** argv) {
     args.erase(args.begin());
     try {
         if (command == "cell") return cell_command(args);
+        if (command == "count") return count_command(args);
     } catch (const std::exception& error) {
         std::cerr << "weftpad " << command << ": " << error.what() << "\n";
         return 1;

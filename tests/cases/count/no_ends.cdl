@@ -1,0 +1,10 @@
+* the first subcircuit is never closed
+.SUBCKT open_inverter A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN Y A VSS VSS sg13_lv_nmos w=0.35u l=0.13u
+MP Y A VDD VDD sg13_lv_pmos w=0.35u l=0.13u
+
+.SUBCKT closed_inverter A Y VDD VSS
+MN Y A VSS VSS sg13_lv_nmos w=0.35u l=0.13u
+MP Y A VDD VDD sg13_lv_pmos w=0.35u l=0.13u
+.ENDS

@@ -1,0 +1,3 @@
+* wiring capacitance only, and no .SUBCKT
+.GLOBAL VDD VSS
+C1 A VSS 1f

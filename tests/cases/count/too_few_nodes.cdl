@@ -1,0 +1,5 @@
+.SUBCKT too_few_nodes A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN Y A VSS VSS sg13_lv_nmos w=0.35u l=0.13u
+MP Y A VDD sg13_lv_pmos w=0.35u l=0.13u
+.ENDS

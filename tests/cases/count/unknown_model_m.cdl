@@ -1,0 +1,6 @@
+.SUBCKT unknown_model_m A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN Y A VSS VSS sg13_lv_nmos w=0.35u l=0.13u
+MP Y A VDD VDD
++ sg13_lv_pfet w=0.35u l=0.13u
+.ENDS

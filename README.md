@@ -68,6 +68,38 @@ weftpad cell --kit $PDK_ROOT/ihp-sg13g2 --template build/tech/row_template.txt \
 
 The row template holds the heights of the wells, implants, taps and rails of the kit's row cells, in um, one figure a line. `scripts/row_template.py` takes each as the most common value over the kit's cells, fillers and decaps aside, and fails if a figure is found in fewer than half of them. The file is generated and is not edited by hand.
 
+## Counting devices
+
+The letter that the library follows gives the device count of each gate without its keepers. `weftpad count` gives the same figure for a cell's schematic and for its extracted netlist, so that both can be set beside the letter's. The extracted netlist is written by `signoff extract signoff/weftpad.toml CELL`.
+
+```
+weftpad count --schematic cells/CELL/CELL.cdl --extracted build/extracted/CELL.spice
+```
+
+| option | meaning |
+|---|---|
+| --schematic | a netlist whose lines are labelled schematic |
+| --extracted | a netlist whose lines are labelled extracted |
+
+Either option may be repeated for further cells. The tool prints one line for each subcircuit of each netlist, in the order of the options, such as this line for the sum gate.
+
+```
+wp_dxor2_1 schematic: 16 devices, 15 after merging fingers, 2 keepers, 13 without keepers
+```
+
+| figure | meaning |
+|---|---|
+| devices | the transistors as written, one for each M or X line of a MOS model |
+| after merging fingers | the transistors left when those in parallel count once |
+| keepers | the keepers among the merged transistors |
+| without keepers | the merged transistors less the keepers |
+
+Transistors are in parallel when they have the same pair of source and drain nets, in either order, and the same gate, bulk and model. Their sizes and the parameters m and ng are not read. The schematic of the sum gate draws its foot as two fingers, which is why its merged figure is one less than the written one.
+
+A keeper is recognised by its connections, not by its name. It is a pmos from a supply net to the input of a static inverter, gated by that inverter's output, where the static inverter is an nmos and a pmos with a common gate and a common drain whose sources lie on two different supply nets. The keeper's supply must be that of the inverter's pmos. The supply nets are the ports of direction B in the `*.PININFO` line, or VDD and VSS when there is none. Net and model names are compared without regard to case. Two static inverters that drive each other's inputs, as in a latch, also match this pattern, so each of their pmos devices would be counted as a keeper.
+
+The count is a report and never a check. The tool exits with 0 whatever the figures are, with 1 when a netlist cannot be read, and with 2 when the options are wrong. A netlist cannot be read when the file is missing, when a transistor line has other than four nodes, when an M or X line names a model other than sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos and sg13_hv_pmos, when a subcircuit has no `.ENDS`, or when the file has no subcircuit. The message names the file and the line. Only flat netlists are read. An X line that instantiates a subcircuit of the same file is refused rather than expanded, so a hierarchical schematic has to be flattened first. Continuation lines that begin with `+` are joined to the line before them, and comment lines may sit between the two. A word that begins with `$` or `;` starts a comment to the end of the line. Lines of other elements and other dot statements, among them the wiring capacitors of an extraction and `.INCLUDE`, are skipped.
+
 ## Sign-off
 
 Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason. `make check` accepts OPEN so that the work in progress can be tested, but OPEN is not a sign-off. Any other verdict, PARTIAL included, fails `make check`.
