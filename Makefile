@@ -6,7 +6,7 @@ $(error PYTHON_EXE is not set: it must name the Python that has KLayout's klayou
 endif
 
 NPROC ?= $(shell nproc)
-CELLS := wp_dxor2_1
+CELLS := wp_gpn_1 wp_cla4_1 wp_dxor2_1
 
 KIT := $(PDK_ROOT)/ihp-sg13g2
 KIT_GDS := $(KIT)/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds

@@ -499,9 +499,8 @@ private:
                 if (!held.empty()) {
                     bool diffusion_here = e.kind != Kind::gate;
                     bool diffusion_before = element(held.back(), side).kind != Kind::gate;
-                    if (diffusion_here == diffusion_before)
-                        throw LayoutError(e.where.str() + (diffusion_here ? ": two diffusion elements without a gate between them"
-                                                                          : ": two gates without diffusion between them"));
+                    if (diffusion_here && diffusion_before)
+                        throw LayoutError(e.where.str() + ": two diffusion elements without a gate between them");
                 }
                 held.push_back(c);
             }
