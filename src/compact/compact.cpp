@@ -379,6 +379,21 @@ std::vector<Lane> assign_lanes(const stick::Cell& cell, int slots, const SlotTes
         return false;
     };
 
+    // whether two wires can lie in one slot
+    auto share = [&](const Part& a, const Part& b) {
+        bool apart = a.span.last < b.span.first || b.span.last < a.span.first;
+        if (!apart && (!options.stacked || a.layer == b.layer)) return false;
+        if (a.layer != b.layer) {
+            const Part& m1 = a.layer == WireLayer::metal1 ? a : b;
+            const Part& m2 = a.layer == WireLayer::metal1 ? b : a;
+            if (terminal_in(m2, m1.span)) return false;
+
+            // the Metal2 ends of a jog would meet a Metal2 lane that passes over it
+            for (const auto& t : m1.terminals)
+                if (t.role == Role::jog && m2.span.first <= t.column && t.column <= m2.span.last) return false;
+        }
+        return true;
+    };
 
     std::vector<Lane> lanes;
     for (int s = 0; !waiting.empty(); ++s) {
@@ -410,20 +425,8 @@ std::vector<Lane> assign_lanes(const stick::Cell& cell, int slots, const SlotTes
             if (ready) any_ready = true;
             Lane lane{part->net, part->part, part->layer, s, part->span.first, part->span.last};
             bool room = ready && !blocked && fits(lane);
-            for (const Part* other : here) {
-                if (!room) break;
-                bool apart = part->span.last < other->span.first || other->span.last < part->span.first;
-                if (!apart && (!options.stacked || part->layer == other->layer)) room = false;
-                if (part->layer != other->layer) {
-                    const Part& m1 = part->layer == WireLayer::metal1 ? *part : *other;
-                    const Part& m2 = part->layer == WireLayer::metal1 ? *other : *part;
-                    if (terminal_in(m2, m1.span)) room = false;
-
-                    // the Metal2 ends of a jog would meet a Metal2 lane that passes over it
-                    for (const auto& t : m1.terminals)
-                        if (t.role == Role::jog && m2.span.first <= t.column && t.column <= m2.span.last) room = false;
-                }
-            }
+            for (const Part* other : here)
+                if (room && !share(*part, *other)) room = false;
             if (room) {
                 here.push_back(part);
                 slot[part->id()] = s;
@@ -692,10 +695,13 @@ private:
                 Coord y = lane_y(net);
                 Coord pad = rb_.pad_half(true);
 
-                // a pin on a Metal2 wire is a Metal1 pad of the least area under a via
+                // a pin on a Metal2 wire is a Metal1 pad of the least area under a via, and so is a pin that
+                // nothing else in the cell reaches
                 if (on_metal2(net)) {
                     pad = least_pad();
                     add(c, {Layer::via1, net, half_via, half_via, y - half_via, y + half_via, "via " + net});
+                } else if (nets_.at(net).terminals.size() == 1) {
+                    pad = least_pad();
                 }
                 add(c, {Layer::metal1, net, pad, pad, y - half_lane, y + half_lane, "pin " + net});
                 continue;
@@ -1232,23 +1238,23 @@ private:
 
 }  // namespace
 
-// lanes of both metals stacked in one slot leave more room, and the longest wires first can use them better,
-// but the greedy choice can also cost width, so every way is drawn and the narrowest kept
+// lanes of both metals stacked in one slot leave more room, and the longest wires first can place some that the
+// leftmost first leave over, but each can also cost width; every way is drawn and the narrowest kept
 Result compact(const stick::Cell& cell, const Rules& rules, const RowTemplate& row) {
+    const std::vector<LaneOptions> ways = {{false, false}, {true, false}, {false, true}, {true, true}};
     std::optional<Result> best;
     std::vector<std::string> failures;
-    for (bool longest_first : {false, true})
-        for (bool stacked : {false, true}) {
-            try {
-                Result result = Compactor(cell, rules, row, {stacked, longest_first}).run();
-                if (!best || result.layout.width < best->layout.width) best = std::move(result);
-            } catch (const std::runtime_error& error) {
-                if (!dynamic_cast<const LayoutError*>(&error) && !dynamic_cast<const CycleError*>(&error)) throw;
-                std::string way = std::string(stacked ? "lanes of both metals stacked" : "one metal a lane") +
-                                  (longest_first ? ", longest wires first" : ", leftmost wires first");
-                failures.push_back(way + ": " + error.what());
-            }
+    for (const auto& way : ways) {
+        try {
+            Result result = Compactor(cell, rules, row, way).run();
+            if (!best || result.layout.width < best->layout.width) best = std::move(result);
+        } catch (const std::runtime_error& error) {
+            if (!dynamic_cast<const LayoutError*>(&error) && !dynamic_cast<const CycleError*>(&error)) throw;
+            std::string name = way.longest_first ? "longest wires first" : "leftmost wires first";
+            name += way.stacked ? ", lanes of both metals stacked" : ", one metal a lane";
+            failures.push_back(name + ": " + error.what());
         }
+    }
     if (best) return std::move(*best);
     std::string message = failures.front().substr(failures.front().find(": ") + 2);
     bool same = true;
