@@ -80,6 +80,7 @@ Rows of `signoff/pending` whose key begins with `plan:` are the project's own. T
 |---|---|
 | doc/cells.md | the cell reference: function, pins, devices and layout of each row cell |
 | doc/stick_format.md | the stick format that describes a cell's topology |
+| doc/benches.md | the project's own SPICE benches and the scripts that judge their runs |
 | doc/design_review.rst | the project's review table, with the coverage of each finding |
 
 ## Repository
