@@ -42,6 +42,10 @@ check: all
 	$(TIMED) ctest ctest --test-dir $(CMAKE_DIR) --output-on-failure
 	$(TIMED) readback $(PYTHON_EXE) tests/readback/gds_readback.py \
 		$(foreach cell,$(CELLS),--pair build/gds/$(cell).gds build/gds/$(cell).manifest)
+	$(TIMED) extract signoff extract signoff/weftpad.toml $(CELLS)
+	$(TIMED) count $(WEFTPAD) count \
+		$(foreach cell,$(CELLS),--schematic cells/$(cell)/$(cell).cdl --extracted build/extracted/$(cell).spice)
 	$(TIMED) signoff scripts/signed_off signoff/weftpad.toml
+	$(TIMED) bench_times scripts/bench_times build/signoff/weftpad/spec
 
 FORCE:

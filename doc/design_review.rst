@@ -12,16 +12,16 @@ The plan of weftpad was reviewed once before design work began, and the review a
      - Coverage in this project
    * - 1
      - Mismatch samples on the slice bench would overrun the CI time limit.
-     - Not covered yet. The slice bench and the carry gate's mismatch bench are not written, so there is no bench run time to measure.
+     - Covered for the cell benches. The mismatch samples run on the carry gate alone, 30 samples at the typical corner over its 162 codes in the row ``onerail_cla4``, and the carry gate's planted faults name the cell row ``onerail_cells``. ``make check`` prints the ngspice time of every bench run after sign-off. The slice bench, which is to run at the two corners without samples, is not written yet.
    * - 2
      - The time budget held only on eight cores and had no row for the die.
-     - Partly covered. ``make check`` and ``.ci/run`` print the wall time of each step and the total, but only the tool, the row template and the sum gate's layout flow exist to be timed. The die flow, whose cost the finding concerns, is not built.
+     - Partly covered. ``make check`` and ``.ci/run`` print the wall time of each step and the total, and the ngspice time of each bench run, but only the tool, the row template, the three row cells and their benches exist to be timed. The die flow, whose cost the finding concerns, is not built.
    * - 3
      - Characterising the carry gate one point per run would take thousands of runs.
      - Not covered yet. The characteriser, which is to print its run count for each cell, is not written.
    * - 4
      - An operand launched on the precharge edge can race the clock into the gates.
-     - Not covered yet. The generator gate and its Liberty setup and hold constraints are not built, and neither is the routed block that OpenSTA would check.
+     - Not covered yet. The generator gate is drawn, but its Liberty setup and hold constraints are not characterised, and the routed block that OpenSTA would check is not built.
    * - 5
      - Shifting the scan chain while the clock is high breaks the monotonic inputs.
      - Not covered yet. The capture latch and the die's scan test in Icarus are not built.
@@ -33,7 +33,7 @@ The plan of weftpad was reviewed once before design work began, and the review a
      - Not covered yet. The supply pad and its power-up and discharge benches are not built.
    * - 8
      - The length bound of a pair could not hold for a pair that turns back into its own row.
-     - Partly covered. The compactor puts the Metal1 pins of each pair of a cell on adjacent Metal2 tracks, true rail first, and the CTest case ``pairs_sit_on_adjacent_tracks_true_rail_first`` holds the sum gate to it. The pair router and the pair length check are not built.
+     - Partly covered. The compactor puts the Metal1 pins of each pair of a cell on adjacent Metal2 tracks, true rail first, and the CTest cases ``pairs_sit_on_adjacent_tracks_true_rail_first`` and ``every_cell_keeps_its_pairs_on_adjacent_tracks`` hold the three row cells to it. The pair router and the pair length check are not built.
    * - 9
      - The routed block would lose the clock buffer and leave the reference gate unused.
      - Not covered yet. The demo block and its flow configuration are not set up, so the routed check of sign-off is pending.

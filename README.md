@@ -8,9 +8,9 @@ The layouts are not drawn by hand. Each cell is described by a stick file that g
 
 | cell | purpose | state |
 |---|---|---|
-| wp_gpn_1 | generate, kill and propagate terms of one operand bit | planned |
-| wp_cla4_1 | carries C1 to C4 and their complements for four bits | planned |
-| wp_dxor2_1 | sum bit, the exclusive OR of a propagate and a carry pair | drawn, drawn checks pass |
+| wp_gpn_1 | generate, kill and propagate terms of one operand bit | drawn, drawn checks and one-rail bench pass |
+| wp_cla4_1 | carries C1 to C4 and their complements for four bits | drawn, drawn checks, one-rail bench and mismatch bench pass |
+| wp_dxor2_1 | sum bit, the exclusive OR of a propagate and a carry pair | drawn, drawn checks and one-rail bench pass |
 | wp_drlatch_1 | capture latch that holds a dual-rail result through precharge | planned |
 | wp_pckbuf_4 | precharge clock buffer for one eight-bit adder | planned |
 | wp_cla4ref_1 | conventional reference carry gate with the same pins, for comparison | planned |
@@ -29,7 +29,7 @@ make
 make check
 ```
 
-`make` configures and builds the `weftpad` tool with CMake in `build/cmake`, derives the row template `build/tech/row_template.txt` from the kit's sg13g2_stdcell GDS, and draws every cell of the library into `build/gds` and `build/lef`. `make check` first does all that `make` does. It then runs the unit tests through CTest, reads every cell's GDS back with KLayout and compares it with the manifest that the tool wrote beside it, and finally runs `signoff run signoff/weftpad.toml`. Both commands print the wall time of each step.
+`make` configures and builds the `weftpad` tool with CMake in `build/cmake`, derives the row template `build/tech/row_template.txt` from the kit's sg13g2_stdcell GDS, and draws every cell of the library into `build/gds` and `build/lef`. `make check` first does all that `make` does. It then runs the unit tests through CTest, reads every cell's GDS back with KLayout and compares it with the manifest that the tool wrote beside it, extracts every cell with `signoff extract` and prints its device counts, and runs `signoff run signoff/weftpad.toml`. Last it prints the ngspice time of each run of the project's benches, which the bench's own counter wrote during sign-off. Both commands print the wall time of each step.
 
 The environment must provide two variables. `PDK_ROOT` names the folder that holds the kit `ihp-sg13g2`, and `PYTHON_EXE` names a Python that has KLayout's `klayout` module. The Makefile stops at once if either is unset. `NPROC` sets the number of compile jobs and defaults to the number of cores.
 

@@ -39,7 +39,7 @@ The supply is read from `SIGNOFF_VDD`. Column names are compared without case, a
 | violations | groups not left with exactly one rail high, over all phases and gates |
 | seconds | ngspice's total analysis time of the run |
 
-Sign-off judges `violations` against the rows onerail_cells and onerail_cla4 of the specification. It records `seconds` only in the run's `post.log` and in the output of `signoff sim`.
+Sign-off judges `violations` against the rows onerail_cells and onerail_cla4 of the specification. It records `seconds` only in the run's `post.log` and in the output of `signoff sim`. After sign-off, `make check` runs `scripts/bench_times`, which reads those logs and prints the time of each run at each corner, and for each bench the number of runs, their sum and the longest, so that the mismatch samples show as one line. It fails when a run's log holds no time.
 
 ### Failures
 

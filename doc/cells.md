@@ -2,6 +2,72 @@
 
 The row cells of weftpad are 3.78 um high and a whole number of 0.48 um sites wide, with VDD and VSS on Metal1 along the top and bottom edges and their taps underneath, so that they abut sg13g2_stdcell in either flip. Every signal pin is a Metal1 shape under a Metal2 track of its own, and the two rails of a dual-rail pair lie on adjacent tracks with the true rail first. All transistors are sg13_lv_nmos and sg13_lv_pmos for 1.2 V.
 
+## wp_gpn_1
+
+The generator gate forms the terms of one operand bit in footed DCVS logic with four precharged nodes. DG falls for A and B, DN for A_N and B_N, DP for A and B_N or A_N and B, and DPN for A and B or A_N and B_N, and an inverter on each node gives G, N, P and P_N. The two lower devices, on B and B_N, are shared by all four trees. The A devices above them reach each node through the internal nodes gmid and nmid, so no node can discharge through another. G, N and P are one-hot while CLK is high, and P and P_N form a pair. N is the kill term A_N and B_N. The letter's printed A_N or B_N would make the carry gate's complement rail wrong at A=1, B=0, C=1.
+
+| pin | direction | meaning |
+|---|---|---|
+| CLK | input | precharge while low, evaluate while high |
+| A, A_N | input | operand bit, from a static flip-flop's Q and Q_N |
+| B, B_N | input | operand bit, from a static flip-flop's Q and Q_N |
+| G | output | generate, A and B |
+| N | output | kill, A_N and B_N |
+| P, P_N | output | propagate pair, A xor B and its complement |
+| VDD, VSS | supply | |
+
+The port order of the schematic and the LEF is CLK, A, A_N, B, B_N, G, N, P, P_N, VDD, VSS.
+
+| device | function | W/L (um) |
+|---|---|---|
+| MF | foot, drawn as two fingers of 0.35 | 0.70/0.13 |
+| MB, MBN | lower devices shared by all four trees | 0.50/0.13 |
+| MA1, MA2, MA3 | A devices to DG, DPN and DP | 0.42/0.13 |
+| MAN1, MAN2, MAN3 | A_N devices to DN, DPN and DP | 0.42/0.13 |
+| MPG, MPN, MPP, MPPN | precharge | 0.30/0.13 |
+| MKG, MKN, MKP, MKPN | keepers, gated by the node's own output | 0.30/0.65 |
+| MING ... MINPN | output inverters, nmos | 0.35/0.13 |
+| MIPG ... MIPPN | output inverters, pmos | 0.60/0.13 |
+
+Unlike the other row cells, the generator gate's inputs come from static flip-flops and can still be high when precharge begins, which is why the foot stays. The operands may change only while CLK is low, and the cell's Liberty is to carry a setup constraint to CLK rising and a hold constraint after CLK falling on A, A_N, B and B_N.
+
+### Layout
+
+The tree is one diffusion path from DG to DN through every nmos device of the trees, broken at DP so that the inverters of P and P_N sit in the middle of the cell. The foot's two fingers share one VSS contact in that path. DP and DPN cross the columns that join DG and DN to their pmos contacts, so they run on Metal2 with A, A_N, CLK, gmid and nmid. The cell is 18.24 um wide, 38 sites.
+
+## wp_cla4_1
+
+The carry gate builds all four carries of a four-bit slice and their complements in one multi-output DCVS gate, after the letter's eqns. 3 and 8. The true tree is a chain of four precharged nodes X1 to X4. Node X(i) falls through G(i) to the foot, or through P(i) to X(i-1), and the chain's internal node X0 reaches the foot through C0. The complement tree is the same with Y1 to Y4, N(i) and C0_N. An inverter on each node gives C(i) from X(i) and C(i)_N from Y(i). Because G(i), N(i) and P(i) are one-hot, no node is discharged through a lower one that it should not follow. The longest path holds six nmos in series, P4, P3, P2, P1, C0 and the foot, and these are tapered, widest at the foot.
+
+| pin | direction | meaning |
+|---|---|---|
+| CLK | input | precharge while low, evaluate while high |
+| C0, C0_N | input | carry in, dual rail |
+| G1 ... G4 | input | generate of each bit, from wp_gpn_1 |
+| N1 ... N4 | input | kill of each bit, from wp_gpn_1 |
+| P1 ... P4 | input | propagate of each bit, from wp_gpn_1 |
+| C1, C1_N ... C4, C4_N | output | carries, dual rail |
+| VDD, VSS | supply | |
+
+The port order of the schematic and the LEF is CLK, C0, C0_N, G1, N1, P1, G2, N2, P2, G3, N3, P3, G4, N4, P4, C1, C1_N, C2, C2_N, C3, C3_N, C4, C4_N, VDD, VSS.
+
+| device | function | W/L (um) |
+|---|---|---|
+| MF | foot, drawn as four fingers of 0.30, one in each bit | 1.20/0.13 |
+| MC0, MC0N | carry in | 0.70/0.13 |
+| MT1 ... MT4, MB1 ... MB4 | chain of each tree, on P(i) | 0.65, 0.55, 0.50, 0.42 /0.13 |
+| MG1 ... MG4, MN1 ... MN4 | generate and kill | 0.42/0.13 |
+| MPX1 ... MPY4 | precharge | 0.30/0.13 |
+| MKX1 ... MKY4 | keepers, gated by the node's own output | 0.30/0.65 |
+| MINX1 ... MINY4 | output inverters, nmos | 0.35/0.13 |
+| MIPX1 ... MIPY4 | output inverters, pmos, each drawn as two fingers of 0.30 | 0.60/0.13 |
+
+Without keepers the gate has 43 devices, as in the letter, and the keepers add eight. The keepers are the narrowest diffusion that takes a contact, with a long gate, because a keeper fights the six-high chain for as long as the node's inverter has not switched.
+
+### Layout
+
+Each bit is a section of its own: on the left the chain device MT(i), the node X(i), its generate device and a foot finger, in the middle the two inverters with the pins C(i) and C(i)_N between them, and on the right the chain device MB(i), the node Y(i) and its kill device. The carry-in devices sit at the left end beside each other, so that C0 and C0_N have adjacent tracks. Every node joins its nmos and pmos contacts in one column, which no other Metal1 wire can cross. The chain links from one section to the next, the propagate inputs that reach both trees, CLK and the foot node F therefore run on Metal2. The diffusion steps at the carry-in device and at each contact between chain devices of different width. The cell is 44.16 um wide, 92 sites.
+
 ## wp_dxor2_1
 
 The sum gate forms S = P xor C in footed DCVS logic. While CLK is low, two precharge transistors pull the dynamic nodes DS and DSN to VDD, and the output inverters hold S and S_N low. When CLK rises, the foot turns on, and the tree whose inputs have risen discharges its node: DS falls for P and C_N or for P_N and C, and DSN falls for P and C or for P_N and C_N. The inverter on the discharged node raises its output, and that output turns off the node's keeper. The other node stays high, held by its keeper for as long as CLK stays high. The carry transistors of C and C_N are shared by both trees.
@@ -37,3 +103,15 @@ All widths are 0.35 um because the channel between the two diffusion strips must
 Each pair is legal when exactly one of its rails is high during evaluate, and both rails are low during precharge. While CLK is high the inputs may only rise. If both rails of an input rise, both nodes discharge and both outputs rise, and the foot does not prevent it.
 
 C and C_N come from static flip-flops in the lower slice of an adder, not from a domino gate. Their Liberty is to carry a setup constraint before CLK rising for falling data only, and a hold constraint after CLK falling for rising data only, so that timing analysis catches a carry input that falls after evaluate has begun. Rising data needs no setup, because the carry gate of an upper slice raises C after CLK. The characteriser that writes these constraints is not built yet, and the rule stands as a row of `signoff/pending`.
+
+## Device counts
+
+The count step of `make check` runs `weftpad count` on the schematic and the extracted netlist of each row cell. On the commit that added the generator and carry gates it printed these figures. A transistor drawn as fingers counts once after merging, and the keepers are found by their connections.
+
+| cell | schematic | extracted | extracted, fingers merged | keepers | without keepers |
+|---|---|---|---|---|---|
+| wp_gpn_1 | 25 | 26 | 25 | 4 | 21 |
+| wp_cla4_1 | 51 | 62 | 51 | 8 | 43 |
+| wp_dxor2_1 | 16 | 16 | 15 | 2 | 13 |
+
+The carry gate's 43 devices without keepers are the letter's count. The count is printed and never judged.
