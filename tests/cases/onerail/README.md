@@ -1,6 +1,6 @@
 # One-rail counter cases
 
-The files are written by hand in the form that ngspice's `wrdata` gives with `wr_vecnames` and `wr_singlescale`, a header line of vector names followed by one row for each time point. The valid files hold two evaluate phases of the clock `clk` at 1.2 V, with the pair (s, s_n) and the one-hot group (g, n, p). CLK falls after 10 ns and after 20 ns, and the rows at those two times are the ones that `benches/onerail_count.py` judges. `tests/unit/test_onerail_count.py` runs the counter on each file.
+The files are in the form that ngspice's `wrdata` gives with `wr_vecnames` and `wr_singlescale`, a header line of vector names followed by one row for each time point. The valid files hold two evaluate phases of the clock `clk` at 1.2 V, with the pair (s, s_n) and the one-hot group (g, n, p). CLK falls after 10 ns and after 20 ns, and the rows at those two times are the ones that `benches/onerail_count.py` judges. `tests/unit/test_onerail_count.py` runs the counter on each file.
 
 | file | content | count |
 |---|---|---|
