@@ -106,7 +106,7 @@ C and C_N come from static flip-flops in the lower slice of an adder, not from a
 
 ## Device counts
 
-The count step of `make check` runs `weftpad count` on the schematic and the extracted netlist of each row cell. On the commit that added the generator and carry gates it printed these figures. A transistor drawn as fingers counts once after merging, and the keepers are found by their connections.
+The count step of `make check` runs `weftpad count` on the schematic and the extracted netlist of each row cell. `.ci/run` on a clean clone of commit e054ba1, which added the generator and carry gates, printed these figures. A transistor drawn as fingers counts once after merging, and the keepers are found by their connections.
 
 | cell | schematic | extracted | extracted, fingers merged | keepers | without keepers |
 |---|---|---|---|---|---|
