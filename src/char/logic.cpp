@@ -1,0 +1,1 @@
+#include "char/logic.hpp"
