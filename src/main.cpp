@@ -2,9 +2,11 @@
 #include <fstream>
 #include <iostream>
 #include <map>
+#include <sstream>
 #include <string>
 #include <vector>
 
+#include "char/characterise.hpp"
 #include "compact/compact.hpp"
 #include "count/count.hpp"
 #include "gds/gds.hpp"
@@ -18,7 +20,10 @@ using namespace weftpad;
 
 int usage() {
     std::cerr << "usage: weftpad cell --kit DIR --template FILE --stick FILE --gds FILE --lef FILE [--manifest FILE] [--report]\n"
-                 "       weftpad count --schematic FILE [--extracted FILE] [--schematic FILE [--extracted FILE] ...]\n";
+                 "       weftpad count --schematic FILE [--extracted FILE] [--schematic FILE [--extracted FILE] ...]\n"
+                 "       weftpad char search|tables|bends --kit DIR --work DIR --netlists DIR --cells DIR --lef DIR CELL...\n"
+                 "       weftpad char views --kit DIR --work DIR --netlists DIR --cells DIR --lef DIR --liberty DIR\n"
+                 "                          --verilog DIR --report FILE CELL...\n";
     return 2;
 }
 
@@ -106,6 +111,44 @@ int count_command(const std::vector<std::string>& args) {
     return 0;
 }
 
+int char_command(const std::vector<std::string>& args) {
+    if (args.empty()) return usage();
+    std::string stage = args.front();
+    std::map<std::string, std::string> options;
+    characterise::Options paths;
+    for (std::size_t i = 1; i < args.size(); ++i) {
+        if (args[i].rfind("--", 0) == 0) {
+            if (i + 1 >= args.size()) return usage();
+            options[args[i].substr(2)] = args[i + 1];
+            ++i;
+        } else {
+            paths.names.push_back(args[i]);
+        }
+    }
+    for (const char* needed : {"kit", "work", "netlists", "cells", "lef"})
+        if (!options.count(needed)) return usage();
+    if (paths.names.empty()) return usage();
+    paths.kit = options["kit"];
+    paths.work = options["work"];
+    paths.netlists = options["netlists"];
+    paths.cells = options["cells"];
+    paths.lef = options["lef"];
+
+    if (stage != "views") {
+        characterise::write_stage(paths, stage);
+        return 0;
+    }
+    for (const char* needed : {"liberty", "verilog", "report"})
+        if (!options.count(needed)) return usage();
+    std::ostringstream report;
+    characterise::write_views(paths, options["liberty"], options["verilog"], report);
+    std::ofstream out(options["report"]);
+    out << report.str();
+    if (!out) throw std::runtime_error(options["report"] + ": cannot write");
+    std::cout << report.str();
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -116,6 +159,7 @@ int main(int argc, char** argv) {
     try {
         if (command == "cell") return cell_command(args);
         if (command == "count") return count_command(args);
+        if (command == "char") return char_command(args);
     } catch (const std::exception& error) {
         std::cerr << "weftpad " << command << ": " << error.what() << "\n";
         return 1;

@@ -1,0 +1,1022 @@
+#include "char/characterise.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <iomanip>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+
+#include "char/results.hpp"
+#include "count/count.hpp"
+
+namespace weftpad::characterise {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+// slew is the 20 to 80 % time, so a straight ramp lasts slew / 0.6 from rail to rail
+double ramp_of(double slew_ns) { return slew_ns * 1e-9 / 0.6; }
+
+constexpr double search_slew_ns = 0.07;
+constexpr double search_load_pf = 0.008;
+constexpr double pin_ramp = 50e-12;
+constexpr double input_edge = 20e-12;
+
+// Windows are long enough for the slowest output at the largest load. An edge that is not finished when
+// its window closes leaves a failed measurement, which stops the run.
+struct Windows {
+    double precharge, settle, evaluate;  // cycles of the search transients
+    double base, per_pf;                 // table points: ramp + base + per_pf * load, seconds and s/pF
+};
+
+Windows windows_of(const Corner& corner) {
+    if (corner.process == "tt") return {1.2e-9, 0.6e-9, 1.6e-9, 0.8e-9, 60e-9};
+    return {2.0e-9, 1.0e-9, 2.8e-9, 1.5e-9, 60e-9};
+}
+
+double window(const Windows& w, double ramp, double load_pf) { return ramp + w.base + w.per_pf * load_pf; }
+
+std::string number(double value) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6g", value);
+    return text;
+}
+
+std::string lower(std::string text) {
+    for (auto& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
+
+std::string read_text(const fs::path& path) {
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error(path.string() + ": cannot read");
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+void write_text(const fs::path& path, const std::string& text) {
+    fs::create_directories(path.parent_path());
+    std::ofstream out(path);
+    out << text;
+    if (!out) throw std::runtime_error(path.string() + ": cannot write");
+}
+
+struct Cell {
+    CellFunction function;
+    count::Subcircuit netlist;
+    fs::path netlist_path;
+    std::map<std::string, std::string> node_of_output;  // the precharged node under each output's inverter
+};
+
+bool joins(const count::Transistor& t, const std::string& a, const std::string& b) {
+    return (t.drain == a && t.source == b) || (t.drain == b && t.source == a);
+}
+
+Cell load_cell(const Options& options, const std::string& name) {
+    Cell cell;
+    cell.function = read_function(options.cells / name / (name + ".function"), options.cells / name / (name + ".cdl"));
+    cell.netlist_path = fs::absolute(options.netlists / (name + ".spice"));
+    auto netlist = count::parse_file(cell.netlist_path);
+    auto found = std::find_if(netlist.subcircuits.begin(), netlist.subcircuits.end(),
+                              [&](const auto& s) { return lower(s.name) == lower(name); });
+    if (found == netlist.subcircuits.end())
+        throw std::runtime_error(cell.netlist_path.string() + ": no subcircuit " + name);
+    cell.netlist = *found;
+
+    std::vector<std::string> wanted;
+    for (const auto& pin : cell.function.inputs) wanted.push_back(lower(pin));
+    for (const auto& pin : cell.function.outputs) wanted.push_back(lower(pin));
+    wanted.push_back("vdd");
+    wanted.push_back("vss");
+    if (cell.netlist.ports != wanted)
+        throw std::runtime_error(cell.netlist_path.string() + ": the ports of " + name +
+                                 " are not those of its schematic, in the same order");
+
+    const std::string clock = lower(cell.function.clock);
+    for (const auto& output : cell.function.outputs) {
+        std::string out = lower(output), node;
+        for (const auto& t : cell.netlist.transistors)
+            if (t.type == count::Channel::nmos && joins(t, out, "vss")) node = t.gate;
+        bool precharged = std::any_of(cell.netlist.transistors.begin(), cell.netlist.transistors.end(), [&](const auto& t) {
+            return t.type == count::Channel::pmos && t.gate == clock && joins(t, node, "vdd");
+        });
+        if (node.empty() || !precharged)
+            throw std::runtime_error(cell.netlist_path.string() + ": " + output +
+                                     " is not driven by an inverter from a precharged node");
+        cell.node_of_output[output] = node;
+    }
+    return cell;
+}
+
+fs::path folder_of(const Options& options, const Corner& corner, const std::string& cell, const std::string& deck) {
+    return options.work / corner.name / cell / deck;
+}
+
+std::string deck_name(const Corner& corner, const std::string& cell, const std::string& deck) {
+    return corner.name + "/" + cell + "/" + deck;
+}
+
+// a piecewise-linear waveform as (time, level) corners
+using Wave = std::vector<std::pair<double, double>>;
+
+std::string pwl_text(const Wave& wave) {
+    std::string text = "pwl(";
+    int count = 0;
+    for (const auto& [t, v] : wave) {
+        text += (count ? (count % 4 == 0 ? "\n+ " : " ") : "") + number(t) + " " + number(v);
+        ++count;
+    }
+    return text + ")";
+}
+
+std::string vector_text(const Wave& wave) {
+    std::string text = "[";
+    for (const auto& [t, v] : wave) text += " " + number(t) + " " + number(v);
+    return text + " ]";
+}
+
+// edges of one pin: the level holds until each change, which then ramps over edge seconds
+class Waveform {
+public:
+    Waveform(double level) { wave_.push_back({0, level}); }
+    void to(double start, double edge, double level) {
+        if (level == wave_.back().second) return;
+        wave_.push_back({start, wave_.back().second});
+        wave_.push_back({start + edge, level});
+    }
+    const Wave& wave() const { return wave_; }
+
+private:
+    Wave wave_;
+};
+
+class Deck {
+public:
+    Deck(const Options& options, const Corner& corner, const Cell& cell, const std::string& title)
+        : corner_(corner), cell_(cell) {
+        auto models = options.kit / "libs.tech" / "ngspice" / "models";
+        text_ << "* " << cell.function.name << " " << title << " at " << corner.name << "\n"
+              << ".lib " << (models / "cornerMOSlv.lib").string() << " mos_" << corner.process << "\n"
+              << ".temp " << number(corner.temperature) << "\n"
+              << ".param vdd=" << number(corner.vdd) << "\n"
+              << ".include " << cell.netlist_path.string() << "\n"
+              << ".option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17\n"
+              << "xdut";
+        for (const auto& port : cell.netlist.ports) text_ << " " << port;
+        text_ << " " << cell.function.name << "\n"
+              << "vvdd vdd 0 " << number(corner.vdd) << "\n"
+              << "vvss vss 0 0\n";
+    }
+
+    double vdd() const { return corner_.vdd; }
+
+    void source(const std::string& pin, const Wave& wave) {
+        text_ << "v" << lower(pin) << " " << lower(pin) << " 0 " << pwl_text(wave) << "\n";
+    }
+    void loads(double load_pf) {
+        for (const auto& output : cell_.function.outputs)
+            text_ << "cload_" << lower(output) << " " << lower(output) << " 0 " << number(load_pf * 1e-12) << "\n";
+        text_ << ".control\nset num_threads=1\nset numdgt=8\n";
+    }
+    void line(const std::string& text) { text_ << text << "\n"; }
+    void alter(const std::string& pin, const Wave& wave) {
+        text_ << "alter @v" << lower(pin) << "[pwl] = " << vector_text(wave) << "\n";
+    }
+    void alter_loads(double load_pf) {
+        for (const auto& output : cell_.function.outputs)
+            text_ << "alter cload_" << lower(output) << " = " << number(load_pf * 1e-12) << "\n";
+    }
+    void tran(double stop, double max_step) {
+        text_ << "tran " << number(std::min(1e-12, max_step)) << " " << number(stop) << " 0 " << number(max_step)
+              << "\n";
+        ++transients_;
+    }
+    void add_transients(int count) { transients_ += count; }
+    void measure(const std::string& name, const std::string& what) {
+        text_ << "meas tran " << name << " " << what << "\n";
+        names_.push_back(name);
+    }
+    void finish_run() {
+        for (const auto& name : names_) text_ << "echo \"" << name << " $&" << name << "\" >> result.part\n";
+        names_.clear();
+        text_ << "destroy all\n";
+    }
+    std::string text() const {
+        return text_.str() + "echo \"transients " + std::to_string(transients_) + "\" >> result.part\n.endc\n.end\n";
+    }
+
+    std::string crossing(const std::string& net, double level, bool rising, double after) const {
+        return "v(" + lower(net) + ") val=" + number(level) + (rising ? " rise=1" : " fall=1") + " td=" + number(after);
+    }
+    std::string node(const std::string& name) const { return "xdut." + name; }
+
+private:
+    const Corner& corner_;
+    const Cell& cell_;
+    std::ostringstream text_;
+    std::vector<std::string> names_;
+    int transients_ = 0;
+};
+
+struct Stage {
+    std::vector<std::pair<fs::path, std::string>> decks;  // folder, deck name
+};
+
+void add_deck(Stage& stage, const fs::path& folder, const std::string& name, const Deck& deck) {
+    write_text(folder / "deck.sp", deck.text());
+    stage.decks.push_back({folder, name});
+}
+
+void write_fragment(const Options& options, const std::string& stage_name, const Stage& stage) {
+    std::ostringstream make;
+    make << "# generated by weftpad char; one target per deck\n";
+    make << stage_name << ":";
+    for (const auto& [folder, name] : stage.decks) make << " \\\n  " << (folder / "result.txt").string();
+    make << "\n\n";
+    for (const auto& [folder, name] : stage.decks)
+        make << (folder / "result.txt").string() << ": " << (folder / "deck.sp").string() << "\n\t@scripts/run_deck "
+             << folder.string() << " " << name << "\n";
+    make << ".PHONY: " << stage_name << "\n";
+    write_text(options.work / (stage_name + ".mk"), make.str());
+}
+
+State with(State state, const std::string& pin, bool value) {
+    state[pin] = value;
+    return state;
+}
+
+bool level(const State& state, const std::string& pin) {
+    auto found = state.find(pin);
+    return found != state.end() && found->second;
+}
+
+bool output_of(const Cell& cell, const std::string& output, const State& state, bool clock) {
+    std::map<std::string, bool> values(state.begin(), state.end());
+    values[cell.function.clock] = clock;
+    return cell.function.functions.at(output).evaluate(values);
+}
+
+std::vector<std::string> data_pins(const Cell& cell) {
+    std::vector<std::string> pins;
+    for (const auto& pin : cell.function.inputs)
+        if (pin != cell.function.clock) pins.push_back(pin);
+    return pins;
+}
+
+// search: every legal state once, clock arcs and restore times of the discharged nodes
+void states_decks(const Options& options, const Corner& corner, const Cell& cell, Stage& stage) {
+    auto states = legal_states(cell.function);
+    auto w = windows_of(corner);
+    const double period = w.precharge + w.evaluate, ramp = ramp_of(search_slew_ns), vdd = corner.vdd;
+    const std::size_t chunk = 128;
+    for (std::size_t first = 0, part = 0; first < states.size(); first += chunk, ++part) {
+        std::size_t last = std::min(states.size(), first + chunk);
+        std::string name = "states_" + std::to_string(part);
+        Deck deck(options, corner, cell, "clock arcs over legal states " + std::to_string(first) + " to " +
+                                             std::to_string(last - 1));
+        Waveform clock(0);
+        std::map<std::string, Waveform> inputs;
+        for (const auto& pin : data_pins(cell)) inputs.emplace(pin, Waveform(0));
+        for (std::size_t k = first; k < last; ++k) {
+            double start = (k - first) * period;
+            for (auto& [pin, wave] : inputs) wave.to(start + 0.2e-9, input_edge, level(states[k], pin) ? vdd : 0);
+            clock.to(start + w.precharge, ramp, vdd);
+            clock.to(start + period, ramp, 0);
+        }
+        deck.source(cell.function.clock, clock.wave());
+        for (const auto& [pin, wave] : inputs) deck.source(pin, wave.wave());
+        deck.loads(search_load_pf);
+        deck.tran((last - first) * period + w.precharge, 5e-12);
+        for (std::size_t k = first; k < last; ++k) {
+            double start = (k - first) * period, rise = start + w.precharge, fall = start + period;
+            for (const auto& output : cell.function.outputs) {
+                if (!output_of(cell, output, states[k], true)) continue;
+                std::string suffix = lower(output) + "_" + std::to_string(k);
+                deck.measure("rise_" + suffix, "trig " + deck.crossing(cell.function.clock, vdd / 2, true, rise) +
+                                                   " targ " + deck.crossing(output, vdd / 2, true, rise));
+                deck.measure("fall_" + suffix, "trig " + deck.crossing(cell.function.clock, vdd / 2, false, fall) +
+                                                   " targ " + deck.crossing(output, vdd / 2, false, fall));
+                deck.measure("restore_" + suffix,
+                             "trig " + deck.crossing(cell.function.clock, vdd / 2, false, fall) + " targ " +
+                                 deck.crossing(deck.node(cell.node_of_output.at(output)), restored_share * vdd, true,
+                                               fall));
+            }
+        }
+        deck.finish_run();
+        add_deck(stage, folder_of(options, corner, cell.function.name, name),
+                 deck_name(corner, cell.function.name, name), deck);
+    }
+}
+
+std::string arc_name(const DataArc& arc) { return lower(arc.input) + "_" + lower(arc.output); }
+
+// search: every side state of a data arc once, at the typical corner
+void search_deck(const Options& options, const Corner& corner, const Cell& cell, const DataArc& arc, Stage& stage) {
+    auto w = windows_of(corner);
+    const double period = w.precharge + w.settle + w.evaluate, ramp = ramp_of(search_slew_ns), vdd = corner.vdd;
+    Deck deck(options, corner, cell, "side states of " + arc.input + " to " + arc.output);
+    Waveform clock(0);
+    std::map<std::string, Waveform> inputs;
+    for (const auto& pin : data_pins(cell)) inputs.emplace(pin, Waveform(0));
+    for (std::size_t k = 0; k < arc.side_states.size(); ++k) {
+        double start = k * period;
+        for (auto& [pin, wave] : inputs)
+            if (pin != arc.input) wave.to(start + 0.2e-9, input_edge, level(arc.side_states[k], pin) ? vdd : 0);
+        clock.to(start + w.precharge, ramp, vdd);
+        inputs.at(arc.input).to(start + w.precharge + w.settle, ramp, vdd);
+        clock.to(start + period, ramp, 0);
+        inputs.at(arc.input).to(start + period + 0.1e-9, input_edge, 0);
+    }
+    deck.source(cell.function.clock, clock.wave());
+    for (const auto& [pin, wave] : inputs) deck.source(pin, wave.wave());
+    deck.loads(search_load_pf);
+    deck.tran(arc.side_states.size() * period + w.precharge, 5e-12);
+    for (std::size_t k = 0; k < arc.side_states.size(); ++k) {
+        double after = k * period + w.precharge;
+        deck.measure("delay_" + std::to_string(k), "trig " + deck.crossing(arc.input, vdd / 2, true, after) +
+                                                       " targ " + deck.crossing(arc.output, vdd / 2, true, after));
+    }
+    deck.finish_run();
+    auto name = "search_" + arc_name(arc);
+    add_deck(stage, folder_of(options, corner, cell.function.name, name), deck_name(corner, cell.function.name, name),
+             deck);
+}
+
+// the three leakage states: precharge, and evaluate at the first states that raise the first two outputs
+std::vector<std::pair<State, bool>> leakage_states(const Cell& cell) {
+    auto states = legal_states(cell.function);
+    State idle;
+    for (const auto& pin : data_pins(cell)) idle[pin] = false;
+    bool idle_legal = std::find(states.begin(), states.end(), idle) != states.end();
+    auto arcs = clock_arcs(cell.function);
+    if (arcs.size() < 2 || arcs[0].states.empty() || arcs[1].states.empty())
+        throw std::runtime_error(cell.function.name + ": fewer than two outputs rise from the clock");
+    return {{idle_legal ? idle : states.front(), false}, {arcs[0].states.front(), true}, {arcs[1].states.front(), true}};
+}
+
+void leakage_deck(const Options& options, const Corner& corner, const Cell& cell, Stage& stage) {
+    Deck deck(options, corner, cell, "leakage");
+    const double vdd = corner.vdd;
+    auto states = leakage_states(cell);
+    deck.source(cell.function.clock, {{0, 0}});
+    for (const auto& pin : data_pins(cell)) deck.source(pin, {{0, 0}});
+    deck.loads(search_load_pf);
+    for (std::size_t k = 0; k < states.size(); ++k) {
+        Waveform clock(0);
+        if (states[k].second) clock.to(0.5e-9, input_edge, vdd);
+        deck.alter(cell.function.clock, clock.wave());
+        for (const auto& pin : data_pins(cell)) deck.alter(pin, {{0, level(states[k].first, pin) ? vdd : 0}});
+        deck.tran(6e-9, 20e-12);
+        std::string power = "let power = -(" + number(vdd) + " * i(vvdd)";
+        for (const auto& pin : cell.function.inputs) power += " + v(" + lower(pin) + ") * i(v" + lower(pin) + ")";
+        deck.line(power + ")");
+        deck.measure("leakage_" + std::to_string(k), "avg power from=4e-09 to=6e-09");
+        deck.finish_run();
+    }
+    add_deck(stage, folder_of(options, corner, cell.function.name, "leakage"),
+             deck_name(corner, cell.function.name, "leakage"), deck);
+}
+
+// each input rises and falls, with the clock low and then high, every other input low
+void capacitance_deck(const Options& options, const Corner& corner, const Cell& cell, Stage& stage) {
+    Deck deck(options, corner, cell, "pin capacitance");
+    const double vdd = corner.vdd;
+    for (const auto& pin : cell.function.inputs) deck.source(pin, {{0, 0}});
+    deck.loads(search_load_pf);
+    for (const auto& pin : cell.function.inputs) {
+        for (int clock_level = 0; clock_level < (pin == cell.function.clock ? 1 : 2); ++clock_level) {
+            for (const auto& other : cell.function.inputs) {
+                if (other == pin) continue;
+                deck.alter(other, {{0, other == cell.function.clock && clock_level ? vdd : 0}});
+            }
+            Waveform wave(0);
+            wave.to(1e-9, pin_ramp, vdd);
+            wave.to(3e-9, pin_ramp, 0);
+            deck.alter(pin, wave.wave());
+            deck.tran(5e-9, 10e-12);
+            std::string suffix = lower(pin) + "_" + std::to_string(clock_level);
+            deck.measure("charge_rise_" + suffix, "integ i(v" + lower(pin) + ") from=1e-09 to=3e-09");
+            deck.measure("charge_fall_" + suffix, "integ i(v" + lower(pin) + ") from=3e-09 to=5e-09");
+            deck.finish_run();
+        }
+    }
+    add_deck(stage, folder_of(options, corner, cell.function.name, "capacitance"),
+             deck_name(corner, cell.function.name, "capacitance"), deck);
+}
+
+// A pair of operand inputs and its complement, as the flip-flop's Q and Q_N drive them.
+struct Pair {
+    std::string pin, complement;
+};
+
+std::vector<Pair> operand_pairs(const Cell& cell) {
+    std::vector<Pair> pairs;
+    for (const auto& pin : data_pins(cell)) {
+        auto complement = pin + "_N";
+        auto inputs = data_pins(cell);
+        if (std::find(inputs.begin(), inputs.end(), complement) != inputs.end()) pairs.push_back({pin, complement});
+    }
+    return pairs;
+}
+
+// Constraints exist where the legal states move the operands only in pairs: no input rises alone.
+bool has_constraints(const Cell& cell) { return data_arcs(cell.function).empty() && !operand_pairs(cell).empty(); }
+
+// The limit is found by bisection inside ngspice. A failure is an output that should stay low rising above
+// 10 % of VDD, or one that should rise ending below 90 %, within the window after the clock edge.
+void constraint_deck(const Options& options, const Corner& corner, const Cell& cell, const Pair& pair,
+                     const std::string& kind, bool rising, Stage& stage) {
+    const double vdd = corner.vdd;
+    auto w = windows_of(corner);
+    const bool setup = kind == "setup";
+    const double edge_at = 2e-9, stop = edge_at + w.evaluate;
+    double pass = setup ? 0.8e-9 : 0.5e-9, fail = setup ? -0.4e-9 : -0.8e-9;
+
+    std::string name = kind + "_" + lower(pair.pin) + (rising ? "_rise" : "_fall");
+    Deck deck(options, corner, cell, kind + " of " + pair.pin + (rising ? " rising" : " falling"));
+    for (const auto& pin : cell.function.inputs) deck.source(pin, {{0, 0}});
+    deck.loads(search_load_pf);
+
+    std::vector<State> sides;
+    for (const auto& state : legal_states(cell.function))
+        if (level(state, pair.pin) == !rising) sides.push_back(state);
+
+    for (std::size_t i = 0; i < constraint_slews_ns.size(); ++i)
+        for (std::size_t j = 0; j < constraint_slews_ns.size(); ++j)
+            for (std::size_t s = 0; s < sides.size(); ++s) {
+                const State& before = sides[s];
+                State after = with(with(before, pair.pin, rising), pair.complement, !rising);
+                const State& judged = setup ? after : before;
+                double data_ramp = ramp_of(constraint_slews_ns[i]), clock_ramp = ramp_of(constraint_slews_ns[j]);
+
+                Waveform clock(0);
+                if (!setup) clock.to(0.5e-9, input_edge, vdd);
+                clock.to(edge_at - clock_ramp / 2, clock_ramp, setup ? vdd : 0);
+
+                std::string point = std::to_string(i) + "_" + std::to_string(j) + "_" + std::to_string(s);
+                deck.line("set pass = " + number(pass));
+                deck.line("set fail = " + number(fail));
+                for (const auto& pin : data_pins(cell))
+                    if (pin != pair.pin && pin != pair.complement)
+                        deck.alter(pin, {{0, level(before, pin) ? vdd : 0}});
+                deck.alter(cell.function.clock, clock.wave());
+
+                // each trial moves the pair so that its 50 % crossing is the offset before or after the edge
+                std::string offset_start = setup ? "edge - offset - half" : "edge + offset - half";
+                auto trial = [&](const std::string& offset) {
+                    deck.line("let offset = " + offset);
+                    deck.line("let edge = " + number(edge_at));
+                    deck.line("let half = " + number(data_ramp / 2));
+                    deck.line("let start = " + offset_start);
+                    deck.line("let end = start + " + number(data_ramp));
+                    double from = level(before, pair.pin) ? vdd : 0, to = rising ? vdd : 0;
+                    deck.line("alter @v" + lower(pair.pin) + "[pwl] = [ 0 " + number(from) + " $&start " +
+                              number(from) + " $&end " + number(to) + " ]");
+                    deck.line("alter @v" + lower(pair.complement) + "[pwl] = [ 0 " + number(vdd - from) +
+                              " $&start " + number(vdd - from) + " $&end " + number(vdd - to) + " ]");
+                    deck.line("tran 1e-12 " + number(stop) + " 0 5e-12");
+                    std::string bad = "let bad = 0";
+                    int o = 0;
+                    for (const auto& output : cell.function.outputs) {
+                        std::string m = "m" + std::to_string(o++);
+                        if (output_of(cell, output, judged, true) && setup) {
+                            deck.line("meas tran " + m + " find v(" + lower(output) + ") at=" + number(stop));
+                            bad += " + (" + m + " lt " + number(0.9 * vdd) + ")";
+                        } else if (!output_of(cell, output, judged, true)) {
+                            deck.line("meas tran " + m + " max v(" + lower(output) + ") from=" +
+                                      number(edge_at - 0.5e-9) + " to=" + number(stop));
+                            bad += " + (" + m + " gt " + number(0.1 * vdd) + ")";
+                        }
+                    }
+                    deck.line(bad);
+                };
+
+                // the search needs a passing and a failing end, or it measures nothing
+                trial("$pass");
+                deck.line("if bad\n  echo \"unbracketed_" + point + "\" >> result.part\nend");
+                deck.line("destroy all");
+                trial("$fail");
+                deck.line("if bad eq 0\n  echo \"unbracketed_" + point + "\" >> result.part\nend");
+                deck.line("destroy all");
+                deck.line("repeat 14");
+                deck.line("let middle = ($pass + $fail) / 2");
+                deck.line("set middle = \"$&middle\"");
+                trial("$middle");
+                deck.line("if bad\n  set fail = \"$middle\"\nelse\n  set pass = \"$middle\"\nend");
+                deck.line("destroy all");
+                deck.line("end");
+                deck.line("echo \"" + kind + "_" + point + " $pass\" >> result.part");
+                deck.add_transients(16);
+            }
+    add_deck(stage, folder_of(options, corner, cell.function.name, name), deck_name(corner, cell.function.name, name),
+             deck);
+}
+
+// results of the search stage
+
+struct Slowest {
+    std::map<std::string, State> rise, fall;  // clock arcs, by output
+    std::map<std::string, State> data;        // data arcs, by arc name
+};
+
+Results results_of(const Options& options, const Corner& corner, const std::string& cell, const std::string& deck) {
+    return Results::read(folder_of(options, corner, cell, deck) / "result.txt", deck_name(corner, cell, deck));
+}
+
+std::size_t state_chunks(const Cell& cell) { return (legal_states(cell.function).size() + 127) / 128; }
+
+Slowest slowest_states(const Options& options, const Cell& cell) {
+    const Corner& typical = corners().front();
+    Slowest picked;
+    auto states = legal_states(cell.function);
+    std::vector<Results> chunks;
+    for (std::size_t part = 0; part < state_chunks(cell); ++part)
+        chunks.push_back(results_of(options, typical, cell.function.name, "states_" + std::to_string(part)));
+    for (const auto& output : cell.function.outputs) {
+        std::vector<double> rises, falls;
+        std::vector<std::size_t> which;
+        for (std::size_t k = 0; k < states.size(); ++k) {
+            if (!output_of(cell, output, states[k], true)) continue;
+            std::string suffix = lower(output) + "_" + std::to_string(k);
+            rises.push_back(chunks[k / 128].at("rise_" + suffix));
+            falls.push_back(chunks[k / 128].at("fall_" + suffix));
+            which.push_back(k);
+        }
+        if (which.empty()) throw std::runtime_error(cell.function.name + ": no state raises " + output);
+        picked.rise[output] = states[which[slowest(rises)]];
+        picked.fall[output] = states[which[slowest(falls)]];
+    }
+    for (const auto& arc : data_arcs(cell.function)) {
+        auto results = results_of(options, typical, cell.function.name, "search_" + arc_name(arc));
+        std::vector<double> delays;
+        for (std::size_t k = 0; k < arc.side_states.size(); ++k) delays.push_back(results.at("delay_" + std::to_string(k)));
+        picked.data[arc_name(arc)] = arc.side_states[slowest(delays)];
+    }
+    return picked;
+}
+
+
+// table points
+
+struct Point {
+    double slew_ns, load_pf;
+};
+
+std::string key(const Point& p) {
+    return std::to_string(std::lround(p.slew_ns * 1e4)) + "_" + std::to_string(std::lround(p.load_pf * 1e6));
+}
+
+std::vector<Point> grid(const std::vector<double>& slews, const std::vector<double>& loads) {
+    std::vector<Point> points;
+    for (double slew : slews)
+        for (double load : loads) points.push_back({slew, load});
+    return points;
+}
+
+int rising_outputs(const Cell& cell, const State& state) {
+    int count = 0;
+    for (const auto& output : cell.function.outputs) count += output_of(cell, output, state, true);
+    return count;
+}
+
+void clock_deck(const Options& options, const Corner& corner, const Cell& cell, const std::string& output,
+                const State& rise_state, const State& fall_state, const std::vector<Point>& points,
+                const std::string& name, Stage& stage) {
+    const double vdd = corner.vdd;
+    auto w = windows_of(corner);
+    Deck deck(options, corner, cell, "clock to " + output);
+    deck.source(cell.function.clock, {{0, 0}});
+    for (const auto& pin : data_pins(cell)) deck.source(pin, {{0, 0}});
+    deck.loads(search_load_pf);
+    for (const auto& point : points) {
+        double ramp = ramp_of(point.slew_ns), start = 0.2e-9;
+        double fall = start + window(w, ramp, point.load_pf), stop = fall + window(w, ramp, point.load_pf);
+        Waveform clock(0);
+        clock.to(start, ramp, vdd);
+        clock.to(fall, ramp, 0);
+        std::string k = key(point);
+        bool same = rise_state == fall_state;
+        for (int run = 0; run < (same ? 1 : 2); ++run) {
+            const State& state = run == 0 ? rise_state : fall_state;
+            deck.alter(cell.function.clock, clock.wave());
+            for (const auto& pin : data_pins(cell)) deck.alter(pin, {{0, level(state, pin) ? vdd : 0}});
+            deck.alter_loads(point.load_pf);
+            deck.tran(stop, std::min(5e-12, ramp / 4));
+            if (run == 0) {
+                deck.measure("delay_rise_" + k, "trig " + deck.crossing(cell.function.clock, vdd / 2, true, 0) +
+                                                    " targ " + deck.crossing(output, vdd / 2, true, 0));
+                deck.measure("slew_rise_" + k, "trig " + deck.crossing(output, 0.2 * vdd, true, 0) + " targ " +
+                                                   deck.crossing(output, 0.8 * vdd, true, 0));
+                deck.measure("charge_evaluate_" + k,
+                             "integ i(vvdd) from=" + number(start) + " to=" + number(fall));
+                deck.measure("charge_precharge_" + k, "integ i(vvdd) from=" + number(fall) + " to=" + number(stop));
+                deck.measure("current_evaluate_" + k, "find i(vvdd) at=" + number(fall));
+                deck.measure("current_precharge_" + k, "find i(vvdd) at=" + number(stop));
+            }
+            if (run == 1 || same) {
+                deck.measure("delay_fall_" + k, "trig " + deck.crossing(cell.function.clock, vdd / 2, false, fall) +
+                                                    " targ " + deck.crossing(output, vdd / 2, false, fall));
+                deck.measure("slew_fall_" + k, "trig " + deck.crossing(output, 0.8 * vdd, false, fall) + " targ " +
+                                                   deck.crossing(output, 0.2 * vdd, false, fall));
+            }
+            deck.finish_run();
+        }
+    }
+    add_deck(stage, folder_of(options, corner, cell.function.name, name), deck_name(corner, cell.function.name, name),
+             deck);
+}
+
+void data_deck(const Options& options, const Corner& corner, const Cell& cell, const DataArc& arc,
+               const State& side, const std::vector<Point>& points, const std::string& name, Stage& stage) {
+    const double vdd = corner.vdd;
+    auto w = windows_of(corner);
+    Deck deck(options, corner, cell, arc.input + " to " + arc.output);
+    Waveform clock(0);
+    clock.to(0.1e-9, ramp_of(search_slew_ns), vdd);
+    deck.source(cell.function.clock, clock.wave());
+    for (const auto& pin : data_pins(cell)) deck.source(pin, {{0, level(side, pin) ? vdd : 0}});
+    deck.loads(search_load_pf);
+    for (const auto& point : points) {
+        double ramp = ramp_of(point.slew_ns), start = 0.2e-9 + w.settle;
+        double stop = start + window(w, ramp, point.load_pf);
+        Waveform input(0);
+        input.to(start, ramp, vdd);
+        deck.alter(arc.input, input.wave());
+        deck.alter_loads(point.load_pf);
+        deck.tran(stop, std::min(5e-12, ramp / 4));
+        std::string k = key(point);
+        deck.measure("delay_rise_" + k, "trig " + deck.crossing(arc.input, vdd / 2, true, 0) + " targ " +
+                                            deck.crossing(arc.output, vdd / 2, true, 0));
+        deck.measure("slew_rise_" + k, "trig " + deck.crossing(arc.output, 0.2 * vdd, true, 0) + " targ " +
+                                           deck.crossing(arc.output, 0.8 * vdd, true, 0));
+        deck.finish_run();
+    }
+    add_deck(stage, folder_of(options, corner, cell.function.name, name), deck_name(corner, cell.function.name, name),
+             deck);
+}
+
+// the tables of one timing group, read from the decks that swept its points
+struct Group {
+    std::string name;  // clock_c4, data_g1_c4
+    bool clock = false;
+    std::vector<double> slews, loads;
+    std::map<std::string, double> values;  // "delay_rise_KEY" and so on
+};
+
+void read_into(Group& group, const Results& results, const std::vector<Point>& points, bool clock) {
+    for (const auto& point : points) {
+        std::vector<std::string> names = {"delay_rise_", "slew_rise_"};
+        if (clock)
+            for (const char* more : {"delay_fall_", "slew_fall_", "charge_evaluate_", "charge_precharge_",
+                                     "current_evaluate_", "current_precharge_"})
+                names.push_back(more);
+        for (const auto& name : names) group.values[name + key(point)] = results.at(name + key(point));
+    }
+}
+
+std::vector<double> merged(std::vector<double> base, const std::vector<double>& added) {
+    base.insert(base.end(), added.begin(), added.end());
+    std::sort(base.begin(), base.end());
+    base.erase(std::unique(base.begin(), base.end(), [](double a, double b) { return std::abs(a - b) < 1e-9; }),
+               base.end());
+    return base;
+}
+
+// added index points: the middles of the two intervals beside each bend, on either axis
+std::pair<std::vector<double>, std::vector<double>> added_points(const Group& base) {
+    std::set<double> slews, loads;
+    std::vector<std::string> kinds = {"delay_rise_", "slew_rise_"};
+    if (base.clock) kinds.insert(kinds.end(), {"delay_fall_", "slew_fall_"});
+    auto middles = [](const std::vector<double>& index, std::size_t k, std::set<double>& into) {
+        into.insert((index[k - 1] + index[k]) / 2);
+        into.insert((index[k] + index[k + 1]) / 2);
+    };
+    for (const auto& kind : kinds) {
+        for (double load : base.loads) {
+            std::vector<double> values;
+            for (double slew : base.slews) values.push_back(base.values.at(kind + key({slew, load})) * 1e9);
+            for (auto k : bends(base.slews, values)) middles(base.slews, k, slews);
+        }
+        for (double slew : base.slews) {
+            std::vector<double> values;
+            for (double load : base.loads) values.push_back(base.values.at(kind + key({slew, load})) * 1e9);
+            for (auto k : bends(base.loads, values)) middles(base.loads, k, loads);
+        }
+    }
+    return {{slews.begin(), slews.end()}, {loads.begin(), loads.end()}};
+}
+
+std::vector<Point> bend_points(const std::vector<double>& new_slews, const std::vector<double>& new_loads) {
+    auto points = grid(new_slews, merged(loads_pf, new_loads));
+    for (const auto& point : grid(slews_ns, new_loads)) points.push_back(point);
+    return points;
+}
+
+std::string clock_group(const std::string& output) { return "clock_" + lower(output); }
+std::string data_group(const DataArc& arc) { return "data_" + arc_name(arc); }
+
+std::vector<Corner> characterised() { return corners(); }
+
+void tables_stage(const Options& options, Stage& stage) {
+    for (const auto& name : options.names) {
+        Cell cell = load_cell(options, name);
+        Slowest slowest = slowest_states(options, cell);
+        for (const auto& corner : characterised()) {
+            for (const auto& output : cell.function.outputs)
+                clock_deck(options, corner, cell, output, slowest.rise.at(output), slowest.fall.at(output),
+                           grid(slews_ns, loads_pf), clock_group(output), stage);
+            for (const auto& arc : data_arcs(cell.function))
+                data_deck(options, corner, cell, arc, slowest.data.at(arc_name(arc)), grid(slews_ns, loads_pf),
+                          data_group(arc), stage);
+        }
+    }
+}
+
+Group base_group(const Options& options, const Corner& corner, const Cell& cell, const std::string& name, bool clock) {
+    Group group{name, clock, slews_ns, loads_pf, {}};
+    read_into(group, results_of(options, corner, cell.function.name, name), grid(slews_ns, loads_pf), clock);
+    return group;
+}
+
+void bends_stage(const Options& options, Stage& stage) {
+    for (const auto& name : options.names) {
+        Cell cell = load_cell(options, name);
+        Slowest slowest = slowest_states(options, cell);
+        for (const auto& corner : characterised()) {
+            for (const auto& output : cell.function.outputs) {
+                auto [slews, loads] = added_points(base_group(options, corner, cell, clock_group(output), true));
+                if (slews.empty() && loads.empty()) continue;
+                clock_deck(options, corner, cell, output, slowest.rise.at(output), slowest.fall.at(output),
+                           bend_points(slews, loads), "bend_" + clock_group(output), stage);
+            }
+            for (const auto& arc : data_arcs(cell.function)) {
+                auto [slews, loads] = added_points(base_group(options, corner, cell, data_group(arc), false));
+                if (slews.empty() && loads.empty()) continue;
+                data_deck(options, corner, cell, arc, slowest.data.at(arc_name(arc)), bend_points(slews, loads),
+                          "bend_" + data_group(arc), stage);
+            }
+        }
+    }
+}
+
+void search_stage(const Options& options, Stage& stage) {
+    for (const auto& name : options.names) {
+        Cell cell = load_cell(options, name);
+        for (const auto& corner : characterised()) {
+            states_decks(options, corner, cell, stage);
+            leakage_deck(options, corner, cell, stage);
+            capacitance_deck(options, corner, cell, stage);
+            if (has_constraints(cell))
+                for (const auto& pair : operand_pairs(cell))
+                    for (const char* kind : {"setup", "hold"})
+                        for (bool rising : {true, false}) constraint_deck(options, corner, cell, pair, kind, rising, stage);
+        }
+        for (const auto& arc : data_arcs(cell.function)) search_deck(options, corners().front(), cell, arc, stage);
+    }
+}
+
+// views
+
+Group full_group(const Options& options, const Corner& corner, const Cell& cell, const std::string& name, bool clock) {
+    Group group = base_group(options, corner, cell, name, clock);
+    auto [slews, loads] = added_points(group);
+    if (slews.empty() && loads.empty()) return group;
+    read_into(group, results_of(options, corner, cell.function.name, "bend_" + name), bend_points(slews, loads), clock);
+    group.slews = merged(slews_ns, slews);
+    group.loads = merged(loads_pf, loads);
+    return group;
+}
+
+Table table_of(const Group& group, const std::string& kind, double scale, double offset_per_load = 0,
+               double offset = 0) {
+    Table table{group.slews, group.loads, {}};
+    for (double slew : group.slews) {
+        std::vector<double> row;
+        for (double load : group.loads)
+            row.push_back(group.values.at(kind + key({slew, load})) * scale - offset_per_load * load - offset);
+        table.values.push_back(row);
+    }
+    return table;
+}
+
+double area_of(const Options& options, const std::string& name) {
+    std::istringstream lef(read_text(options.lef / (name + ".lef")));
+    std::string word;
+    while (lef >> word)
+        if (word == "SIZE") {
+            double width = 0, height = 0;
+            std::string by;
+            lef >> width >> by >> height;
+            if (by != "BY") break;
+            return std::round(width * height * 1e6) / 1e6;
+        }
+    throw std::runtime_error(name + ".lef: no SIZE");
+}
+
+struct Cost {
+    int decks = 0, transients = 0;
+    double seconds = 0;
+};
+
+void add_cost(Cost& cost, const Options& options, const Corner& corner, const std::string& cell) {
+    auto folder = options.work / corner.name / cell;
+    if (!fs::exists(folder)) return;
+    for (const auto& entry : fs::directory_iterator(folder)) {
+        if (!fs::exists(entry.path() / "result.txt")) continue;
+        std::string deck = deck_name(corner, cell, entry.path().filename().string());
+        ++cost.decks;
+        cost.transients += static_cast<int>(Results::read(entry.path() / "result.txt", deck).at("transients"));
+        std::ifstream time(entry.path() / "seconds.txt");
+        double seconds = 0;
+        if (!(time >> seconds)) throw ResultError(deck + ": no run time in seconds.txt");
+        cost.seconds += seconds;
+    }
+}
+
+CellView cell_view(const Options& options, const Corner& corner, const Cell& cell, double& least_precharge) {
+    const double vdd = corner.vdd;
+    CellView view{cell.function.name, area_of(options, cell.function.name), {}, {}};
+
+    auto capacitance = results_of(options, corner, cell.function.name, "capacitance");
+    auto clock_arcs_of = [&](const std::string& output) { return full_group(options, corner, cell, clock_group(output), true); };
+    Slowest slowest = slowest_states(options, cell);
+
+    std::map<std::string, std::vector<TimingArc>> constraints;
+    if (has_constraints(cell))
+        for (const auto& pair : operand_pairs(cell))
+            for (const char* kind : {"setup", "hold"}) {
+                Table rising, falling;
+                for (bool rise : {true, false}) {
+                    auto results = results_of(options, corner, cell.function.name,
+                                              std::string(kind) + "_" + lower(pair.pin) + (rise ? "_rise" : "_fall"));
+                    std::size_t sides = 0;
+                    for (const auto& state : legal_states(cell.function)) sides += level(state, pair.pin) == !rise;
+                    Table table{constraint_slews_ns, constraint_slews_ns, {}};
+                    for (std::size_t i = 0; i < constraint_slews_ns.size(); ++i) {
+                        std::vector<double> row;
+                        for (std::size_t j = 0; j < constraint_slews_ns.size(); ++j) {
+                            double worst = -1e9;
+                            for (std::size_t s = 0; s < sides; ++s)
+                                worst = std::max(worst, results.at(std::string(kind) + "_" + std::to_string(i) + "_" +
+                                                                   std::to_string(j) + "_" + std::to_string(s)) * 1e9);
+                            row.push_back(worst);
+                        }
+                        table.values.push_back(row);
+                    }
+                    (rise ? rising : falling) = table;
+                }
+                ArcType type = std::string(kind) == "setup" ? ArcType::setup_rising : ArcType::hold_falling;
+                TimingArc on_pin{cell.function.clock, type, {}, {}, {}, {}, rising, falling};
+                TimingArc on_complement{cell.function.clock, type, {}, {}, {}, {}, falling, rising};
+                constraints[pair.pin].push_back(on_pin);
+                constraints[pair.complement].push_back(on_complement);
+            }
+
+    for (const auto& pin : cell.function.inputs) {
+        Pin view_pin;
+        view_pin.name = pin;
+        double sum = 0;
+        int count = 0;
+        for (int clock_level = 0; clock_level < (pin == cell.function.clock ? 1 : 2); ++clock_level)
+            for (const char* edge : {"rise", "fall"}) {
+                sum += std::abs(capacitance.at(std::string("charge_") + edge + "_" + lower(pin) + "_" +
+                                               std::to_string(clock_level)));
+                ++count;
+            }
+        view_pin.capacitance = sum / count / vdd * 1e12;
+        if (constraints.count(pin)) view_pin.timing = constraints[pin];
+        view.pins.push_back(view_pin);
+    }
+
+    auto states = legal_states(cell.function);
+    std::vector<Results> chunks;
+    for (std::size_t part = 0; part < state_chunks(cell); ++part)
+        chunks.push_back(results_of(options, corner, cell.function.name, "states_" + std::to_string(part)));
+    for (std::size_t k = 0; k < states.size(); ++k)
+        for (const auto& output : cell.function.outputs)
+            if (output_of(cell, output, states[k], true))
+                least_precharge = std::max(least_precharge,
+                                           chunks[k / 128].at("restore_" + lower(output) + "_" + std::to_string(k)));
+
+    for (const auto& output : cell.function.outputs) {
+        Pin view_pin;
+        view_pin.name = output;
+        view_pin.output = true;
+        view_pin.function = cell.function.functions.at(output).text();
+        view_pin.max_capacitance = loads_pf.back();
+
+        Group clock = clock_arcs_of(output);
+        TimingArc arc{cell.function.clock, ArcType::combinational, table_of(clock, "delay_rise_", 1e9),
+                      table_of(clock, "slew_rise_", 1e9), table_of(clock, "delay_fall_", 1e9),
+                      table_of(clock, "slew_fall_", 1e9), {}, {}};
+        view_pin.timing.push_back(arc);
+
+        // supply energy in pJ, less the loads that the evaluate charges and the leakage over each window
+        int charged = rising_outputs(cell, slowest.rise.at(output));
+        Table evaluate = table_of(clock, "charge_evaluate_", -vdd * 1e12, charged * vdd * vdd);
+        Table precharge = table_of(clock, "charge_precharge_", -vdd * 1e12);
+        for (std::size_t i = 0; i < clock.slews.size(); ++i)
+            for (std::size_t j = 0; j < clock.loads.size(); ++j) {
+                Point p{clock.slews[i], clock.loads[j]};
+                double ramp = ramp_of(p.slew_ns);
+                auto w = windows_of(corner);
+                double evaluate_time = window(w, ramp, p.load_pf), precharge_time = evaluate_time;
+                evaluate.values[i][j] += vdd * clock.values.at("current_evaluate_" + key(p)) * evaluate_time * 1e12;
+                precharge.values[i][j] += vdd * clock.values.at("current_precharge_" + key(p)) * precharge_time * 1e12;
+            }
+        view_pin.power.push_back({cell.function.clock, evaluate, precharge});
+
+        for (const auto& data : data_arcs(cell.function)) {
+            if (data.output != output) continue;
+            Group group = full_group(options, corner, cell, data_group(data), false);
+            TimingArc timing{data.input, ArcType::combinational_rise, table_of(group, "delay_rise_", 1e9),
+                             table_of(group, "slew_rise_", 1e9), {}, {}, {}, {}};
+            view_pin.timing.push_back(timing);
+        }
+        view.pins.push_back(view_pin);
+    }
+
+    auto leakage = results_of(options, corner, cell.function.name, "leakage");
+    auto leaking = leakage_states(cell);
+    for (std::size_t k = 0; k < leaking.size(); ++k)
+        view.leakage.push_back({when_of(cell.function, leaking[k].first, leaking[k].second ? 1 : 0),
+                                leakage.at("leakage_" + std::to_string(k)) * 1e12});
+    return view;
+}
+
+}  // namespace
+
+void write_stage(const Options& options, const std::string& stage_name) {
+    Stage stage;
+    if (stage_name == "search")
+        search_stage(options, stage);
+    else if (stage_name == "tables")
+        tables_stage(options, stage);
+    else if (stage_name == "bends")
+        bends_stage(options, stage);
+    else
+        throw std::invalid_argument("no stage " + stage_name + "; the stages are search, tables and bends");
+    write_fragment(options, stage_name, stage);
+}
+
+void write_views(const Options& options, const fs::path& liberty_folder, const fs::path& verilog_folder,
+                 std::ostream& report) {
+    std::map<std::string, CellView> typical;
+    report << std::left << std::setw(12) << "cell" << std::setw(18) << "corner" << std::right << std::setw(7)
+           << "decks" << std::setw(12) << "transients" << std::setw(10) << "seconds" << std::setw(20)
+           << "least precharge ps" << "\n";
+    std::vector<CellFunction> functions;
+    for (const auto& corner : characterised()) {
+        LibraryView library{"weftpad_" + corner.name, corner, {}, "weftpad char"};
+        for (const auto& name : options.names) {
+            Cell cell = load_cell(options, name);
+            double least_precharge = 0;
+            library.cells.push_back(cell_view(options, corner, cell, least_precharge));
+            Cost cost;
+            add_cost(cost, options, corner, name);
+            report << std::left << std::setw(12) << name << std::setw(18) << corner.name << std::right << std::setw(7)
+                   << cost.decks << std::setw(12) << cost.transients << std::setw(10) << std::fixed
+                   << std::setprecision(0) << cost.seconds << std::setw(20) << std::setprecision(1)
+                   << least_precharge * 1e12 << "\n";
+            report.unsetf(std::ios::fixed);
+            if (corner.name == corners().front().name) {
+                typical[name] = library.cells.back();
+                functions.push_back(cell.function);
+            }
+        }
+        fs::create_directories(liberty_folder);
+        std::ofstream out(liberty_folder / (library.name + ".lib"));
+        write_liberty(library, out);
+        if (!out) throw std::runtime_error((liberty_folder / (library.name + ".lib")).string() + ": cannot write");
+    }
+    fs::create_directories(verilog_folder);
+    for (const auto& function : functions) {
+        std::ofstream out(verilog_folder / (function.name + ".v"));
+        write_verilog(function, typical.at(function.name), "weftpad char from the typical Liberty", out);
+        if (!out) throw std::runtime_error(function.name + ".v: cannot write");
+    }
+}
+
+std::vector<std::size_t> bends(const std::vector<double>& index, const std::vector<double>& values) {
+    if (index.size() != values.size()) throw std::invalid_argument("an index and its values differ in length");
+    std::vector<std::size_t> found;
+    for (std::size_t k = 1; k + 1 < index.size(); ++k) {
+        double slope = (values[k] - values[k - 1]) / (index[k] - index[k - 1]);
+        double expected = values[k] + slope * (index[k + 1] - index[k]);
+        double miss = std::abs(values[k + 1] - expected);
+        if (miss > 0.05 * std::abs(values[k + 1]) && miss > 0.002) found.push_back(k);
+    }
+    return found;
+}
+
+std::size_t slowest(const std::vector<double>& delays) {
+    if (delays.empty()) throw std::invalid_argument("no delays to pick the slowest from");
+    return static_cast<std::size_t>(std::max_element(delays.begin(), delays.end()) - delays.begin());
+}
+
+}  // namespace weftpad::characterise

@@ -1,0 +1,47 @@
+#pragma once
+
+#include <cstddef>
+#include <filesystem>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "char/liberty.hpp"
+#include "char/logic.hpp"
+
+namespace weftpad::characterise {
+
+struct Options {
+    std::filesystem::path kit;       // $PDK_ROOT/ihp-sg13g2
+    std::filesystem::path work;      // build/char
+    std::filesystem::path netlists;  // build/extracted, as signoff extract writes them
+    std::filesystem::path cells;     // cells/, with CELL/CELL.function and CELL/CELL.cdl
+    std::filesystem::path lef;       // build/lef, for the cells' areas
+    std::vector<std::string> names;
+};
+
+// The index points of every delay, slew and energy table before bends add any.
+inline const std::vector<double> slews_ns = {0.02, 0.07, 0.2, 0.5, 1.2};
+inline const std::vector<double> loads_pf = {0.001, 0.003, 0.008, 0.018, 0.04};
+inline const std::vector<double> constraint_slews_ns = {0.02, 0.07, 0.5};
+
+// the least time from CLK's falling 50% crossing until every discharged node is back within 10% of VDD
+inline constexpr double restored_share = 0.9;
+
+// Each stage writes its decks and a Makefile fragment STAGE.mk under work, with one target per deck.
+// search: the side-state transients, leakage, capacitance and constraints. tables: the 5 by 5 sweeps at the
+// slowest side states. bends: the rows and columns added where a table bends sharply.
+void write_stage(const Options& options, const std::string& stage);
+
+// reads every result and writes the Liberty files, the Verilog models and the characterisation report
+void write_views(const Options& options, const std::filesystem::path& liberty_folder,
+                 const std::filesystem::path& verilog_folder, std::ostream& report);
+
+// position of the largest delay, the first of equals
+std::size_t slowest(const std::vector<double>& delays);
+
+// interior index points where the values bend sharply along the index: the straight line through the two
+// points before misses the next by more than 5 % and 2 ps
+std::vector<std::size_t> bends(const std::vector<double>& index, const std::vector<double>& values);
+
+}  // namespace weftpad::characterise
