@@ -74,7 +74,7 @@ struct ClockArc {
 std::vector<DataArc> data_arcs(const CellFunction& cell);
 std::vector<ClockArc> clock_arcs(const CellFunction& cell);
 
-// "A&!B&CLK" in Liberty's when syntax, inputs in subcircuit order, the clock first if it is given
+// "CLK&A&!B" in Liberty's when syntax, the clock first if it is given, then the inputs in subcircuit order
 std::string when_of(const CellFunction& cell, const State& state, int clock = -1);
 
 }  // namespace weftpad::characterise
