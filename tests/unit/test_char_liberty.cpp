@@ -450,10 +450,8 @@ BOOST_AUTO_TEST_CASE(verilog_refuses_ports_unlike_the_function) {
     std::swap(cell.pins[2], cell.pins[3]);
     BOOST_CHECK_THROW(verilog_of(cell), std::runtime_error);
 
-    CellFunction function = sample_function();
-    function.functions["Y"] = Expression::parse("(A+B)&CLK");
-    std::ostringstream out;
-    BOOST_CHECK_THROW(write_verilog(function, sample_cell(), "weftpad test", out), std::runtime_error);
+    // the parser already refuses Liberty's + and *, which Verilog would read differently
+    BOOST_CHECK_THROW(Expression::parse("(A+B)&CLK"), FunctionError);
 }
 
 // --write DIR writes the sample Liberty of each corner and the sample Verilog for the tool tests
