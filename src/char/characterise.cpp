@@ -25,6 +25,7 @@ constexpr double search_slew_ns = 0.07;
 constexpr double search_load_pf = 0.008;
 constexpr double pin_ramp = 50e-12;
 constexpr double input_edge = 20e-12;
+constexpr double max_step = 20e-12;
 
 // Windows are long enough for the slowest output at the largest load. An edge that is not finished when
 // its window closes leaves a failed measurement, which stops the run.
@@ -34,8 +35,8 @@ struct Windows {
 };
 
 Windows windows_of(const Corner& corner) {
-    if (corner.process == "tt") return {1.2e-9, 0.6e-9, 1.6e-9, 0.8e-9, 60e-9};
-    return {2.0e-9, 1.0e-9, 2.8e-9, 1.5e-9, 60e-9};
+    if (corner.process == "tt") return {1.2e-9, 0.6e-9, 1.6e-9, 0.6e-9, 40e-9};
+    return {2.0e-9, 1.0e-9, 2.8e-9, 1.0e-9, 40e-9};
 }
 
 double window(const Windows& w, double ramp, double load_pf) { return ramp + w.base + w.per_pf * load_pf; }
@@ -157,7 +158,8 @@ private:
 
 class Deck {
 public:
-    Deck(const Options& options, const Corner& corner, const Cell& cell, const std::string& title)
+    Deck(const Options& options, const Corner& corner, const Cell& cell, const std::string& title,
+         bool instance = true, double reltol = 1e-4)
         : corner_(corner), cell_(cell) {
         auto models = options.kit / "libs.tech" / "ngspice" / "models";
         text_ << "* " << cell.function.name << " " << title << " at " << corner.name << "\n"
@@ -165,12 +167,14 @@ public:
               << ".temp " << number(corner.temperature) << "\n"
               << ".param vdd=" << number(corner.vdd) << "\n"
               << ".include " << cell.netlist_path.string() << "\n"
-              << ".option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17\n"
-              << "xdut";
-        for (const auto& port : cell.netlist.ports) text_ << " " << port;
-        text_ << " " << cell.function.name << "\n"
-              << "vvdd vdd 0 " << number(corner.vdd) << "\n"
-              << "vvss vss 0 0\n";
+              << ".option method=gear reltol=" << number(reltol) << " abstol=1e-13 chgtol=1e-17\n";
+        if (instance) text_ << this->instance("xdut") << "vvdd vdd 0 " << number(corner.vdd) << "\nvvss vss 0 0\n";
+    }
+
+    std::string instance(const std::string& name) const {
+        std::string line = name;
+        for (const auto& port : cell_.netlist.ports) line += " " + port;
+        return line + " " + cell_.function.name + "\n";
     }
 
     double vdd() const { return corner_.vdd; }
@@ -194,9 +198,9 @@ public:
     void tran(double stop, double max_step) {
         text_ << "tran " << number(std::min(1e-12, max_step)) << " " << number(stop) << " 0 " << number(max_step)
               << "\n";
-        ++transients_;
+        ++analyses_;
     }
-    void add_transients(int count) { transients_ += count; }
+    void add_analyses(int count) { analyses_ += count; }
     void measure(const std::string& name, const std::string& what) {
         text_ << "meas tran " << name << " " << what << "\n";
         names_.push_back(name);
@@ -207,7 +211,7 @@ public:
         text_ << "destroy all\n";
     }
     std::string text() const {
-        return text_.str() + "echo \"transients " + std::to_string(transients_) + "\" >> result.part\n.endc\n.end\n";
+        return text_.str() + "echo \"analyses " + std::to_string(analyses_) + "\" >> result.part\n.endc\n.end\n";
     }
 
     std::string crossing(const std::string& net, double level, bool rising, double after) const {
@@ -220,7 +224,7 @@ private:
     const Cell& cell_;
     std::ostringstream text_;
     std::vector<std::string> names_;
-    int transients_ = 0;
+    int analyses_ = 0;
 };
 
 struct Stage {
@@ -268,9 +272,67 @@ std::vector<std::string> data_pins(const Cell& cell) {
     return pins;
 }
 
+// Inputs of which no legal state raises two form one group, as a pair or a one-hot code does. A complete
+// state has one input high in every group, which is how the inputs stand at the end of an evaluate.
+std::vector<std::set<std::string>> groups_of(const Cell& cell) {
+    auto pins = data_pins(cell);
+    auto states = legal_states(cell.function);
+    std::vector<std::set<std::string>> groups;
+    for (const auto& pin : pins) {
+        std::set<std::string> joined_groups = {pin};
+        for (auto group = groups.begin(); group != groups.end();) {
+            bool exclusive = std::any_of(group->begin(), group->end(), [&](const std::string& other) {
+                return std::none_of(states.begin(), states.end(),
+                                    [&](const State& s) { return level(s, pin) && level(s, other); });
+            });
+            if (exclusive) {
+                joined_groups.insert(group->begin(), group->end());
+                group = groups.erase(group);
+            } else {
+                ++group;
+            }
+        }
+        groups.push_back(joined_groups);
+    }
+    return groups;
+}
+
+bool complete(const std::vector<std::set<std::string>>& groups, const State& state, const std::string& except) {
+    for (const auto& group : groups) {
+        if (group.count(except)) continue;
+        int high = 0;
+        for (const auto& pin : group) high += level(state, pin);
+        if (high != 1) return false;
+    }
+    return true;
+}
+
+std::vector<State> complete_states(const Cell& cell) {
+    auto groups = groups_of(cell);
+    std::vector<State> states;
+    for (const auto& state : legal_states(cell.function))
+        if (complete(groups, state, "")) states.push_back(state);
+    return states;
+}
+
+// data arcs with the side states in which every other group has arrived
+std::vector<DataArc> searched_arcs(const Cell& cell) {
+    auto groups = groups_of(cell);
+    auto arcs = data_arcs(cell.function);
+    for (auto& arc : arcs) {
+        std::vector<State> kept;
+        for (const auto& side : arc.side_states)
+            if (complete(groups, side, arc.input)) kept.push_back(side);
+        if (kept.empty()) throw std::runtime_error(cell.function.name + ": " + arc.input + " to " + arc.output +
+                                                   " has no side state with every other input arrived");
+        arc.side_states = kept;
+    }
+    return arcs;
+}
+
 // search: every legal state once, clock arcs and restore times of the discharged nodes
 void states_decks(const Options& options, const Corner& corner, const Cell& cell, Stage& stage) {
-    auto states = legal_states(cell.function);
+    auto states = complete_states(cell);
     auto w = windows_of(corner);
     const double period = w.precharge + w.evaluate, ramp = ramp_of(search_slew_ns), vdd = corner.vdd;
     const std::size_t chunk = 128;
@@ -291,7 +353,7 @@ void states_decks(const Options& options, const Corner& corner, const Cell& cell
         deck.source(cell.function.clock, clock.wave());
         for (const auto& [pin, wave] : inputs) deck.source(pin, wave.wave());
         deck.loads(search_load_pf);
-        deck.tran((last - first) * period + w.precharge, 5e-12);
+        deck.tran((last - first) * period + w.precharge, max_step);
         for (std::size_t k = first; k < last; ++k) {
             double start = (k - first) * period, rise = start + w.precharge, fall = start + period;
             for (const auto& output : cell.function.outputs) {
@@ -319,7 +381,8 @@ std::string arc_name(const DataArc& arc) { return lower(arc.input) + "_" + lower
 void search_deck(const Options& options, const Corner& corner, const Cell& cell, const DataArc& arc, Stage& stage) {
     auto w = windows_of(corner);
     const double period = w.precharge + w.settle + w.evaluate, ramp = ramp_of(search_slew_ns), vdd = corner.vdd;
-    Deck deck(options, corner, cell, "side states of " + arc.input + " to " + arc.output);
+    // the search only ranks the side states, so it runs at a looser tolerance than the tables
+    Deck deck(options, corner, cell, "side states of " + arc.input + " to " + arc.output, true, 1e-3);
     Waveform clock(0);
     std::map<std::string, Waveform> inputs;
     for (const auto& pin : data_pins(cell)) inputs.emplace(pin, Waveform(0));
@@ -335,7 +398,7 @@ void search_deck(const Options& options, const Corner& corner, const Cell& cell,
     deck.source(cell.function.clock, clock.wave());
     for (const auto& [pin, wave] : inputs) deck.source(pin, wave.wave());
     deck.loads(search_load_pf);
-    deck.tran(arc.side_states.size() * period + w.precharge, 5e-12);
+    deck.tran(arc.side_states.size() * period + w.precharge, max_step);
     for (std::size_t k = 0; k < arc.side_states.size(); ++k) {
         double after = k * period + w.precharge;
         deck.measure("delay_" + std::to_string(k), "trig " + deck.crossing(arc.input, vdd / 2, true, after) +
@@ -359,25 +422,39 @@ std::vector<std::pair<State, bool>> leakage_states(const Cell& cell) {
     return {{idle_legal ? idle : states.front(), false}, {arcs[0].states.front(), true}, {arcs[1].states.front(), true}};
 }
 
+// Leakage is the operating point of each state, one copy of the cell each. The nodesets choose the state that
+// a transient from precharge would reach: a transient alone is no use here, as the nodes between off
+// devices settle over microseconds.
 void leakage_deck(const Options& options, const Corner& corner, const Cell& cell, Stage& stage) {
-    Deck deck(options, corner, cell, "leakage");
+    Deck deck(options, corner, cell, "leakage", false);
     const double vdd = corner.vdd;
     auto states = leakage_states(cell);
-    deck.source(cell.function.clock, {{0, 0}});
-    for (const auto& pin : data_pins(cell)) deck.source(pin, {{0, 0}});
-    deck.loads(search_load_pf);
     for (std::size_t k = 0; k < states.size(); ++k) {
-        Waveform clock(0);
-        if (states[k].second) clock.to(0.5e-9, input_edge, vdd);
-        deck.alter(cell.function.clock, clock.wave());
-        for (const auto& pin : data_pins(cell)) deck.alter(pin, {{0, level(states[k].first, pin) ? vdd : 0}});
-        deck.tran(6e-9, 20e-12);
-        std::string power = "let power = -(" + number(vdd) + " * i(vvdd)";
-        for (const auto& pin : cell.function.inputs) power += " + v(" + lower(pin) + ") * i(v" + lower(pin) + ")";
-        deck.line(power + ")");
-        deck.measure("leakage_" + std::to_string(k), "avg power from=4e-09 to=6e-09");
-        deck.finish_run();
+        const auto& [state, clock] = states[k];
+        std::string copy = "x" + std::to_string(k);
+        deck.line(".subckt state" + std::to_string(k));
+        deck.line(deck.instance("xdut") + "vvdd vdd 0 " + number(vdd) + "\nvvss vss 0 0");
+        deck.line("v" + lower(cell.function.clock) + " " + lower(cell.function.clock) + " 0 " + number(clock ? vdd : 0));
+        for (const auto& pin : data_pins(cell))
+            deck.line("v" + lower(pin) + " " + lower(pin) + " 0 " + number(level(state, pin) ? vdd : 0));
+        deck.line(".ends");
+        deck.line(copy + " state" + std::to_string(k));
+        for (const auto& output : cell.function.outputs) {
+            bool high = clock && output_of(cell, output, state, true);
+            deck.line(".nodeset v(" + copy + "." + lower(output) + ")=" + number(high ? vdd : 0));
+            deck.line(".nodeset v(" + copy + ".xdut." + cell.node_of_output.at(output) + ")=" + number(high ? 0 : vdd));
+        }
     }
+    deck.line(".control\nset num_threads=1\nset numdgt=8\nop");
+    for (std::size_t k = 0; k < states.size(); ++k) {
+        std::string copy = "x" + std::to_string(k), name = "leakage_" + std::to_string(k);
+        std::string power = "let " + name + " = -(" + number(vdd) + " * i(v." + copy + ".vvdd)";
+        for (const auto& pin : cell.function.inputs)
+            power += " + v(" + copy + "." + lower(pin) + ") * i(v." + copy + ".v" + lower(pin) + ")";
+        deck.line(power + ")");
+        deck.line("echo \"" + name + " $&" + name + "\" >> result.part");
+    }
+    deck.add_analyses(1);
     add_deck(stage, folder_of(options, corner, cell.function.name, "leakage"),
              deck_name(corner, cell.function.name, "leakage"), deck);
 }
@@ -443,7 +520,7 @@ void constraint_deck(const Options& options, const Corner& corner, const Cell& c
     deck.loads(search_load_pf);
 
     std::vector<State> sides;
-    for (const auto& state : legal_states(cell.function))
+    for (const auto& state : complete_states(cell))
         if (level(state, pair.pin) == !rising) sides.push_back(state);
 
     for (std::size_t i = 0; i < constraint_slews_ns.size(); ++i)
@@ -503,7 +580,7 @@ void constraint_deck(const Options& options, const Corner& corner, const Cell& c
                 trial("$fail");
                 deck.line("if bad eq 0\n  echo \"unbracketed_" + point + "\" >> result.part\nend");
                 deck.line("destroy all");
-                deck.line("repeat 14");
+                deck.line("repeat 10");
                 deck.line("let middle = ($pass + $fail) / 2");
                 deck.line("set middle = \"$&middle\"");
                 trial("$middle");
@@ -511,7 +588,7 @@ void constraint_deck(const Options& options, const Corner& corner, const Cell& c
                 deck.line("destroy all");
                 deck.line("end");
                 deck.line("echo \"" + kind + "_" + point + " $pass\" >> result.part");
-                deck.add_transients(16);
+                deck.add_analyses(12);
             }
     add_deck(stage, folder_of(options, corner, cell.function.name, name), deck_name(corner, cell.function.name, name),
              deck);
@@ -528,12 +605,12 @@ Results results_of(const Options& options, const Corner& corner, const std::stri
     return Results::read(folder_of(options, corner, cell, deck) / "result.txt", deck_name(corner, cell, deck));
 }
 
-std::size_t state_chunks(const Cell& cell) { return (legal_states(cell.function).size() + 127) / 128; }
+std::size_t state_chunks(const Cell& cell) { return (complete_states(cell).size() + 127) / 128; }
 
 Slowest slowest_states(const Options& options, const Cell& cell) {
     const Corner& typical = corners().front();
     Slowest picked;
-    auto states = legal_states(cell.function);
+    auto states = complete_states(cell);
     std::vector<Results> chunks;
     for (std::size_t part = 0; part < state_chunks(cell); ++part)
         chunks.push_back(results_of(options, typical, cell.function.name, "states_" + std::to_string(part)));
@@ -551,7 +628,7 @@ Slowest slowest_states(const Options& options, const Cell& cell) {
         picked.rise[output] = states[which[slowest(rises)]];
         picked.fall[output] = states[which[slowest(falls)]];
     }
-    for (const auto& arc : data_arcs(cell.function)) {
+    for (const auto& arc : searched_arcs(cell)) {
         auto results = results_of(options, typical, cell.function.name, "search_" + arc_name(arc));
         std::vector<double> delays;
         for (std::size_t k = 0; k < arc.side_states.size(); ++k) delays.push_back(results.at("delay_" + std::to_string(k)));
@@ -584,15 +661,56 @@ int rising_outputs(const Cell& cell, const State& state) {
     return count;
 }
 
-void clock_deck(const Options& options, const Corner& corner, const Cell& cell, const std::string& output,
-                const State& rise_state, const State& fall_state, const std::vector<Point>& points,
-                const std::string& name, Stage& stage) {
+// Outputs whose slowest states are the same share a deck, and every transient times them all.
+struct Plan {
+    std::string name;
+    bool clock = false;
+    std::string input;  // data arcs
+    std::vector<std::string> outputs;
+    State rise, fall;  // clock arcs: the slowest states of each edge; data arcs: the side state in rise
+};
+
+std::string joined(const std::vector<std::string>& names) {
+    std::string text;
+    for (const auto& name : names) text += "_" + lower(name);
+    return text;
+}
+
+std::vector<Plan> plans_of(const Cell& cell, const Slowest& slowest) {
+    std::vector<Plan> plans;
+    for (const auto& output : cell.function.outputs) {
+        auto same = std::find_if(plans.begin(), plans.end(), [&](const Plan& p) {
+            return p.clock && p.rise == slowest.rise.at(output) && p.fall == slowest.fall.at(output);
+        });
+        if (same == plans.end()) {
+            plans.push_back({"", true, "", {output}, slowest.rise.at(output), slowest.fall.at(output)});
+        } else {
+            same->outputs.push_back(output);
+        }
+    }
+    for (const auto& arc : data_arcs(cell.function)) {
+        const State& side = slowest.data.at(arc_name(arc));
+        auto same = std::find_if(plans.begin(), plans.end(),
+                                 [&](const Plan& p) { return !p.clock && p.input == arc.input && p.rise == side; });
+        if (same == plans.end()) {
+            plans.push_back({"", false, arc.input, {arc.output}, side, {}});
+        } else {
+            same->outputs.push_back(arc.output);
+        }
+    }
+    for (auto& plan : plans) plan.name = (plan.clock ? "clock" : "data_" + lower(plan.input)) + joined(plan.outputs);
+    return plans;
+}
+
+void clock_deck(const Options& options, const Corner& corner, const Cell& cell, const Plan& plan,
+                const std::vector<Point>& points, const std::string& name, Stage& stage) {
     const double vdd = corner.vdd;
     auto w = windows_of(corner);
-    Deck deck(options, corner, cell, "clock to " + output);
+    Deck deck(options, corner, cell, "clock to" + joined(plan.outputs));
     deck.source(cell.function.clock, {{0, 0}});
     for (const auto& pin : data_pins(cell)) deck.source(pin, {{0, 0}});
     deck.loads(search_load_pf);
+    const bool same = plan.rise == plan.fall;
     for (const auto& point : points) {
         double ramp = ramp_of(point.slew_ns), start = 0.2e-9;
         double fall = start + window(w, ramp, point.load_pf), stop = fall + window(w, ramp, point.load_pf);
@@ -600,29 +718,33 @@ void clock_deck(const Options& options, const Corner& corner, const Cell& cell, 
         clock.to(start, ramp, vdd);
         clock.to(fall, ramp, 0);
         std::string k = key(point);
-        bool same = rise_state == fall_state;
         for (int run = 0; run < (same ? 1 : 2); ++run) {
-            const State& state = run == 0 ? rise_state : fall_state;
+            const State& state = run == 0 ? plan.rise : plan.fall;
             deck.alter(cell.function.clock, clock.wave());
             for (const auto& pin : data_pins(cell)) deck.alter(pin, {{0, level(state, pin) ? vdd : 0}});
             deck.alter_loads(point.load_pf);
-            deck.tran(stop, std::min(5e-12, ramp / 4));
+            deck.tran(stop, max_step);
+            for (const auto& output : plan.outputs) {
+                std::string o = lower(output) + "_" + k;
+                if (run == 0) {
+                    deck.measure("delay_rise_" + o, "trig " + deck.crossing(cell.function.clock, vdd / 2, true, 0) +
+                                                        " targ " + deck.crossing(output, vdd / 2, true, 0));
+                    deck.measure("slew_rise_" + o, "trig " + deck.crossing(output, 0.2 * vdd, true, 0) + " targ " +
+                                                       deck.crossing(output, 0.8 * vdd, true, 0));
+                }
+                if (run == 1 || same) {
+                    deck.measure("delay_fall_" + o,
+                                 "trig " + deck.crossing(cell.function.clock, vdd / 2, false, fall) + " targ " +
+                                     deck.crossing(output, vdd / 2, false, fall));
+                    deck.measure("slew_fall_" + o, "trig " + deck.crossing(output, 0.8 * vdd, false, fall) +
+                                                       " targ " + deck.crossing(output, 0.2 * vdd, false, fall));
+                }
+            }
             if (run == 0) {
-                deck.measure("delay_rise_" + k, "trig " + deck.crossing(cell.function.clock, vdd / 2, true, 0) +
-                                                    " targ " + deck.crossing(output, vdd / 2, true, 0));
-                deck.measure("slew_rise_" + k, "trig " + deck.crossing(output, 0.2 * vdd, true, 0) + " targ " +
-                                                   deck.crossing(output, 0.8 * vdd, true, 0));
-                deck.measure("charge_evaluate_" + k,
-                             "integ i(vvdd) from=" + number(start) + " to=" + number(fall));
+                deck.measure("charge_evaluate_" + k, "integ i(vvdd) from=" + number(start) + " to=" + number(fall));
                 deck.measure("charge_precharge_" + k, "integ i(vvdd) from=" + number(fall) + " to=" + number(stop));
                 deck.measure("current_evaluate_" + k, "find i(vvdd) at=" + number(fall));
-                deck.measure("current_precharge_" + k, "find i(vvdd) at=" + number(stop));
-            }
-            if (run == 1 || same) {
-                deck.measure("delay_fall_" + k, "trig " + deck.crossing(cell.function.clock, vdd / 2, false, fall) +
-                                                    " targ " + deck.crossing(output, vdd / 2, false, fall));
-                deck.measure("slew_fall_" + k, "trig " + deck.crossing(output, 0.8 * vdd, false, fall) + " targ " +
-                                                   deck.crossing(output, 0.2 * vdd, false, fall));
+                deck.measure("current_precharge_" + k, "find i(vvdd) at=" + number(stop - 1e-12));
             }
             deck.finish_run();
         }
@@ -631,52 +753,68 @@ void clock_deck(const Options& options, const Corner& corner, const Cell& cell, 
              deck);
 }
 
-void data_deck(const Options& options, const Corner& corner, const Cell& cell, const DataArc& arc,
-               const State& side, const std::vector<Point>& points, const std::string& name, Stage& stage) {
+void data_deck(const Options& options, const Corner& corner, const Cell& cell, const Plan& plan,
+               const std::vector<Point>& points, const std::string& name, Stage& stage) {
     const double vdd = corner.vdd;
     auto w = windows_of(corner);
-    Deck deck(options, corner, cell, arc.input + " to " + arc.output);
+    Deck deck(options, corner, cell, plan.input + " to" + joined(plan.outputs));
     Waveform clock(0);
     clock.to(0.1e-9, ramp_of(search_slew_ns), vdd);
     deck.source(cell.function.clock, clock.wave());
-    for (const auto& pin : data_pins(cell)) deck.source(pin, {{0, level(side, pin) ? vdd : 0}});
+    for (const auto& pin : data_pins(cell)) deck.source(pin, {{0, level(plan.rise, pin) ? vdd : 0}});
     deck.loads(search_load_pf);
     for (const auto& point : points) {
         double ramp = ramp_of(point.slew_ns), start = 0.2e-9 + w.settle;
         double stop = start + window(w, ramp, point.load_pf);
         Waveform input(0);
         input.to(start, ramp, vdd);
-        deck.alter(arc.input, input.wave());
+        deck.alter(plan.input, input.wave());
         deck.alter_loads(point.load_pf);
-        deck.tran(stop, std::min(5e-12, ramp / 4));
-        std::string k = key(point);
-        deck.measure("delay_rise_" + k, "trig " + deck.crossing(arc.input, vdd / 2, true, 0) + " targ " +
-                                            deck.crossing(arc.output, vdd / 2, true, 0));
-        deck.measure("slew_rise_" + k, "trig " + deck.crossing(arc.output, 0.2 * vdd, true, 0) + " targ " +
-                                           deck.crossing(arc.output, 0.8 * vdd, true, 0));
+        deck.tran(stop, max_step);
+        for (const auto& output : plan.outputs) {
+            std::string o = lower(output) + "_" + key(point);
+            deck.measure("delay_rise_" + o, "trig " + deck.crossing(plan.input, vdd / 2, true, 0) + " targ " +
+                                                deck.crossing(output, vdd / 2, true, 0));
+            deck.measure("slew_rise_" + o, "trig " + deck.crossing(output, 0.2 * vdd, true, 0) + " targ " +
+                                               deck.crossing(output, 0.8 * vdd, true, 0));
+        }
         deck.finish_run();
     }
     add_deck(stage, folder_of(options, corner, cell.function.name, name), deck_name(corner, cell.function.name, name),
              deck);
 }
 
-// the tables of one timing group, read from the decks that swept its points
+void plan_deck(const Options& options, const Corner& corner, const Cell& cell, const Plan& plan,
+               const std::vector<Point>& points, const std::string& name, Stage& stage) {
+    if (plan.clock)
+        clock_deck(options, corner, cell, plan, points, name, stage);
+    else
+        data_deck(options, corner, cell, plan, points, name, stage);
+}
+
+// the tables of one plan, read from the decks that swept its points
 struct Group {
-    std::string name;  // clock_c4, data_g1_c4
-    bool clock = false;
     std::vector<double> slews, loads;
-    std::map<std::string, double> values;  // "delay_rise_KEY" and so on
+    std::map<std::string, double> values;  // "delay_rise_OUTPUT_KEY" and so on
 };
 
-void read_into(Group& group, const Results& results, const std::vector<Point>& points, bool clock) {
-    for (const auto& point : points) {
-        std::vector<std::string> names = {"delay_rise_", "slew_rise_"};
-        if (clock)
-            for (const char* more : {"delay_fall_", "slew_fall_", "charge_evaluate_", "charge_precharge_",
-                                     "current_evaluate_", "current_precharge_"})
-                names.push_back(more);
-        for (const auto& name : names) group.values[name + key(point)] = results.at(name + key(point));
-    }
+std::vector<std::string> kinds_of(const Plan& plan) {
+    std::vector<std::string> kinds;
+    for (const auto& output : plan.outputs)
+        for (const char* kind : {"delay_rise_", "slew_rise_", "delay_fall_", "slew_fall_"}) {
+            if (!plan.clock && std::string(kind).find("fall") != std::string::npos) continue;
+            kinds.push_back(kind + lower(output) + "_");
+        }
+    return kinds;
+}
+
+void read_into(Group& group, const Plan& plan, const Results& results, const std::vector<Point>& points) {
+    auto kinds = kinds_of(plan);
+    if (plan.clock)
+        for (const char* kind : {"charge_evaluate_", "charge_precharge_", "current_evaluate_", "current_precharge_"})
+            kinds.push_back(kind);
+    for (const auto& point : points)
+        for (const auto& kind : kinds) group.values[kind + key(point)] = results.at(kind + key(point));
 }
 
 std::vector<double> merged(std::vector<double> base, const std::vector<double>& added) {
@@ -688,15 +826,13 @@ std::vector<double> merged(std::vector<double> base, const std::vector<double>& 
 }
 
 // added index points: the middles of the two intervals beside each bend, on either axis
-std::pair<std::vector<double>, std::vector<double>> added_points(const Group& base) {
+std::pair<std::vector<double>, std::vector<double>> added_points(const Plan& plan, const Group& base) {
     std::set<double> slews, loads;
-    std::vector<std::string> kinds = {"delay_rise_", "slew_rise_"};
-    if (base.clock) kinds.insert(kinds.end(), {"delay_fall_", "slew_fall_"});
     auto middles = [](const std::vector<double>& index, std::size_t k, std::set<double>& into) {
         into.insert((index[k - 1] + index[k]) / 2);
         into.insert((index[k] + index[k + 1]) / 2);
     };
-    for (const auto& kind : kinds) {
+    for (const auto& kind : kinds_of(plan)) {
         for (double load : base.loads) {
             std::vector<double> values;
             for (double slew : base.slews) values.push_back(base.values.at(kind + key({slew, load})) * 1e9);
@@ -717,50 +853,33 @@ std::vector<Point> bend_points(const std::vector<double>& new_slews, const std::
     return points;
 }
 
-std::string clock_group(const std::string& output) { return "clock_" + lower(output); }
-std::string data_group(const DataArc& arc) { return "data_" + arc_name(arc); }
-
 std::vector<Corner> characterised() { return corners(); }
 
 void tables_stage(const Options& options, Stage& stage) {
     for (const auto& name : options.names) {
         Cell cell = load_cell(options, name);
-        Slowest slowest = slowest_states(options, cell);
-        for (const auto& corner : characterised()) {
-            for (const auto& output : cell.function.outputs)
-                clock_deck(options, corner, cell, output, slowest.rise.at(output), slowest.fall.at(output),
-                           grid(slews_ns, loads_pf), clock_group(output), stage);
-            for (const auto& arc : data_arcs(cell.function))
-                data_deck(options, corner, cell, arc, slowest.data.at(arc_name(arc)), grid(slews_ns, loads_pf),
-                          data_group(arc), stage);
-        }
+        auto plans = plans_of(cell, slowest_states(options, cell));
+        for (const auto& corner : characterised())
+            for (const auto& plan : plans) plan_deck(options, corner, cell, plan, grid(slews_ns, loads_pf), plan.name, stage);
     }
 }
 
-Group base_group(const Options& options, const Corner& corner, const Cell& cell, const std::string& name, bool clock) {
-    Group group{name, clock, slews_ns, loads_pf, {}};
-    read_into(group, results_of(options, corner, cell.function.name, name), grid(slews_ns, loads_pf), clock);
+Group base_group(const Options& options, const Corner& corner, const Cell& cell, const Plan& plan) {
+    Group group{slews_ns, loads_pf, {}};
+    read_into(group, plan, results_of(options, corner, cell.function.name, plan.name), grid(slews_ns, loads_pf));
     return group;
 }
 
 void bends_stage(const Options& options, Stage& stage) {
     for (const auto& name : options.names) {
         Cell cell = load_cell(options, name);
-        Slowest slowest = slowest_states(options, cell);
-        for (const auto& corner : characterised()) {
-            for (const auto& output : cell.function.outputs) {
-                auto [slews, loads] = added_points(base_group(options, corner, cell, clock_group(output), true));
+        auto plans = plans_of(cell, slowest_states(options, cell));
+        for (const auto& corner : characterised())
+            for (const auto& plan : plans) {
+                auto [slews, loads] = added_points(plan, base_group(options, corner, cell, plan));
                 if (slews.empty() && loads.empty()) continue;
-                clock_deck(options, corner, cell, output, slowest.rise.at(output), slowest.fall.at(output),
-                           bend_points(slews, loads), "bend_" + clock_group(output), stage);
+                plan_deck(options, corner, cell, plan, bend_points(slews, loads), "bend_" + plan.name, stage);
             }
-            for (const auto& arc : data_arcs(cell.function)) {
-                auto [slews, loads] = added_points(base_group(options, corner, cell, data_group(arc), false));
-                if (slews.empty() && loads.empty()) continue;
-                data_deck(options, corner, cell, arc, slowest.data.at(arc_name(arc)), bend_points(slews, loads),
-                          "bend_" + data_group(arc), stage);
-            }
-        }
     }
 }
 
@@ -776,17 +895,18 @@ void search_stage(const Options& options, Stage& stage) {
                     for (const char* kind : {"setup", "hold"})
                         for (bool rising : {true, false}) constraint_deck(options, corner, cell, pair, kind, rising, stage);
         }
-        for (const auto& arc : data_arcs(cell.function)) search_deck(options, corners().front(), cell, arc, stage);
+        for (const auto& arc : searched_arcs(cell)) search_deck(options, corners().front(), cell, arc, stage);
     }
 }
 
 // views
 
-Group full_group(const Options& options, const Corner& corner, const Cell& cell, const std::string& name, bool clock) {
-    Group group = base_group(options, corner, cell, name, clock);
-    auto [slews, loads] = added_points(group);
+Group full_group(const Options& options, const Corner& corner, const Cell& cell, const Plan& plan) {
+    Group group = base_group(options, corner, cell, plan);
+    auto [slews, loads] = added_points(plan, group);
     if (slews.empty() && loads.empty()) return group;
-    read_into(group, results_of(options, corner, cell.function.name, "bend_" + name), bend_points(slews, loads), clock);
+    read_into(group, plan, results_of(options, corner, cell.function.name, "bend_" + plan.name),
+              bend_points(slews, loads));
     group.slews = merged(slews_ns, slews);
     group.loads = merged(loads_pf, loads);
     return group;
@@ -819,7 +939,7 @@ double area_of(const Options& options, const std::string& name) {
 }
 
 struct Cost {
-    int decks = 0, transients = 0;
+    int decks = 0, analyses = 0;
     double seconds = 0;
 };
 
@@ -830,7 +950,7 @@ void add_cost(Cost& cost, const Options& options, const Corner& corner, const st
         if (!fs::exists(entry.path() / "result.txt")) continue;
         std::string deck = deck_name(corner, cell, entry.path().filename().string());
         ++cost.decks;
-        cost.transients += static_cast<int>(Results::read(entry.path() / "result.txt", deck).at("transients"));
+        cost.analyses += static_cast<int>(Results::read(entry.path() / "result.txt", deck).at("analyses"));
         std::ifstream time(entry.path() / "seconds.txt");
         double seconds = 0;
         if (!(time >> seconds)) throw ResultError(deck + ": no run time in seconds.txt");
@@ -843,8 +963,14 @@ CellView cell_view(const Options& options, const Corner& corner, const Cell& cel
     CellView view{cell.function.name, area_of(options, cell.function.name), {}, {}};
 
     auto capacitance = results_of(options, corner, cell.function.name, "capacitance");
-    auto clock_arcs_of = [&](const std::string& output) { return full_group(options, corner, cell, clock_group(output), true); };
     Slowest slowest = slowest_states(options, cell);
+    auto plans = plans_of(cell, slowest);
+    auto plan_of = [&](const std::string& input, const std::string& output) {
+        return *std::find_if(plans.begin(), plans.end(), [&](const Plan& p) {
+            return (p.clock ? cell.function.clock : p.input) == input &&
+                   std::find(p.outputs.begin(), p.outputs.end(), output) != p.outputs.end();
+        });
+    };
 
     std::map<std::string, std::vector<TimingArc>> constraints;
     if (has_constraints(cell))
@@ -855,7 +981,7 @@ CellView cell_view(const Options& options, const Corner& corner, const Cell& cel
                     auto results = results_of(options, corner, cell.function.name,
                                               std::string(kind) + "_" + lower(pair.pin) + (rise ? "_rise" : "_fall"));
                     std::size_t sides = 0;
-                    for (const auto& state : legal_states(cell.function)) sides += level(state, pair.pin) == !rise;
+                    for (const auto& state : complete_states(cell)) sides += level(state, pair.pin) == !rise;
                     Table table{constraint_slews_ns, constraint_slews_ns, {}};
                     for (std::size_t i = 0; i < constraint_slews_ns.size(); ++i) {
                         std::vector<double> row;
@@ -893,7 +1019,7 @@ CellView cell_view(const Options& options, const Corner& corner, const Cell& cel
         view.pins.push_back(view_pin);
     }
 
-    auto states = legal_states(cell.function);
+    auto states = complete_states(cell);
     std::vector<Results> chunks;
     for (std::size_t part = 0; part < state_chunks(cell); ++part)
         chunks.push_back(results_of(options, corner, cell.function.name, "states_" + std::to_string(part)));
@@ -910,10 +1036,11 @@ CellView cell_view(const Options& options, const Corner& corner, const Cell& cel
         view_pin.function = cell.function.functions.at(output).text();
         view_pin.max_capacitance = loads_pf.back();
 
-        Group clock = clock_arcs_of(output);
-        TimingArc arc{cell.function.clock, ArcType::combinational, table_of(clock, "delay_rise_", 1e9),
-                      table_of(clock, "slew_rise_", 1e9), table_of(clock, "delay_fall_", 1e9),
-                      table_of(clock, "slew_fall_", 1e9), {}, {}};
+        Group clock = full_group(options, corner, cell, plan_of(cell.function.clock, output));
+        std::string o = lower(output) + "_";
+        TimingArc arc{cell.function.clock, ArcType::combinational, table_of(clock, "delay_rise_" + o, 1e9),
+                      table_of(clock, "slew_rise_" + o, 1e9), table_of(clock, "delay_fall_" + o, 1e9),
+                      table_of(clock, "slew_fall_" + o, 1e9), {}, {}};
         view_pin.timing.push_back(arc);
 
         // supply energy in pJ, less the loads that the evaluate charges and the leakage over each window
@@ -933,9 +1060,9 @@ CellView cell_view(const Options& options, const Corner& corner, const Cell& cel
 
         for (const auto& data : data_arcs(cell.function)) {
             if (data.output != output) continue;
-            Group group = full_group(options, corner, cell, data_group(data), false);
-            TimingArc timing{data.input, ArcType::combinational_rise, table_of(group, "delay_rise_", 1e9),
-                             table_of(group, "slew_rise_", 1e9), {}, {}, {}, {}};
+            Group group = full_group(options, corner, cell, plan_of(data.input, output));
+            TimingArc timing{data.input, ArcType::combinational_rise, table_of(group, "delay_rise_" + o, 1e9),
+                             table_of(group, "slew_rise_" + o, 1e9), {}, {}, {}, {}};
             view_pin.timing.push_back(timing);
         }
         view.pins.push_back(view_pin);
@@ -968,7 +1095,7 @@ void write_views(const Options& options, const fs::path& liberty_folder, const f
                  std::ostream& report) {
     std::map<std::string, CellView> typical;
     report << std::left << std::setw(12) << "cell" << std::setw(18) << "corner" << std::right << std::setw(7)
-           << "decks" << std::setw(12) << "transients" << std::setw(10) << "seconds" << std::setw(20)
+           << "decks" << std::setw(12) << "analyses" << std::setw(10) << "seconds" << std::setw(20)
            << "least precharge ps" << "\n";
     std::vector<CellFunction> functions;
     for (const auto& corner : characterised()) {
@@ -980,7 +1107,7 @@ void write_views(const Options& options, const fs::path& liberty_folder, const f
             Cost cost;
             add_cost(cost, options, corner, name);
             report << std::left << std::setw(12) << name << std::setw(18) << corner.name << std::right << std::setw(7)
-                   << cost.decks << std::setw(12) << cost.transients << std::setw(10) << std::fixed
+                   << cost.decks << std::setw(12) << cost.analyses << std::setw(10) << std::fixed
                    << std::setprecision(0) << cost.seconds << std::setw(20) << std::setprecision(1)
                    << least_precharge * 1e12 << "\n";
             report.unsetf(std::ios::fixed);

@@ -1,0 +1,89 @@
+#define BOOST_TEST_MODULE char_results
+#include <boost/test/unit_test.hpp>
+
+#include <string>
+#include <vector>
+
+#include "char/characterise.hpp"
+#include "char/results.hpp"
+
+using namespace weftpad::characterise;
+
+namespace {
+
+std::string cases(const std::string& name) { return std::string(WEFTPAD_CASES) + "/char/results/" + name; }
+
+// what() of the ResultError that reading and asking for both delays throws
+std::string error_of(const std::string& name) {
+    try {
+        auto results = Results::read(cases(name), "typ_1p20V_25C/wp_dxor2_1/search_p_s");
+        results.at("delay_0");
+        results.at("delay_1");
+    } catch (const ResultError& e) {
+        return e.what();
+    }
+    return "";
+}
+
+}  // namespace
+
+BOOST_AUTO_TEST_CASE(clean_results_read) {
+    auto results = Results::read(cases("good.txt"), "typ_1p20V_25C/wp_dxor2_1/search_p_s");
+    BOOST_CHECK_CLOSE(results.at("delay_0"), 2.9508e-10, 1e-9);
+    BOOST_CHECK_CLOSE(results.at("delay_1"), 3.1e-10, 1e-9);
+    BOOST_CHECK_EQUAL(results.size(), 3u);
+}
+
+BOOST_AUTO_TEST_CASE(every_fault_names_the_deck) {
+    for (const char* name : {"garbled_number.txt", "failed_measurement.txt", "missing_measurement.txt",
+                             "error_line.txt", "twice.txt", "no_such_file.txt"}) {
+        BOOST_TEST_CONTEXT(name) {
+            auto error = error_of(name);
+            BOOST_CHECK_NE(error.find("typ_1p20V_25C/wp_dxor2_1/search_p_s"), std::string::npos);
+        }
+    }
+    BOOST_CHECK_NE(error_of("garbled_number.txt").find("line 2 cannot be read"), std::string::npos);
+    BOOST_CHECK_NE(error_of("failed_measurement.txt").find("delay_1 failed"), std::string::npos);
+    BOOST_CHECK_NE(error_of("missing_measurement.txt").find("delay_1 is missing"), std::string::npos);
+    BOOST_CHECK_NE(error_of("error_line.txt").find("line 2 cannot be read"), std::string::npos);
+    BOOST_CHECK_NE(error_of("twice.txt").find("given twice"), std::string::npos);
+}
+
+BOOST_AUTO_TEST_CASE(slowest_side_state_in_either_order) {
+    BOOST_CHECK_EQUAL(slowest({2.9e-10, 3.4e-10, 3.1e-10}), 1u);
+    BOOST_CHECK_EQUAL(slowest({3.4e-10, 2.9e-10, 3.1e-10}), 0u);
+    BOOST_CHECK_EQUAL(slowest({2.9e-10, 3.1e-10, 3.4e-10}), 2u);
+    BOOST_CHECK_EQUAL(slowest({3.1e-10, 3.1e-10}), 0u);
+    BOOST_CHECK_THROW(slowest({}), std::invalid_argument);
+}
+
+BOOST_AUTO_TEST_CASE(straight_tables_have_no_bend) {
+    std::vector<double> index = {0.02, 0.07, 0.2, 0.5, 1.2};
+    std::vector<double> values;
+    for (double x : index) values.push_back(0.1 + 0.4 * x);
+    BOOST_CHECK(bends(index, values).empty());
+}
+
+// values in ns: a knee at the third point, whose next value the line through the two before misses by 60 ps
+BOOST_AUTO_TEST_CASE(knee_is_found_on_either_side) {
+    std::vector<double> index = {0.02, 0.07, 0.2, 0.5, 1.2};
+    std::vector<double> knee = {0.10, 0.11, 0.136, 0.256, 0.536};
+    auto found = bends(index, knee);
+    BOOST_REQUIRE_EQUAL(found.size(), 1u);
+    BOOST_CHECK_EQUAL(found[0], 2u);
+
+    std::vector<double> flat_after = {0.10, 0.30, 0.40, 0.41, 0.42};
+    found = bends(index, flat_after);
+    BOOST_REQUIRE(!found.empty());
+    BOOST_CHECK_EQUAL(found[0], 1u);
+}
+
+// the line through the first two points predicts 0.4 ns at the third
+BOOST_AUTO_TEST_CASE(bend_limits_are_five_percent_and_two_picoseconds) {
+    std::vector<double> index = {1, 2, 3};
+    BOOST_CHECK_EQUAL(bends(index, {0.2, 0.3, 0.4 + 0.0215}).size(), 1u);
+    BOOST_CHECK(bends(index, {0.2, 0.3, 0.4 + 0.0205}).empty());
+    BOOST_CHECK(bends(index, {0.01, 0.02, 0.03 + 0.0019}).empty());
+    BOOST_CHECK_EQUAL(bends(index, {0.01, 0.02, 0.03 + 0.0021}).size(), 1u);
+    BOOST_CHECK_THROW(bends(index, {0.1, 0.2}), std::invalid_argument);
+}
