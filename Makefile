@@ -49,3 +49,22 @@ check: all
 	$(TIMED) bench_times scripts/bench_times build/signoff/weftpad/spec
 
 FORCE:
+
+LIBERTY := views/lib/weftpad_typ_1p20V_25C.lib views/lib/weftpad_slow_1p08V_125C.lib
+SIGNOFF_REPORT := build/signoff/weftpad/report.json
+KIT_LAYERS := $(KIT)/libs.tech/klayout/tech/sg13g2.lyp
+SYSTEM_PYTHON := /usr/bin/python3
+PICTURES := $(CELLS:%=build/datasheet/%.png)
+DATASHEETS := $(CELLS:%=build/datasheet/%.pdf)
+
+.PHONY: datasheets
+
+datasheets: $(PICTURES) $(DATASHEETS)
+
+build/datasheet/%.png: build/gds/%.gds scripts/layout_picture.py
+	$(TIMED) "picture $*" $(PYTHON_EXE) scripts/layout_picture.py $< $@ --layers $(KIT_LAYERS)
+
+# always remade, because the Liberty and the sign-off report may be missing, and the script says so
+build/datasheet/%.pdf: build/datasheet/%.png scripts/datasheet.py FORCE
+	$(TIMED) "datasheet $*" $(SYSTEM_PYTHON) scripts/datasheet.py --cell $* $(LIBERTY:%=--liberty %) \
+		--report $(SIGNOFF_REPORT) --config signoff/weftpad.toml --picture $< --output $@

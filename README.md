@@ -46,6 +46,7 @@ The environment must provide two variables. `PDK_ROOT` names the folder that hol
 | ngspice | simulation, called by `signoff` and by the characteriser | machine image |
 | CMake, g++ | building the `weftpad` tool | Debian packages |
 | Boost 1.83 | Polygon, Graph, PropertyTree and Test | Debian packages |
+| reportlab | the datasheets' PDF, under `/usr/bin/python3` | Debian package python3-reportlab |
 
 ## Drawing a cell
 
@@ -106,6 +107,29 @@ Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. A las
 
 Rows of `signoff/pending` whose key begins with `plan:` are the project's own. They list the cells, configurations, benches, checks and planted faults of the plan that are not built yet and that `signoff` does not know about. The plan has three configurations, `signoff/weftpad.toml` for the row cells, `signoff/weftpad_io.toml` for the pad cells and `signoff/weftpad_die.toml` for the die. Only the first is written so far. The files `signoff/*.limits.toml` are equal copies of the locked specification and are never edited here.
 
+## Datasheets
+
+Each row cell has a one-page datasheet, a PDF that is built and never committed.
+
+```
+make datasheets
+```
+
+The target draws each cell's layout from `build/gds/CELL.gds` into `build/datasheet/CELL.png` with `scripts/layout_picture.py`, which runs under KLayout's Python and colours the layers by the kit's `sg13g2.lyp`. A layer file that does not load leaves KLayout's default colours and a note on standard error. `scripts/datasheet.py` then writes `build/datasheet/CELL.pdf`. It runs under `/usr/bin/python3`, because it needs Debian's reportlab, and it reads the Liberty files `views/lib/weftpad_typ_1p20V_25C.lib` and `views/lib/weftpad_slow_1p08V_125C.lib`, the sign-off report `build/signoff/weftpad/report.json` and the configuration `signoff/weftpad.toml`. The datasheets are not part of `make` or `make check`.
+
+| part | content |
+|---|---|
+| heading | the cell's area from the Liberty, and the voltage and temperature of each corner |
+| layout | the picture of the GDS |
+| pins | direction and input capacitance of each pin at both corners, and the function of each output |
+| leakage | each leakage state of the Liberty and `cell_leakage_power`, at both corners |
+| timing and switching energy | for each output and corner, the delays of the CLK arc, the slowest data arc with its pin and edge, and the rise and fall energy of the CLK arc added together |
+| sign-off | the verdict line of the run that wrote the report, and the figures that concern the cell |
+
+Delays and energies are read at an input slew of 0.07 ns and an output load of 0.008 pF, which the characteriser writes as index points of every table. A table without that point gives a figure interpolated between its neighbours, marked with an asterisk. The sign-off figures are those whose names hold the cell's name or the name of one of its benches, and the specification rows judged on those benches, with the text of the row's item. A bench is the cell's when its deck instantiates the cell. The report holds one worst figure for each row, and the value at each corner is in `build/signoff/weftpad/spec/values.csv` only.
+
+When there is no report, the page says so and the datasheet is still written. The script stops with a message and status 1 when a Liberty file cannot be read or parsed, when it lacks the cell, when the two corners give the cell different pins, when the report is not a sign-off report, and when the page cannot be fitted on one sheet at the smallest type size.
+
 ## Documents
 
 | document | contents |
@@ -129,7 +153,7 @@ Rows of `signoff/pending` whose key begins with `plan:` are the project's own. T
 | tests/cases/ | test inputs written for this project |
 | tests/fixtures/ | test inputs taken from elsewhere |
 | tests/faults/ | patches of the planted faults |
-| scripts/ | row template generator and build helpers |
+| scripts/ | row template generator, datasheet scripts and build helpers |
 | doc/ | the project's documents, among them the design review table |
 | .ci/ | the CI script |
 | build/ | everything built, not committed |
