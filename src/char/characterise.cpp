@@ -504,15 +504,21 @@ std::vector<Pair> operand_pairs(const Cell& cell) {
 // Constraints exist where the legal states move the operands only in pairs: no input rises alone.
 bool has_constraints(const Cell& cell) { return data_arcs(cell.function).empty() && !operand_pairs(cell).empty(); }
 
-// The limit is found by bisection inside ngspice. A failure is an output that should stay low rising above
-// 10 % of VDD, or one that should rise ending below 90 %, within the window after the clock edge.
+// The limit is found by bisection inside ngspice, judged from the start of the clock's edge. For setup, a
+// failure is a precharged node under an output that should stay low falling more than 10 % of VDD below
+// where it falls with the operands settled long before, or an output that should rise ending below 90 %.
+// The reference is needed because charge sharing alone takes up to a tenth of VDD off some nodes of the
+// generator gate. A node that dips further in evaluate is often restored by its keeper and the outputs come
+// out right, but the gate has spent its noise margin, so the node is judged. For hold, the precharge device
+// is on and restores such a dip at once, so the outputs are judged: one that should stay low must not rise
+// above 10 % of VDD.
 void constraint_deck(const Options& options, const Corner& corner, const Cell& cell, const Pair& pair,
                      const std::string& kind, bool rising, Stage& stage) {
     const double vdd = corner.vdd;
     auto w = windows_of(corner);
     const bool setup = kind == "setup";
-    const double edge_at = 2e-9, stop = edge_at + w.evaluate;
-    double pass = setup ? 0.8e-9 : 0.5e-9, fail = setup ? -0.4e-9 : -0.8e-9;
+    const double edge_at = setup ? 1.2e-9 : 2.5e-9;
+    double pass = setup ? 0.5e-9 : 0.3e-9, fail = setup ? -0.8e-9 : -1.2e-9;
 
     std::string name = kind + "_" + lower(pair.pin) + (rising ? "_rise" : "_fall");
     Deck deck(options, corner, cell, kind + " of " + pair.pin + (rising ? " rising" : " falling"));
@@ -530,9 +536,11 @@ void constraint_deck(const Options& options, const Corner& corner, const Cell& c
                 State after = with(with(before, pair.pin, rising), pair.complement, !rising);
                 const State& judged = setup ? after : before;
                 double data_ramp = ramp_of(constraint_slews_ns[i]), clock_ramp = ramp_of(constraint_slews_ns[j]);
+                double edge_start = edge_at - clock_ramp / 2;
+                double stop = edge_at + clock_ramp / 2 + data_ramp + (setup ? w.evaluate : pass + w.settle);
 
                 Waveform clock(0);
-                if (!setup) clock.to(0.5e-9, input_edge, vdd);
+                if (!setup) clock.to(0.2e-9, input_edge, vdd);
                 clock.to(edge_at - clock_ramp / 2, clock_ramp, setup ? vdd : 0);
 
                 std::string point = std::to_string(i) + "_" + std::to_string(j) + "_" + std::to_string(s);
@@ -545,7 +553,7 @@ void constraint_deck(const Options& options, const Corner& corner, const Cell& c
 
                 // each trial moves the pair so that its 50 % crossing is the offset before or after the edge
                 std::string offset_start = setup ? "edge - offset - half" : "edge + offset - half";
-                auto trial = [&](const std::string& offset) {
+                auto trial = [&](const std::string& offset, bool reference) {
                     deck.line("let offset = " + offset);
                     deck.line("let edge = " + number(edge_at));
                     deck.line("let half = " + number(data_ramp / 2));
@@ -556,17 +564,22 @@ void constraint_deck(const Options& options, const Corner& corner, const Cell& c
                               number(from) + " $&end " + number(to) + " ]");
                     deck.line("alter @v" + lower(pair.complement) + "[pwl] = [ 0 " + number(vdd - from) +
                               " $&start " + number(vdd - from) + " $&end " + number(vdd - to) + " ]");
-                    deck.line("tran 1e-12 " + number(stop) + " 0 5e-12");
+                    deck.line("tran 1e-12 " + number(stop) + " 0 " + number(max_step));
                     std::string bad = "let bad = 0";
                     int o = 0;
                     for (const auto& output : cell.function.outputs) {
                         std::string m = "m" + std::to_string(o++);
                         if (output_of(cell, output, judged, true) && setup) {
-                            deck.line("meas tran " + m + " find v(" + lower(output) + ") at=" + number(stop));
+                            deck.line("meas tran " + m + " find v(" + lower(output) + ") at=" + number(stop - 1e-12));
                             bad += " + (" + m + " lt " + number(0.9 * vdd) + ")";
+                        } else if (!output_of(cell, output, judged, true) && setup) {
+                            deck.line("meas tran " + m + " min v(" + deck.node(cell.node_of_output.at(output)) +
+                                      ") from=" + number(edge_start) + " to=" + number(stop));
+                            if (reference) deck.line("set reference_" + m + " = \"$&" + m + "\"");
+                            bad += " + (" + m + " lt $reference_" + m + " - " + number(0.1 * vdd) + ")";
                         } else if (!output_of(cell, output, judged, true)) {
-                            deck.line("meas tran " + m + " max v(" + lower(output) + ") from=" +
-                                      number(edge_at - 0.5e-9) + " to=" + number(stop));
+                            deck.line("meas tran " + m + " max v(" + lower(output) + ") from=" + number(edge_start) +
+                                      " to=" + number(stop));
                             bad += " + (" + m + " gt " + number(0.1 * vdd) + ")";
                         }
                     }
@@ -574,21 +587,21 @@ void constraint_deck(const Options& options, const Corner& corner, const Cell& c
                 };
 
                 // the search needs a passing and a failing end, or it measures nothing
-                trial("$pass");
+                trial("$pass", true);
                 deck.line("if bad\n  echo \"unbracketed_" + point + "\" >> result.part\nend");
                 deck.line("destroy all");
-                trial("$fail");
+                trial("$fail", false);
                 deck.line("if bad eq 0\n  echo \"unbracketed_" + point + "\" >> result.part\nend");
                 deck.line("destroy all");
-                deck.line("repeat 10");
+                deck.line("repeat 9");
                 deck.line("let middle = ($pass + $fail) / 2");
                 deck.line("set middle = \"$&middle\"");
-                trial("$middle");
+                trial("$middle", false);
                 deck.line("if bad\n  set fail = \"$middle\"\nelse\n  set pass = \"$middle\"\nend");
                 deck.line("destroy all");
                 deck.line("end");
                 deck.line("echo \"" + kind + "_" + point + " $pass\" >> result.part");
-                deck.add_analyses(12);
+                deck.add_analyses(11);
             }
     add_deck(stage, folder_of(options, corner, cell.function.name, name), deck_name(corner, cell.function.name, name),
              deck);
@@ -958,7 +971,14 @@ void add_cost(Cost& cost, const Options& options, const Corner& corner, const st
     }
 }
 
-CellView cell_view(const Options& options, const Corner& corner, const Cell& cell, double& least_precharge) {
+// the longest restore of any discharged node, and the state and output where it was seen
+struct Precharge {
+    double seconds = 0;
+    State state;
+    std::string output;
+};
+
+CellView cell_view(const Options& options, const Corner& corner, const Cell& cell, Precharge& least_precharge) {
     const double vdd = corner.vdd;
     CellView view{cell.function.name, area_of(options, cell.function.name), {}, {}};
 
@@ -1025,9 +1045,10 @@ CellView cell_view(const Options& options, const Corner& corner, const Cell& cel
         chunks.push_back(results_of(options, corner, cell.function.name, "states_" + std::to_string(part)));
     for (std::size_t k = 0; k < states.size(); ++k)
         for (const auto& output : cell.function.outputs)
-            if (output_of(cell, output, states[k], true))
-                least_precharge = std::max(least_precharge,
-                                           chunks[k / 128].at("restore_" + lower(output) + "_" + std::to_string(k)));
+            if (output_of(cell, output, states[k], true)) {
+                double restore = chunks[k / 128].at("restore_" + lower(output) + "_" + std::to_string(k));
+                if (restore > least_precharge.seconds) least_precharge = {restore, states[k], output};
+            }
 
     for (const auto& output : cell.function.outputs) {
         Pin view_pin;
@@ -1094,6 +1115,8 @@ void write_stage(const Options& options, const std::string& stage_name) {
 void write_views(const Options& options, const fs::path& liberty_folder, const fs::path& verilog_folder,
                  std::ostream& report) {
     std::map<std::string, CellView> typical;
+    std::ostringstream precharge;
+    precharge << "# generated by weftpad char: cell, corner, least precharge in ps, the state and the output\n";
     report << std::left << std::setw(12) << "cell" << std::setw(18) << "corner" << std::right << std::setw(7)
            << "decks" << std::setw(12) << "analyses" << std::setw(10) << "seconds" << std::setw(20)
            << "least precharge ps" << "\n";
@@ -1102,14 +1125,16 @@ void write_views(const Options& options, const fs::path& liberty_folder, const f
         LibraryView library{"weftpad_" + corner.name, corner, {}, "weftpad char"};
         for (const auto& name : options.names) {
             Cell cell = load_cell(options, name);
-            double least_precharge = 0;
+            Precharge least_precharge;
             library.cells.push_back(cell_view(options, corner, cell, least_precharge));
+            precharge << name << " " << corner.name << " " << number(least_precharge.seconds * 1e12) << " "
+                      << when_of(cell.function, least_precharge.state, 1) << " " << least_precharge.output << "\n";
             Cost cost;
             add_cost(cost, options, corner, name);
             report << std::left << std::setw(12) << name << std::setw(18) << corner.name << std::right << std::setw(7)
                    << cost.decks << std::setw(12) << cost.analyses << std::setw(10) << std::fixed
                    << std::setprecision(0) << cost.seconds << std::setw(20) << std::setprecision(1)
-                   << least_precharge * 1e12 << "\n";
+                   << least_precharge.seconds * 1e12 << "\n";
             report.unsetf(std::ios::fixed);
             if (corner.name == corners().front().name) {
                 typical[name] = library.cells.back();
@@ -1121,6 +1146,7 @@ void write_views(const Options& options, const fs::path& liberty_folder, const f
         write_liberty(library, out);
         if (!out) throw std::runtime_error((liberty_folder / (library.name + ".lib")).string() + ": cannot write");
     }
+    write_text(options.work / "precharge.txt", precharge.str());
     fs::create_directories(verilog_folder);
     for (const auto& function : functions) {
         std::ofstream out(verilog_folder / (function.name + ".v"));

@@ -62,7 +62,8 @@ double typical_delay(const std::optional<Table>& table, const std::string& conte
     return value;
 }
 
-// A negative limit is refused rather than clipped, since Verilog's $setup and $hold take none.
+// Verilog's $setup and $hold take no negative limit, so a negative one is written as zero. That asks more of
+// a simulation than Liberty asks of a timing run: the data must be settled at the edge itself.
 double constraint(const TimingArc& arc, const std::string& context) {
     const double slew = specify_constraint_slew_ns;
     double value = 0;
@@ -74,8 +75,7 @@ double constraint(const TimingArc& arc, const std::string& context) {
         found = true;
     }
     if (!found) fail(context + " has neither rise_constraint nor fall_constraint");
-    if (value < 0) fail(context + " is negative, " + delay(value) + " ns, which $setup and $hold cannot take");
-    return value;
+    return std::max(value, 0.0);
 }
 
 }  // namespace

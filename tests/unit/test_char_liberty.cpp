@@ -431,18 +431,16 @@ BOOST_AUTO_TEST_CASE(verilog_module_follows_the_subcircuit) {
     BOOST_TEST(!has(v, "VDD"));
 }
 
-BOOST_AUTO_TEST_CASE(verilog_refuses_a_negative_limit) {
+BOOST_AUTO_TEST_CASE(verilog_writes_a_negative_limit_as_zero) {
     CellView cell = sample_cell();
     Table& hold = *pin_named(cell, "B").timing[1].rise_constraint;
     hold.values[1][0] = -0.02;
-    std::ostringstream out;
-    BOOST_CHECK_THROW(write_verilog(sample_function(), cell, "weftpad test", out), std::runtime_error);
-    BOOST_TEST(out.str().empty());
+    BOOST_TEST(has(verilog_of(cell), "$hold(negedge CLK, B, 0.0000);"));
 
     // a negative entry elsewhere in the table is not the one that Verilog takes
     hold.values[1][0] = 0.02;
     hold.values[0][0] = -0.02;
-    BOOST_CHECK_NO_THROW(verilog_of(cell));
+    BOOST_TEST(has(verilog_of(cell), "$hold(negedge CLK, B, 0.0200);"));
 }
 
 BOOST_AUTO_TEST_CASE(verilog_refuses_ports_unlike_the_function) {
