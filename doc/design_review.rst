@@ -18,10 +18,10 @@ The plan of weftpad was reviewed once before design work began, and the review a
      - Partly covered. ``make check`` and ``.ci/run`` print the wall time of each step and the total, and the ngspice time of each bench run, but only the tool, the row template, the three row cells and their benches exist to be timed. The die flow, whose cost the finding concerns, is not built.
    * - 3
      - Characterising the carry gate one point per run would take thousands of runs.
-     - Not covered yet. The characteriser, which is to print its run count for each cell, is not written.
+     - Covered. The characteriser sweeps each table in one ngspice process, searches the slowest side states in long transients at the typical corner only and reuses them at the slow corner, and prints its decks, analyses and ngspice seconds for each cell and corner in ``make check``. doc/characterisation.md gives the figures of the CI run.
    * - 4
      - An operand launched on the precharge edge can race the clock into the gates.
-     - Not covered yet. The generator gate is drawn, but its Liberty setup and hold constraints are not characterised, and the routed block that OpenSTA would check is not built.
+     - Partly covered. The operand pins of the generator gate carry setup to CLK rising and hold after CLK falling in both Liberty files, and ``make check`` compares them with a second simulation, since sign-off cannot simulate an operand that moves while CLK is high. The routed block that OpenSTA would check is not built.
    * - 5
      - Shifting the scan chain while the clock is high breaks the monotonic inputs.
      - Not covered yet. The capture latch and the die's scan test in Icarus are not built.

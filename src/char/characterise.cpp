@@ -27,6 +27,10 @@ constexpr double pin_ramp = 50e-12;
 constexpr double input_edge = 20e-12;
 constexpr double max_step = 20e-12;
 
+// Inputs of the search transients change this long before the clock rises, late in the precharge, so that
+// they do not disturb the nodes that are still being restored.
+constexpr double input_lead = 0.3e-9;
+
 // Windows are long enough for the slowest output at the largest load. An edge that is not finished when
 // its window closes leaves a failed measurement, which stops the run.
 struct Windows {
@@ -35,11 +39,19 @@ struct Windows {
 };
 
 Windows windows_of(const Corner& corner) {
-    if (corner.process == "tt") return {1.2e-9, 0.6e-9, 1.6e-9, 0.6e-9, 40e-9};
-    return {2.0e-9, 1.0e-9, 2.8e-9, 1.0e-9, 40e-9};
+    if (corner.process == "tt") return {0.8e-9, 0.4e-9, 1.6e-9, 0.6e-9, 40e-9};
+    return {1.4e-9, 0.7e-9, 2.8e-9, 1.0e-9, 40e-9};
 }
 
 double window(const Windows& w, double ramp, double load_pf) { return ramp + w.base + w.per_pf * load_pf; }
+
+// A table point waits for one and a half times the cell's longest delay in the search, at the slow corner
+// twice that.
+Windows table_windows(const Corner& corner, double longest) {
+    Windows w = windows_of(corner);
+    w.base = (corner.process == "tt" ? 1.0 : 2.0) * (0.3e-9 + 1.5 * longest);
+    return w;
+}
 
 std::string number(double value) {
     char text[32];
@@ -159,7 +171,7 @@ private:
 class Deck {
 public:
     Deck(const Options& options, const Corner& corner, const Cell& cell, const std::string& title,
-         bool instance = true, double reltol = 1e-4)
+         bool instance = true, double reltol = 1e-3)
         : corner_(corner), cell_(cell) {
         auto models = options.kit / "libs.tech" / "ngspice" / "models";
         text_ << "* " << cell.function.name << " " << title << " at " << corner.name << "\n"
@@ -330,23 +342,24 @@ std::vector<DataArc> searched_arcs(const Cell& cell) {
     return arcs;
 }
 
-// search: every legal state once, clock arcs and restore times of the discharged nodes
-void states_decks(const Options& options, const Corner& corner, const Cell& cell, Stage& stage) {
-    auto states = complete_states(cell);
+// Every state once, with the clock arcs and the restore times of the discharged nodes. The search takes every
+// legal state, not only the complete ones, because a precharge is slowest where few other nodes share the
+// foot's charge: with one group arrived, its node alone charges the foot through the device that is still on.
+void states_decks(const Options& options, const Corner& corner, const Cell& cell, const std::vector<State>& states,
+                  const std::string& prefix, Stage& stage) {
     auto w = windows_of(corner);
     const double period = w.precharge + w.evaluate, ramp = ramp_of(search_slew_ns), vdd = corner.vdd;
     const std::size_t chunk = 128;
     for (std::size_t first = 0, part = 0; first < states.size(); first += chunk, ++part) {
         std::size_t last = std::min(states.size(), first + chunk);
-        std::string name = "states_" + std::to_string(part);
-        Deck deck(options, corner, cell, "clock arcs over legal states " + std::to_string(first) + " to " +
-                                             std::to_string(last - 1));
+        std::string name = prefix + "_" + std::to_string(part);
+        Deck deck(options, corner, cell, prefix + " " + std::to_string(first) + " to " + std::to_string(last - 1));
         Waveform clock(0);
         std::map<std::string, Waveform> inputs;
         for (const auto& pin : data_pins(cell)) inputs.emplace(pin, Waveform(0));
         for (std::size_t k = first; k < last; ++k) {
             double start = (k - first) * period;
-            for (auto& [pin, wave] : inputs) wave.to(start + 0.2e-9, input_edge, level(states[k], pin) ? vdd : 0);
+            for (auto& [pin, wave] : inputs) wave.to(start + w.precharge - input_lead, input_edge, level(states[k], pin) ? vdd : 0);
             clock.to(start + w.precharge, ramp, vdd);
             clock.to(start + period, ramp, 0);
         }
@@ -377,35 +390,59 @@ void states_decks(const Options& options, const Corner& corner, const Cell& cell
 
 std::string arc_name(const DataArc& arc) { return lower(arc.input) + "_" + lower(arc.output); }
 
-// search: every side state of a data arc once, at the typical corner
-void search_deck(const Options& options, const Corner& corner, const Cell& cell, const DataArc& arc, Stage& stage) {
+// The side states of every arc from one input, each once. A cycle times every output that the input raises
+// in that state, so an arc's side states are the cycles that list it.
+struct Search {
+    std::string input;
+    std::vector<State> sides;
+};
+
+std::vector<Search> searches_of(const Cell& cell) {
+    std::vector<Search> searches;
+    for (const auto& arc : searched_arcs(cell)) {
+        auto search = std::find_if(searches.begin(), searches.end(), [&](const Search& s) { return s.input == arc.input; });
+        if (search == searches.end()) search = searches.insert(searches.end(), {arc.input, {}});
+        for (const auto& side : arc.side_states)
+            if (std::find(search->sides.begin(), search->sides.end(), side) == search->sides.end())
+                search->sides.push_back(side);
+    }
+    return searches;
+}
+
+// at the typical corner
+void search_deck(const Options& options, const Corner& corner, const Cell& cell, const Search& search, Stage& stage) {
     auto w = windows_of(corner);
     const double period = w.precharge + w.settle + w.evaluate, ramp = ramp_of(search_slew_ns), vdd = corner.vdd;
-    // the search only ranks the side states, so it runs at a looser tolerance than the tables
-    Deck deck(options, corner, cell, "side states of " + arc.input + " to " + arc.output, true, 1e-3);
+    Deck deck(options, corner, cell, "side states of " + search.input);
     Waveform clock(0);
     std::map<std::string, Waveform> inputs;
     for (const auto& pin : data_pins(cell)) inputs.emplace(pin, Waveform(0));
-    for (std::size_t k = 0; k < arc.side_states.size(); ++k) {
+    for (std::size_t k = 0; k < search.sides.size(); ++k) {
         double start = k * period;
         for (auto& [pin, wave] : inputs)
-            if (pin != arc.input) wave.to(start + 0.2e-9, input_edge, level(arc.side_states[k], pin) ? vdd : 0);
+            if (pin != search.input) wave.to(start + w.precharge - input_lead, input_edge, level(search.sides[k], pin) ? vdd : 0);
         clock.to(start + w.precharge, ramp, vdd);
-        inputs.at(arc.input).to(start + w.precharge + w.settle, ramp, vdd);
+        inputs.at(search.input).to(start + w.precharge + w.settle, ramp, vdd);
         clock.to(start + period, ramp, 0);
-        inputs.at(arc.input).to(start + period + 0.1e-9, input_edge, 0);
+        inputs.at(search.input).to(start + period + 0.1e-9, input_edge, 0);
     }
     deck.source(cell.function.clock, clock.wave());
     for (const auto& [pin, wave] : inputs) deck.source(pin, wave.wave());
     deck.loads(search_load_pf);
-    deck.tran(arc.side_states.size() * period + w.precharge, max_step);
-    for (std::size_t k = 0; k < arc.side_states.size(); ++k) {
+    deck.tran(search.sides.size() * period + w.precharge, max_step);
+    for (std::size_t k = 0; k < search.sides.size(); ++k) {
         double after = k * period + w.precharge;
-        deck.measure("delay_" + std::to_string(k), "trig " + deck.crossing(arc.input, vdd / 2, true, after) +
-                                                       " targ " + deck.crossing(arc.output, vdd / 2, true, after));
+        for (const auto& output : cell.function.outputs) {
+            if (output_of(cell, output, with(search.sides[k], search.input, false), true) ||
+                !output_of(cell, output, with(search.sides[k], search.input, true), true))
+                continue;
+            deck.measure("delay_" + lower(output) + "_" + std::to_string(k),
+                         "trig " + deck.crossing(search.input, vdd / 2, true, after) + " targ " +
+                             deck.crossing(output, vdd / 2, true, after));
+        }
     }
     deck.finish_run();
-    auto name = "search_" + arc_name(arc);
+    auto name = "search_" + lower(search.input);
     add_deck(stage, folder_of(options, corner, cell.function.name, name), deck_name(corner, cell.function.name, name),
              deck);
 }
@@ -472,13 +509,13 @@ void capacitance_deck(const Options& options, const Corner& corner, const Cell& 
                 deck.alter(other, {{0, other == cell.function.clock && clock_level ? vdd : 0}});
             }
             Waveform wave(0);
-            wave.to(1e-9, pin_ramp, vdd);
-            wave.to(3e-9, pin_ramp, 0);
+            wave.to(0.5e-9, pin_ramp, vdd);
+            wave.to(1.5e-9, pin_ramp, 0);
             deck.alter(pin, wave.wave());
-            deck.tran(5e-9, 10e-12);
+            deck.tran(2.5e-9, max_step);
             std::string suffix = lower(pin) + "_" + std::to_string(clock_level);
-            deck.measure("charge_rise_" + suffix, "integ i(v" + lower(pin) + ") from=1e-09 to=3e-09");
-            deck.measure("charge_fall_" + suffix, "integ i(v" + lower(pin) + ") from=3e-09 to=5e-09");
+            deck.measure("charge_rise_" + suffix, "integ i(v" + lower(pin) + ") from=5e-10 to=1.5e-09");
+            deck.measure("charge_fall_" + suffix, "integ i(v" + lower(pin) + ") from=1.5e-09 to=2.5e-09");
             deck.finish_run();
         }
     }
@@ -517,8 +554,8 @@ void constraint_deck(const Options& options, const Corner& corner, const Cell& c
     const double vdd = corner.vdd;
     auto w = windows_of(corner);
     const bool setup = kind == "setup";
-    const double edge_at = setup ? 1.2e-9 : 2.5e-9;
-    double pass = setup ? 0.5e-9 : 0.3e-9, fail = setup ? -0.8e-9 : -1.2e-9;
+    const double edge_at = setup ? 1.2e-9 : 1.6e-9;
+    double pass = setup ? 0.5e-9 : 0.3e-9, fail = setup ? -0.8e-9 : -0.8e-9;
 
     std::string name = kind + "_" + lower(pair.pin) + (rising ? "_rise" : "_fall");
     Deck deck(options, corner, cell, kind + " of " + pair.pin + (rising ? " rising" : " falling"));
@@ -612,40 +649,90 @@ void constraint_deck(const Options& options, const Corner& corner, const Cell& c
 struct Slowest {
     std::map<std::string, State> rise, fall;  // clock arcs, by output
     std::map<std::string, State> data;        // data arcs, by arc name
+    double longest = 0;                       // the longest delay of the search, which sizes the tables' windows
 };
 
 Results results_of(const Options& options, const Corner& corner, const std::string& cell, const std::string& deck) {
     return Results::read(folder_of(options, corner, cell, deck) / "result.txt", deck_name(corner, cell, deck));
 }
 
-std::size_t state_chunks(const Cell& cell) { return (complete_states(cell).size() + 127) / 128; }
+std::size_t chunks_of(std::size_t states) { return (states + 127) / 128; }
+
+std::vector<Results> chunk_results(const Options& options, const Corner& corner, const Cell& cell,
+                                   const std::string& prefix, std::size_t states) {
+    std::vector<Results> chunks;
+    for (std::size_t part = 0; part < chunks_of(states); ++part)
+        chunks.push_back(results_of(options, corner, cell.function.name, prefix + "_" + std::to_string(part)));
+    return chunks;
+}
+
+// The states whose restore took longest at the typical corner, which the other corners time again for the
+// least precharge time, as the slowest states are reused for the tables.
+constexpr std::size_t restore_candidate_count = 8;
+
+std::vector<State> restore_candidates(const Options& options, const Cell& cell) {
+    auto states = legal_states(cell.function);
+    auto chunks = chunk_results(options, corners().front(), cell, "states", states.size());
+    std::vector<std::pair<double, std::size_t>> restores;
+    for (std::size_t k = 0; k < states.size(); ++k) {
+        double longest = 0;
+        for (const auto& output : cell.function.outputs)
+            if (output_of(cell, output, states[k], true))
+                longest = std::max(longest, chunks[k / 128].at("restore_" + lower(output) + "_" + std::to_string(k)));
+        if (longest > 0) restores.push_back({-longest, k});
+    }
+    std::sort(restores.begin(), restores.end());
+    std::vector<State> picked;
+    for (std::size_t i = 0; i < std::min(restores.size(), restore_candidate_count); ++i)
+        picked.push_back(states[restores[i].second]);
+    return picked;
+}
+
+// An edge that ends after its cycle's window would be timed from the wrong cycle, so the search refuses it.
+double within(double delay, double limit, const std::string& deck, const std::string& what) {
+    if (delay > limit)
+        throw ResultError(deck + ": " + what + " takes " + number(delay * 1e12) + " ps, more than the " +
+                          number(limit * 1e12) + " ps that its window allows");
+    return delay;
+}
 
 Slowest slowest_states(const Options& options, const Cell& cell) {
     const Corner& typical = corners().front();
+    const auto w = windows_of(typical);
+    const double ramp = ramp_of(search_slew_ns);
     Slowest picked;
-    auto states = complete_states(cell);
-    std::vector<Results> chunks;
-    for (std::size_t part = 0; part < state_chunks(cell); ++part)
-        chunks.push_back(results_of(options, typical, cell.function.name, "states_" + std::to_string(part)));
+    auto states = legal_states(cell.function);
+    auto chunks = chunk_results(options, typical, cell, "states", states.size());
     for (const auto& output : cell.function.outputs) {
         std::vector<double> rises, falls;
         std::vector<std::size_t> which;
         for (std::size_t k = 0; k < states.size(); ++k) {
             if (!output_of(cell, output, states[k], true)) continue;
             std::string suffix = lower(output) + "_" + std::to_string(k);
-            rises.push_back(chunks[k / 128].at("rise_" + suffix));
-            falls.push_back(chunks[k / 128].at("fall_" + suffix));
+            const auto& chunk = chunks[k / 128];
+            rises.push_back(within(chunk.at("rise_" + suffix), w.evaluate - ramp, chunk.deck(), "rise_" + suffix));
+            falls.push_back(within(chunk.at("fall_" + suffix), w.precharge - ramp, chunk.deck(), "fall_" + suffix));
             which.push_back(k);
         }
         if (which.empty()) throw std::runtime_error(cell.function.name + ": no state raises " + output);
         picked.rise[output] = states[which[slowest(rises)]];
+        picked.longest = std::max({picked.longest, *std::max_element(rises.begin(), rises.end()),
+                                   *std::max_element(falls.begin(), falls.end())});
         picked.fall[output] = states[which[slowest(falls)]];
     }
+    auto searches = searches_of(cell);
     for (const auto& arc : searched_arcs(cell)) {
-        auto results = results_of(options, typical, cell.function.name, "search_" + arc_name(arc));
+        const auto& search = *std::find_if(searches.begin(), searches.end(),
+                                           [&](const Search& s) { return s.input == arc.input; });
+        auto results = results_of(options, typical, cell.function.name, "search_" + lower(arc.input));
         std::vector<double> delays;
-        for (std::size_t k = 0; k < arc.side_states.size(); ++k) delays.push_back(results.at("delay_" + std::to_string(k)));
+        for (const auto& side : arc.side_states) {
+            auto k = std::find(search.sides.begin(), search.sides.end(), side) - search.sides.begin();
+            std::string name = "delay_" + lower(arc.output) + "_" + std::to_string(k);
+            delays.push_back(within(results.at(name), w.evaluate - ramp, results.deck(), name));
+        }
         picked.data[arc_name(arc)] = arc.side_states[slowest(delays)];
+        picked.longest = std::max(picked.longest, *std::max_element(delays.begin(), delays.end()));
     }
     return picked;
 }
@@ -681,6 +768,7 @@ struct Plan {
     std::string input;  // data arcs
     std::vector<std::string> outputs;
     State rise, fall;  // clock arcs: the slowest states of each edge; data arcs: the side state in rise
+    double longest = 0;
 };
 
 std::string joined(const std::vector<std::string>& names) {
@@ -711,14 +799,17 @@ std::vector<Plan> plans_of(const Cell& cell, const Slowest& slowest) {
             same->outputs.push_back(arc.output);
         }
     }
-    for (auto& plan : plans) plan.name = (plan.clock ? "clock" : "data_" + lower(plan.input)) + joined(plan.outputs);
+    for (auto& plan : plans) {
+        plan.name = (plan.clock ? "clock" : "data_" + lower(plan.input)) + joined(plan.outputs);
+        plan.longest = slowest.longest;
+    }
     return plans;
 }
 
 void clock_deck(const Options& options, const Corner& corner, const Cell& cell, const Plan& plan,
                 const std::vector<Point>& points, const std::string& name, Stage& stage) {
     const double vdd = corner.vdd;
-    auto w = windows_of(corner);
+    auto w = table_windows(corner, plan.longest);
     Deck deck(options, corner, cell, "clock to" + joined(plan.outputs));
     deck.source(cell.function.clock, {{0, 0}});
     for (const auto& pin : data_pins(cell)) deck.source(pin, {{0, 0}});
@@ -769,7 +860,7 @@ void clock_deck(const Options& options, const Corner& corner, const Cell& cell, 
 void data_deck(const Options& options, const Corner& corner, const Cell& cell, const Plan& plan,
                const std::vector<Point>& points, const std::string& name, Stage& stage) {
     const double vdd = corner.vdd;
-    auto w = windows_of(corner);
+    auto w = table_windows(corner, plan.longest);
     Deck deck(options, corner, cell, plan.input + " to" + joined(plan.outputs));
     Waveform clock(0);
     clock.to(0.1e-9, ramp_of(search_slew_ns), vdd);
@@ -871,6 +962,9 @@ std::vector<Corner> characterised() { return corners(); }
 void tables_stage(const Options& options, Stage& stage) {
     for (const auto& name : options.names) {
         Cell cell = load_cell(options, name);
+        for (const auto& corner : characterised())
+            if (corner.name != corners().front().name)
+                states_decks(options, corner, cell, restore_candidates(options, cell), "restore", stage);
         auto plans = plans_of(cell, slowest_states(options, cell));
         for (const auto& corner : characterised())
             for (const auto& plan : plans) plan_deck(options, corner, cell, plan, grid(slews_ns, loads_pf), plan.name, stage);
@@ -899,8 +993,8 @@ void bends_stage(const Options& options, Stage& stage) {
 void search_stage(const Options& options, Stage& stage) {
     for (const auto& name : options.names) {
         Cell cell = load_cell(options, name);
+        states_decks(options, corners().front(), cell, legal_states(cell.function), "states", stage);
         for (const auto& corner : characterised()) {
-            states_decks(options, corner, cell, stage);
             leakage_deck(options, corner, cell, stage);
             capacitance_deck(options, corner, cell, stage);
             if (has_constraints(cell))
@@ -908,7 +1002,7 @@ void search_stage(const Options& options, Stage& stage) {
                     for (const char* kind : {"setup", "hold"})
                         for (bool rising : {true, false}) constraint_deck(options, corner, cell, pair, kind, rising, stage);
         }
-        for (const auto& arc : searched_arcs(cell)) search_deck(options, corners().front(), cell, arc, stage);
+        for (const auto& search : searches_of(cell)) search_deck(options, corners().front(), cell, search, stage);
     }
 }
 
@@ -1039,14 +1133,15 @@ CellView cell_view(const Options& options, const Corner& corner, const Cell& cel
         view.pins.push_back(view_pin);
     }
 
-    auto states = complete_states(cell);
-    std::vector<Results> chunks;
-    for (std::size_t part = 0; part < state_chunks(cell); ++part)
-        chunks.push_back(results_of(options, corner, cell.function.name, "states_" + std::to_string(part)));
+    const bool typical = corner.name == corners().front().name;
+    auto states = typical ? legal_states(cell.function) : restore_candidates(options, cell);
+    auto chunks = chunk_results(options, corner, cell, typical ? "states" : "restore", states.size());
     for (std::size_t k = 0; k < states.size(); ++k)
         for (const auto& output : cell.function.outputs)
             if (output_of(cell, output, states[k], true)) {
-                double restore = chunks[k / 128].at("restore_" + lower(output) + "_" + std::to_string(k));
+                std::string name = "restore_" + lower(output) + "_" + std::to_string(k);
+                double restore = within(chunks[k / 128].at(name), windows_of(corner).precharge - input_lead,
+                                        chunks[k / 128].deck(), name);
                 if (restore > least_precharge.seconds) least_precharge = {restore, states[k], output};
             }
 
@@ -1072,7 +1167,7 @@ CellView cell_view(const Options& options, const Corner& corner, const Cell& cel
             for (std::size_t j = 0; j < clock.loads.size(); ++j) {
                 Point p{clock.slews[i], clock.loads[j]};
                 double ramp = ramp_of(p.slew_ns);
-                auto w = windows_of(corner);
+                auto w = table_windows(corner, slowest.longest);
                 double evaluate_time = window(w, ramp, p.load_pf), precharge_time = evaluate_time;
                 evaluate.values[i][j] += vdd * clock.values.at("current_evaluate_" + key(p)) * evaluate_time * 1e12;
                 precharge.values[i][j] += vdd * clock.values.at("current_precharge_" + key(p)) * precharge_time * 1e12;
@@ -1159,10 +1254,11 @@ std::vector<std::size_t> bends(const std::vector<double>& index, const std::vect
     if (index.size() != values.size()) throw std::invalid_argument("an index and its values differ in length");
     std::vector<std::size_t> found;
     for (std::size_t k = 1; k + 1 < index.size(); ++k) {
-        double slope = (values[k] - values[k - 1]) / (index[k] - index[k - 1]);
-        double expected = values[k] + slope * (index[k + 1] - index[k]);
-        double miss = std::abs(values[k + 1] - expected);
-        if (miss > 0.05 * std::abs(values[k + 1]) && miss > 0.002) found.push_back(k);
+        double before = (values[k] - values[k - 1]) / (index[k] - index[k - 1]);
+        double after = (values[k + 1] - values[k]) / (index[k + 1] - index[k]);
+        double miss = std::abs(after - before) * (index[k + 1] - index[k]);
+        bool sharp = std::abs(after - before) > std::max(std::abs(before), std::abs(after)) / 2;
+        if (sharp && miss > 0.05 * std::abs(values[k + 1]) && miss > 0.002) found.push_back(k);
     }
     return found;
 }

@@ -23,7 +23,7 @@ struct Options {
 // The index points of every delay, slew and energy table before bends add any.
 inline const std::vector<double> slews_ns = {0.02, 0.07, 0.2, 0.5, 1.2};
 inline const std::vector<double> loads_pf = {0.001, 0.003, 0.008, 0.018, 0.04};
-inline const std::vector<double> constraint_slews_ns = {0.02, 0.07, 0.5};
+inline const std::vector<double> constraint_slews_ns = {0.07, 0.5};
 
 // the least time from CLK's falling 50% crossing until every discharged node is back within 10% of VDD
 inline constexpr double restored_share = 0.9;
@@ -40,8 +40,9 @@ void write_views(const Options& options, const std::filesystem::path& liberty_fo
 // position of the largest delay, the first of equals
 std::size_t slowest(const std::vector<double>& delays);
 
-// interior index points where the values bend sharply along the index: the straight line through the two
-// points before misses the next by more than 5 % and 2 ps
+// interior index points where the values bend sharply along the index: the slope changes by more than half
+// of the steeper one, and the straight line through the point and the one before it misses the next point by
+// more than 5 % and 2 ps
 std::vector<std::size_t> bends(const std::vector<double>& index, const std::vector<double>& values);
 
 }  // namespace weftpad::characterise

@@ -64,26 +64,39 @@ BOOST_AUTO_TEST_CASE(straight_tables_have_no_bend) {
     BOOST_CHECK(bends(index, values).empty());
 }
 
-// values in ns: a knee at the third point, whose next value the line through the two before misses by 60 ps
+// values in ns: a knee at the third point, where the slope goes from 0.2 to 0.6
 BOOST_AUTO_TEST_CASE(knee_is_found_on_either_side) {
     std::vector<double> index = {0.02, 0.07, 0.2, 0.5, 1.2};
-    std::vector<double> knee = {0.10, 0.11, 0.136, 0.256, 0.536};
+    std::vector<double> knee = {0.10, 0.11, 0.136, 0.316, 0.736};
     auto found = bends(index, knee);
     BOOST_REQUIRE_EQUAL(found.size(), 1u);
     BOOST_CHECK_EQUAL(found[0], 2u);
 
     std::vector<double> flat_after = {0.10, 0.30, 0.40, 0.41, 0.42};
     found = bends(index, flat_after);
-    BOOST_REQUIRE(!found.empty());
+    BOOST_REQUIRE_EQUAL(found.size(), 2u);
     BOOST_CHECK_EQUAL(found[0], 1u);
+    BOOST_CHECK_EQUAL(found[1], 2u);
 }
 
-// the line through the first two points predicts 0.4 ns at the third
-BOOST_AUTO_TEST_CASE(bend_limits_are_five_percent_and_two_picoseconds) {
+// a gentle curve misses by far more than 5 %, yet its slope changes by less than half
+BOOST_AUTO_TEST_CASE(gentle_curve_is_no_bend) {
+    std::vector<double> loads = {0.001, 0.003, 0.008, 0.018, 0.04};
+    BOOST_CHECK(bends(loads, {0.292, 0.3187, 0.3795, 0.4761, 0.6289}).empty());
+}
+
+// three points at 1, 2 and 3 in each case, the first two setting the slope before the middle one
+BOOST_AUTO_TEST_CASE(bend_limits_are_half_the_slope_five_percent_and_two_picoseconds) {
     std::vector<double> index = {1, 2, 3};
-    BOOST_CHECK_EQUAL(bends(index, {0.2, 0.3, 0.4 + 0.0215}).size(), 1u);
-    BOOST_CHECK(bends(index, {0.2, 0.3, 0.4 + 0.0205}).empty());
-    BOOST_CHECK(bends(index, {0.01, 0.02, 0.03 + 0.0019}).empty());
-    BOOST_CHECK_EQUAL(bends(index, {0.01, 0.02, 0.03 + 0.0021}).size(), 1u);
+    BOOST_CHECK_EQUAL(bends(index, {0.2, 0.3, 0.3 + 0.201}).size(), 1u);
+    BOOST_CHECK(bends(index, {0.2, 0.3, 0.3 + 0.199}).empty());
+    BOOST_CHECK_EQUAL(bends(index, {0.2, 0.3, 0.3 + 0.049}).size(), 1u);
+    BOOST_CHECK(bends(index, {0.2, 0.3, 0.3 + 0.051}).empty());
+
+    BOOST_CHECK(bends(index, {4.0, 4.1, 4.1 + 0.30}).empty());
+    BOOST_CHECK_EQUAL(bends(index, {4.0, 4.1, 4.1 + 0.33}).size(), 1u);
+
+    BOOST_CHECK(bends(index, {0.001, 0.002, 0.002 + 0.0029}).empty());
+    BOOST_CHECK_EQUAL(bends(index, {0.001, 0.002, 0.002 + 0.0031}).size(), 1u);
     BOOST_CHECK_THROW(bends(index, {0.1, 0.2}), std::invalid_argument);
 }

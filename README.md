@@ -8,9 +8,9 @@ The layouts are not drawn by hand. Each cell is described by a stick file that g
 
 | cell | purpose | state |
 |---|---|---|
-| wp_gpn_1 | generate, kill and propagate terms of one operand bit | drawn, drawn checks and one-rail bench pass |
-| wp_cla4_1 | carries C1 to C4 and their complements for four bits | drawn, drawn checks, one-rail bench and mismatch bench pass |
-| wp_dxor2_1 | sum bit, the exclusive OR of a propagate and a carry pair | drawn, drawn checks and one-rail bench pass |
+| wp_gpn_1 | generate, kill and propagate terms of one operand bit | drawn and characterised, drawn and model checks and one-rail bench pass |
+| wp_cla4_1 | carries C1 to C4 and their complements for four bits | drawn and characterised, drawn and model checks, one-rail bench and mismatch bench pass |
+| wp_dxor2_1 | sum bit, the exclusive OR of a propagate and a carry pair | drawn and characterised, drawn and model checks and one-rail bench pass |
 | wp_drlatch_1 | capture latch that holds a dual-rail result through precharge | planned |
 | wp_pckbuf_4 | precharge clock buffer for one eight-bit adder | planned |
 | wp_cla4ref_1 | conventional reference carry gate with the same pins, for comparison | planned |
@@ -29,7 +29,9 @@ make
 make check
 ```
 
-`make` configures and builds the `weftpad` tool with CMake in `build/cmake`, derives the row template `build/tech/row_template.txt` from the kit's sg13g2_stdcell GDS, and draws every cell of the library into `build/gds` and `build/lef`. `make check` first does all that `make` does. It then runs the unit tests through CTest, reads every cell's GDS back with KLayout and compares it with the manifest that the tool wrote beside it, extracts every cell with `signoff extract` and prints its device counts, and runs `signoff run signoff/weftpad.toml`. Last it prints the ngspice time of each run of the project's benches, which the bench's own counter wrote during sign-off. Both commands print the wall time of each step.
+`make` configures and builds the `weftpad` tool with CMake in `build/cmake`, derives the row template `build/tech/row_template.txt` from the kit's sg13g2_stdcell GDS, and draws every cell of the library into `build/gds` and `build/lef`. It extracts every cell with `signoff extract` into `build/extracted`, characterises the extracted cells at both corners, and writes the Liberty, Verilog and CDL views into `build/lib`, `build/verilog` and `build/cdl`. The characterisation takes most of the time, and is described in doc/characterisation.md. `make views` copies the built views over the committed ones in `views/`.
+
+`make check` first does all that `make` does. It then runs the unit tests through CTest, reads every cell's GDS back with KLayout and compares it with the manifest that the tool wrote beside it, prints the characterisation report and compares the two figures that sign-off does not simulate again with a second simulation, prints each cell's device counts, and runs `signoff run signoff/weftpad.toml`. Then it prints the ngspice time of each run of the project's benches, which the bench's own counter wrote during sign-off, and last it builds the datasheets. Both commands print the wall time of each step.
 
 The environment must provide two variables. `PDK_ROOT` names the folder that holds the kit `ihp-sg13g2`, and `PYTHON_EXE` names a Python that has KLayout's `klayout` module. The Makefile stops at once if either is unset. `NPROC` sets the number of compile jobs and defaults to the number of cores.
 
@@ -44,6 +46,7 @@ The environment must provide two variables. `PDK_ROOT` names the folder that hol
 | KLayout's Python | row template and GDS read-back, at `$PYTHON_EXE` | machine image |
 | Magic and Netgen | extraction and LVS, called by `signoff` | machine image |
 | ngspice | simulation, called by `signoff` and by the characteriser | machine image |
+| OpenSTA, Yosys, Icarus | reading the written Liberty and Verilog in the unit tests | machine image |
 | CMake, g++ | building the `weftpad` tool | Debian packages |
 | Boost 1.83 | Polygon, Graph, PropertyTree and Test | Debian packages |
 | reportlab | the datasheets' PDF, under `/usr/bin/python3` | Debian package python3-reportlab |
@@ -68,6 +71,31 @@ weftpad cell --kit $PDK_ROOT/ihp-sg13g2 --template build/tech/row_template.txt \
 | --manifest | a record of what was written, which the read-back compares with the GDS |
 
 The row template holds the heights of the wells, implants, taps and rails of the kit's row cells, in um, one figure a line. `scripts/row_template.py` takes each as the most common value over the kit's cells, fillers and decaps aside, and fails if a figure is found in fewer than half of them. The file is generated and is not edited by hand.
+
+## Characterising the cells
+
+The Makefile characterises the cells with four calls of the tool, each of the first three followed by a make of the fragment that it wrote.
+
+```
+weftpad char search --kit $PDK_ROOT/ihp-sg13g2 --work build/char --netlists build/extracted \
+    --cells cells --lef build/lef CELL...
+make -f build/char/search.mk -j $(nproc) search
+weftpad char tables ...    then make -f build/char/tables.mk -j $(nproc) tables
+weftpad char bends ...     then make -f build/char/bends.mk -j $(nproc) bends
+weftpad char views ... --liberty build/lib --verilog build/verilog --report build/char/report.txt CELL...
+```
+
+| option | meaning |
+|---|---|
+| --kit | the kit's root folder, whose ngspice models are loaded |
+| --work | the folder of the run folders, the fragments and the report |
+| --netlists | the extracted netlists, one CELL.spice each |
+| --cells | the folder of the cells' functions and schematics |
+| --lef | the LEF abstracts, whose sizes give the cells' areas |
+| --liberty, --verilog | where the views stage writes the views |
+| --report | the report of run counts, times and least precharge times |
+
+Every stage reads all the results of the stages before it, so a stage that is run again after a change of the search must be followed by the later ones. doc/characterisation.md describes the arcs, tables, constraints and figures.
 
 ## Counting devices
 
@@ -115,7 +143,7 @@ Each row cell has a one-page datasheet, a PDF that is built and never committed.
 make datasheets
 ```
 
-The target draws each cell's layout from `build/gds/CELL.gds` into `build/datasheet/CELL.png` with `scripts/layout_picture.py`, which runs under KLayout's Python and colours the layers by the kit's `sg13g2.lyp`. A layer file that does not load leaves KLayout's default colours and a note on standard error. `scripts/datasheet.py` then writes `build/datasheet/CELL.pdf`. It runs under `/usr/bin/python3`, because it needs Debian's reportlab, and it reads the Liberty files `views/lib/weftpad_typ_1p20V_25C.lib` and `views/lib/weftpad_slow_1p08V_125C.lib`, the sign-off report `build/signoff/weftpad/report.json` and the configuration `signoff/weftpad.toml`. The datasheets are not part of `make` or `make check`.
+The target draws each cell's layout from `build/gds/CELL.gds` into `build/datasheet/CELL.png` with `scripts/layout_picture.py`, which runs under KLayout's Python and colours the layers by the kit's `sg13g2.lyp`. A layer file that does not load leaves KLayout's default colours and a note on standard error. `scripts/datasheet.py` then writes `build/datasheet/CELL.pdf`. It runs under `/usr/bin/python3`, because it needs Debian's reportlab, and it reads the Liberty files `views/lib/weftpad_typ_1p20V_25C.lib` and `views/lib/weftpad_slow_1p08V_125C.lib`, the sign-off report `build/signoff/weftpad/report.json` and the configuration `signoff/weftpad.toml`. `make check` builds them last, after sign-off has written its report.
 
 | part | content |
 |---|---|

@@ -1,0 +1,105 @@
+# Characterisation
+
+The timing and power views of the row cells come from the project's own characteriser, `weftpad char`. It simulates the netlist that `signoff extract` writes for each cell, `build/extracted/CELL.spice`, with the kit's ngspice models, so that the views describe the same extraction that sign-off simulates again. The kit's own Liberty tables cannot serve, because the kit has no precharged dual-rail cells.
+
+## Views
+
+| view | built | committed | generator |
+|---|---|---|---|
+| Liberty, typical corner | build/lib/weftpad_typ_1p20V_25C.lib | views/lib/ | `weftpad char views` |
+| Liberty, slow corner | build/lib/weftpad_slow_1p08V_125C.lib | views/lib/ | `weftpad char views` |
+| Verilog model of each cell | build/verilog/CELL.v | views/verilog/ | `weftpad char views`, from the typical Liberty |
+| schematics of all cells | build/cdl/weftpad.cdl | views/cdl/ | the Makefile, from cells/*/*.cdl |
+| LEF abstract of each cell | build/lef/CELL.lef | views/lef/ | `weftpad cell` |
+| datasheet of each cell | build/datasheet/CELL.pdf | no | `make datasheets` |
+
+Each view names its generator in its first line. `make` builds them all, and `make views` copies the built ones over the committed ones. Sign-off's rebuilt check holds every committed view equal to the one just built, Liberty figures within 1 % or 0.5 ps.
+
+## Corners
+
+| corner | models | supply | temperature |
+|---|---|---|---|
+| typ_1p20V_25C | mos_tt | 1.2 V | 25 C |
+| slow_1p08V_125C | mos_ss | 1.08 V | 125 C |
+
+The extraction holds capacitors only, so the kit's resistor and capacitor corners do not enter.
+
+## Running
+
+`make` runs the characteriser in four stages after extraction. Each of the first three writes its decks under `build/char/CORNER/CELL/DECK/` and a Makefile fragment `build/char/STAGE.mk` with one target per deck, which a make of its own runs with one job per core. Each deck is one ngspice process with one thread in its own folder, and each sweeps a whole table or search, so the models are loaded once for many transients.
+
+| stage | decks |
+|---|---|
+| search | the legal states and side states at the typical corner, the least precharge time at both corners, leakage, pin capacitance, and the constraints of wp_gpn_1 |
+| tables | the 5 by 5 tables of every arc at both corners, at the slowest states that the search found |
+| bends | the rows and columns added where a table bends sharply |
+| views | no decks: reads every result and writes the views and the report |
+
+`scripts/run_deck` runs one deck. A deck that fails, a line of the log that begins with `Error`, and a deck that writes no results stop the run with the deck's name. The reader of the results then refuses a line that it cannot parse, a measurement that ngspice could not make and a measurement that is missing, again naming the deck. A measurement of the search whose edge ends after its cycle's window is refused too, as it would be timed from the wrong cycle.
+
+The views stage prints the report `build/char/report.txt`, one line per cell and corner with the number of decks, the number of analyses, the ngspice seconds summed over the decks, and the least precharge time. `make check` prints it again.
+
+## Arcs
+
+All arcs are positive unate. Liberty's functions include CLK, as in `C1 = CLK & (G1 | P1 & C0)`.
+
+| arc | timing_type | tables | measured at |
+|---|---|---|---|
+| CLK to each output | combinational | cell_rise, rise_transition for evaluate, cell_fall, fall_transition for precharge | the slowest legal state of each edge |
+| each input to each output that it can raise | combinational_rise | cell_rise, rise_transition | the slowest side state |
+| operand pins of wp_gpn_1 | setup_rising and hold_falling to CLK | rise_constraint, fall_constraint | the larger over the side states |
+
+An input can raise an output when, with CLK high and the other inputs held, the output is low with the input low and high with the input high, and both states are legal. The legal inputs of the carry and sum gates allow a pair or group with no rail high, which is how it stands in precharge and until it arrives, so their inputs can rise one at a time. The generator gate's operands always form complementary pairs, as a flip-flop's Q and Q_N do, so none of its inputs can rise alone, and it has constraints instead of data arcs.
+
+### Slowest states
+
+A group is a set of inputs of which no legal state raises two, such as a pair or the G, N and P inputs of one bit. A complete state has one input high in every group, which is how the inputs stand at the end of an evaluate. The clock arcs are searched over every complete state, and each data arc over every side state in which all other groups have arrived. For the carry gate that is 162 states and 932 side states.
+
+The search runs at the typical corner only, with slew 0.07 ns and 8 fF on every output. One long transient steps through the states, one clock cycle each, and times every output that rises. The data arcs of one input share a transient, and each cycle times every output that the input raises in that side state. The slowest state of each arc is used at both corners. Where several outputs share their slowest states, one deck sweeps all their tables.
+
+### Tables
+
+The index points are the same for every table before bends add any.
+
+| index | points |
+|---|---|
+| input slew, ns | 0.02, 0.07, 0.2, 0.5, 1.2 |
+| output load, pF | 0.001, 0.003, 0.008, 0.018, 0.04 |
+
+Delays run from 50 % to 50 % of VDD, and slews from 20 % to 80 %, with slew_derate_from_library 1. Inputs are straight ramps that last slew / 0.6 from rail to rail. Every output carries the same load, as in sign-off's own runs. Each point waits one and a half times the cell's longest delay in the search, twice that at the slow corner, plus the ramp and 40 ns per pF of load, before the next edge.
+
+A table bends sharply at an index point when the straight line through that point and the one before it misses the next point by more than 5 % and 2 ps. The middles of both intervals beside a bend are added to that index for the whole timing group, and the bends stage sweeps the new rows and columns.
+
+### Constraints
+
+The operand pairs of wp_gpn_1 switch together, complementary, as straight ramps. Pin A's rise_constraint is the case of A rising and A_N falling, its fall_constraint A falling, and A_N's tables are A's with rise and fall exchanged. The other pair sits at either value, and the larger limit over the two is kept. The index points are 0.07 and 0.5 ns for both the operand's slew (index_1) and CLK's slew (index_2). Each limit is found by bisection inside one ngspice run, to about 2.5 ps.
+
+| constraint | offset | failure |
+|---|---|---|
+| setup_rising | from the pair's 50 % crossing to CLK's rising 50 % crossing | a precharged node under an output that should stay low falls more than 10 % of VDD below its level with the operands settled 0.5 ns before, or an output that should rise ends below 90 % of VDD |
+| hold_falling | from CLK's falling 50 % crossing to the pair's 50 % crossing | an output that should stay low rises above 10 % of VDD |
+
+The setup reference is needed because charge sharing alone takes up to a tenth of VDD off some nodes of the generator gate. In evaluate only the weak keeper restores a node that dips further, so the node is judged. After CLK falls the precharge device restores such a dip at once, so for hold the outputs are judged. Both limits come out negative: a late operand takes some tens of picoseconds to move a node through a stack of three devices.
+
+### Capacitance, leakage and energy
+
+| figure | definition |
+|---|---|
+| pin capacitance | the charge that the pin's source delivers over a 50 ps ramp and the 1 ns after it, divided by VDD, averaged over rising and falling edges with CLK low and high and every other input low |
+| leakage | the power from all sources at the operating point of three states: precharge with every input low (or the first legal state), and evaluate in the first state that raises each of the first two outputs |
+| rise_power | the supply energy from CLK's rising edge until its falling edge, less the CV² of every load that the evaluate charges and the leakage over the window |
+| fall_power | the supply energy from CLK's falling edge to the end of the precharge window, less the leakage over it |
+
+The leakage states are solved as operating points, one copy of the cell per state, with node sets that choose the state a precharge and evaluate would leave. A transient cannot serve here, because the nodes between off devices settle over microseconds. Energies are in pJ and are held by the output pin's internal_power group related to CLK.
+
+## Least precharge time
+
+The least precharge time is the time from CLK's falling 50 % crossing until every node that discharged in evaluate is back above 90 % of VDD, with CLK's slew at 0.07 ns and 8 fF on every output. It is measured on the precharged node under each output that rose, in every complete state, at both corners, and the largest is reported. The figure at the slow corner is the one that the clocking relies on. It is not in Liberty. The views stage writes it, with the state and output that set it, to `build/char/precharge.txt`.
+
+## Verilog models
+
+Each model assigns every output its Liberty function and carries a specify block. A combinational arc becomes `(CLK => OUT) = (rise, fall);` and a data arc `(IN => OUT) = (rise, rise);`, each delay being the typical table's entry at slew 0.07 ns and load 0.008 pF, which are index points of every table. Setup and hold become `$setup(IN, posedge CLK, limit);` and `$hold(negedge CLK, IN, limit);`, the limit being the larger of the rise and fall constraints at 0.07 ns on both axes. Verilog takes no negative limit, so a negative one is written as zero, which asks the simulation for more than Liberty asks of a timing run.
+
+## What is checked where
+
+Sign-off's logic, liberty and arcs checks simulate the cells again and compare the functions, the tables at grid points and bends, the capacitances, leakage and energies. Two figures are not simulated again there: the constraints of wp_gpn_1, whose violation needs an operand to move while CLK is high and so lies outside the legal input sequences, and the least precharge time, which is not in Liberty. Each is compared with a second simulation of the project's own in `make check`.
