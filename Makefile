@@ -23,6 +23,7 @@ CORNERS := typ_1p20V_25C slow_1p08V_125C
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 CHAR := build/char
 CHAR_ARGS := --kit $(KIT) --work $(CHAR) --netlists build/extracted --cells cells --lef build/lef
+SECOND_ARGS := --netlists build/extracted --cells cells --jobs $(NPROC)
 CHAR_SOURCES := $(wildcard src/char/*.cpp src/char/*.hpp) scripts/run_deck \
 	$(foreach cell,$(CELLS),cells/$(cell)/$(cell).function cells/$(cell)/$(cell).cdl)
 BUILT_LIBERTY := $(CORNERS:%=build/lib/weftpad_%.lib)
@@ -79,6 +80,9 @@ check: all
 	$(TIMED) readback $(PYTHON_EXE) tests/readback/gds_readback.py \
 		$(foreach cell,$(CELLS),--pair build/gds/$(cell).gds build/gds/$(cell).manifest)
 	cat $(CHAR)/report.txt
+	$(TIMED) second_simulation sh -c '$(PYTHON_EXE) tests/char/precharge_check.py --precharge $(CHAR)/precharge.txt \
+		$(SECOND_ARGS) --work build/second/precharge $(CELLS); status=$$?; $(PYTHON_EXE) tests/char/constraint_check.py \
+		$(LIBERTY:%=--liberty %) $(SECOND_ARGS) --work build/second/constraint wp_gpn_1 && exit $$status'
 	$(TIMED) count $(WEFTPAD) count \
 		$(foreach cell,$(CELLS),--schematic cells/$(cell)/$(cell).cdl --extracted build/extracted/$(cell).spice)
 	$(TIMED) signoff scripts/signed_off signoff/weftpad.toml

@@ -29,7 +29,7 @@ make
 make check
 ```
 
-`make` configures and builds the `weftpad` tool with CMake in `build/cmake`, derives the row template `build/tech/row_template.txt` from the kit's sg13g2_stdcell GDS, and draws every cell of the library into `build/gds` and `build/lef`. `make check` first does all that `make` does. It then runs the unit tests through CTest, reads every cell's GDS back with KLayout and compares it with the manifest that the tool wrote beside it, extracts every cell with `signoff extract` and prints its device counts, and runs `signoff run signoff/weftpad.toml`. Last it prints the ngspice time of each run of the project's benches, which the bench's own counter wrote during sign-off. Both commands print the wall time of each step.
+`make` configures and builds the `weftpad` tool with CMake in `build/cmake`, derives the row template `build/tech/row_template.txt` from the kit's sg13g2_stdcell GDS, and draws every cell of the library into `build/gds` and `build/lef`. `make check` first does all that `make` does. It then runs the unit tests through CTest, reads every cell's GDS back with KLayout and compares it with the manifest that the tool wrote beside it, and prints the characterisation report. A second simulation of its own checks the characteriser's least precharge times and the setup and hold constraints, as `doc/char_checks.md` describes. `make check` then extracts every cell with `signoff extract` and prints its device counts, and runs `signoff run signoff/weftpad.toml`. Last it prints the ngspice time of each run of the project's benches, which the bench's own counter wrote during sign-off. Both commands print the wall time of each step.
 
 The environment must provide two variables. `PDK_ROOT` names the folder that holds the kit `ihp-sg13g2`, and `PYTHON_EXE` names a Python that has KLayout's `klayout` module. The Makefile stops at once if either is unset. `NPROC` sets the number of compile jobs and defaults to the number of cores.
 
@@ -137,6 +137,7 @@ When there is no report, the page says so and the datasheet is still written. Th
 | doc/cells.md | the cell reference: function, pins, devices and layout of each row cell |
 | doc/stick_format.md | the stick format that describes a cell's topology |
 | doc/benches.md | the project's own SPICE benches and the scripts that judge their runs |
+| doc/char_checks.md | the second simulations that check the characteriser's precharge times and constraints |
 | doc/design_review.rst | the project's review table, with the coverage of each finding |
 
 ## Repository
@@ -150,6 +151,7 @@ When there is no report, the page says so and the datasheet is still written. Th
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/unit/ | unit tests |
 | tests/readback/ | read-back of written GDS with KLayout |
+| tests/char/ | second simulations of characterised figures |
 | tests/cases/ | test inputs written for this project |
 | tests/fixtures/ | test inputs taken from elsewhere |
 | tests/faults/ | patches of the planted faults |
