@@ -19,6 +19,8 @@ Each line of `precharge.txt` gives a cell, a corner, the figure in ps, the state
 
 `precharge_check.py` holds the inputs at the state of the line and keeps CLK high for 2 ns of evaluate. CLK then falls and stays low for a width W, counted from its falling 50 % crossing to its rising 50 % crossing. The node's voltage at the rising crossing decides whether W was long enough, which it is when the node has reached 90 % of VDD. The search first confirms that a width of one ramp plus 1 ps is too short and that 2 ns is long enough. It then halves that interval ten times, one run at a time, and takes the middle of the last interval as the second figure. A line agrees when the two figures differ by no more than 10 % of the characteriser's.
 
+The two figures differ in how the low phase ends. The second figure reads the node while CLK is already half way up, so it includes the charge that CLK couples onto the node and, in a state that discharges the node, the pull of the foot as it turns on. The coupling shortens the width and the foot lengthens it. The characteriser's figure holds CLK low and includes neither.
+
 ```
 tests/char/precharge_check.py --precharge build/char/precharge.txt --netlists build/extracted \
     --cells cells --work build/second/precharge --jobs 2 wp_gpn_1 wp_cla4_1 wp_dxor2_1
