@@ -31,7 +31,7 @@ make check
 
 `make` configures and builds the `weftpad` tool with CMake in `build/cmake`, derives the row template `build/tech/row_template.txt` from the kit's sg13g2_stdcell GDS, and draws every cell of the library into `build/gds` and `build/lef`. It extracts every cell with `signoff extract` into `build/extracted`, characterises the extracted cells at both corners, and writes the Liberty, Verilog and CDL views into `build/lib`, `build/verilog` and `build/cdl`. The characterisation takes most of the time, and is described in doc/characterisation.md. `make views` copies the built views over the committed ones in `views/`.
 
-`make check` first does all that `make` does. It then runs the unit tests through CTest, reads every cell's GDS back with KLayout and compares it with the manifest that the tool wrote beside it, prints the characterisation report and compares the two figures that sign-off does not simulate again with a second simulation, prints each cell's device counts, and runs `signoff run signoff/weftpad.toml`. Then it prints the ngspice time of each run of the project's benches, which the bench's own counter wrote during sign-off, and last it builds the datasheets. Both commands print the wall time of each step.
+`make check` first does all that `make` does. It then runs the unit tests through CTest, reads every cell's GDS back with KLayout and compares it with the manifest that the tool wrote beside it, prints the characterisation report and compares the two figures that sign-off does not simulate again with a second simulation of its own, as doc/char_checks.md describes, prints each cell's device counts, and runs `signoff run signoff/weftpad.toml`. Then it prints the ngspice time of each run of the project's benches, which the bench's own counter wrote during sign-off, and last it builds the datasheets. Both commands print the wall time of each step.
 
 The environment must provide two variables. `PDK_ROOT` names the folder that holds the kit `ihp-sg13g2`, and `PYTHON_EXE` names a Python that has KLayout's `klayout` module. The Makefile stops at once if either is unset. `NPROC` sets the number of compile jobs and defaults to the number of cores.
 
@@ -165,6 +165,7 @@ When there is no report, the page says so and the datasheet is still written. Th
 | doc/cells.md | the cell reference: function, pins, devices and layout of each row cell |
 | doc/stick_format.md | the stick format that describes a cell's topology |
 | doc/benches.md | the project's own SPICE benches and the scripts that judge their runs |
+| doc/char_checks.md | the second simulations that check the characteriser's precharge times and constraints |
 | doc/design_review.rst | the project's review table, with the coverage of each finding |
 
 ## Repository
@@ -178,6 +179,7 @@ When there is no report, the page says so and the datasheet is still written. Th
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/unit/ | unit tests |
 | tests/readback/ | read-back of written GDS with KLayout |
+| tests/char/ | second simulations of characterised figures |
 | tests/cases/ | test inputs written for this project |
 | tests/fixtures/ | test inputs taken from elsewhere |
 | tests/faults/ | patches of the planted faults |
