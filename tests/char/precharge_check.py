@@ -9,9 +9,7 @@ from simulation import CORNERS, RAMP, CheckError, corner_named, deck_text, numbe
 TOLERANCE = 0.1
 RESTORED = 0.9
 EVALUATE = 2.0e-9
-SHORTEST = RAMP + 1e-12
-LONGEST = 2.0e-9
-STEPS = 10
+LOW = 2.0e-9
 
 
 class Figure:
@@ -82,46 +80,52 @@ def checked_state(cell, figure):
     return data
 
 
-# CLK rises, evaluates for EVALUATE and falls, and rises again width after its falling 50 % crossing
-def node_level(cell, corner, state, output, width, folder):
+# CLK rises, evaluates for EVALUATE, falls and stays low for LOW, with the inputs held at the state. ngspice
+# writes the clock and the node as waveforms, and the crossings are found here, not by ngspice's meas.
+def waveforms(cell, corner, state, output, folder):
     vdd = corner.vdd
     rise = 0.5e-9
     fall = rise + RAMP + EVALUATE
-    # both ramps last RAMP, so the width from 50 % to 50 % is also the width from start to start
-    again = fall + width
     sources = {pin: number(vdd if state[pin] else 0) for pin in cell.data_inputs()}
-    sources[cell.clock] = ramps(0, [(rise, vdd), (fall, 0), (again, vdd)])
+    sources[cell.clock] = ramps(0, [(rise, vdd), (fall, 0)])
     node = cell.node_of_output[output]
-    measures = [("level", f"find v(xdut.{node}) when v({cell.clock.lower()})={number(vdd / 2)} rise=2")]
-    text = deck_text(cell, corner, f"precharge of {node} under {output}, low for {width * 1e12:.2f} ps", sources,
-                     again + 2 * RAMP, measures)
-    return run_deck(folder, text, ["level"])["level"]
+    text = deck_text(cell, corner, f"precharge of {node} under {output}", sources, fall + RAMP + LOW, [])
+    text = text.replace(".endc", f"wrdata waveforms.txt v({cell.clock.lower()}) v(xdut.{node})\n.endc")
+    run_deck(folder, text, [])
+    rows = []
+    for number_of_line, line in enumerate(read_text(os.path.join(folder, "waveforms.txt")).splitlines(), 1):
+        words = line.split()
+        try:
+            if len(words) != 4:
+                raise ValueError
+            rows.append((float(words[0]), float(words[1]), float(words[3])))
+        except ValueError:
+            raise CheckError(f"{folder}/waveforms.txt: line {number_of_line} cannot be read")
+    return rows
 
 
-# the least low width after which the node is back at RESTORED of VDD when CLK rises again
-def least_width(cell, corner, figure, folder):
+# time at which column crosses level in the given sense, after start, by straight interpolation
+def crossing(rows, column, level, rising, start):
+    for before, after in zip(rows, rows[1:]):
+        if after[0] <= start:
+            continue
+        low, high = before[column], after[column]
+        if (rising and low < level <= high) or (not rising and low > level >= high):
+            return before[0] + (level - low) / (high - low) * (after[0] - before[0])
+    return None
+
+
+# from CLK's falling 50 % crossing until the node is back at RESTORED of VDD
+def restore_time(cell, corner, figure, folder):
     state = checked_state(cell, figure)
-    target = RESTORED * corner.vdd
-    step = 0
-
-    def restored(width):
-        nonlocal step
-        level = node_level(cell, corner, state, figure.output, width, os.path.join(folder, f"step_{step:02d}"))
-        step += 1
-        return level >= target
-
-    short, long = SHORTEST, LONGEST
-    if restored(short):
-        raise CheckError(f"{cell.name} at {corner.name}: the node is restored at the shortest width")
-    if not restored(long):
-        raise CheckError(f"{cell.name} at {corner.name}: the node is not restored at {long * 1e12:.0f} ps")
-    for _ in range(STEPS):
-        middle = (short + long) / 2
-        if restored(middle):
-            long = middle
-        else:
-            short = middle
-    return (short + long) / 2 * 1e12
+    rows = waveforms(cell, corner, state, figure.output, folder)
+    fall = crossing(rows, 1, corner.vdd / 2, False, 0.5e-9 + RAMP)
+    if fall is None:
+        raise CheckError(f"{cell.name} at {corner.name}: CLK does not fall")
+    restored = crossing(rows, 2, RESTORED * corner.vdd, True, fall)
+    if restored is None:
+        raise CheckError(f"{cell.name} at {corner.name}: the node is not restored within {LOW * 1e12:.0f} ps")
+    return (restored - fall) * 1e12
 
 
 def main(arguments):
@@ -149,7 +153,7 @@ def main(arguments):
 
     def search(figure):
         folder = os.path.join(options.work, figure.corner, figure.cell)
-        return least_width(cells[figure.cell], corner_named(figure.corner), figure, folder)
+        return restore_time(cells[figure.cell], corner_named(figure.corner), figure, folder)
 
     widths, failure = run_all(options.jobs, search, searches)
 

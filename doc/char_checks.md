@@ -17,16 +17,14 @@ The precharged node under an output is the gate net of the nmos from that output
 
 Each line of `precharge.txt` gives a cell, a corner, the figure in ps, the state as a `when` condition and the output. The characteriser's figure is the time from CLK's falling 50 % crossing until the node under the output rises back through 90 % of VDD while CLK stays low.
 
-`precharge_check.py` holds the inputs at the state of the line and keeps CLK high for 2 ns of evaluate. CLK then falls and stays low for a width W, counted from its falling 50 % crossing to its rising 50 % crossing. The node's voltage at the rising crossing decides whether W was long enough, which it is when the node has reached 90 % of VDD. The search first confirms that a width of one ramp plus 1 ps is too short and that 2 ns is long enough. It then halves that interval ten times, one run at a time, and takes the middle of the last interval as the second figure. A line agrees when the two figures differ by no more than 10 % of the characteriser's.
-
-The two figures differ in how the low phase ends. The second figure reads the node while CLK is already half way up, so it includes the charge that CLK couples onto the node and, in a state that discharges the node, the pull of the foot as it turns on. The coupling shortens the width and the foot lengthens it. The characteriser's figure holds CLK low and includes neither.
+`precharge_check.py` holds the inputs at the state of the line, keeps CLK high for 2 ns of evaluate, and then lets CLK fall and stay low for 2 ns. ngspice only writes the clock and the node as waveforms with `wrdata`. The script itself finds CLK's falling 50 % crossing and the node's first rise through 90 % of VDD after it, each by straight interpolation between the written points, and takes their distance as the second figure. The characteriser times the same interval with ngspice's `meas` inside its long search transient, at a tolerance ten times looser and steps ten times longer. A line agrees when the two figures differ by no more than 10 % of the characteriser's.
 
 ```
 tests/char/precharge_check.py --precharge build/char/precharge.txt --netlists build/extracted \
     --cells cells --work build/second/precharge --jobs 2 wp_gpn_1 wp_cla4_1 wp_dxor2_1
 ```
 
-The runs are `WORK/CORNER/CELL/step_NN`. The file must have a line for every cell named, at both corners.
+The runs are `WORK/CORNER/CELL`. The file must have a line for every cell named, at both corners.
 
 ## Setup and hold
 
