@@ -39,8 +39,8 @@ struct Windows {
 };
 
 Windows windows_of(const Corner& corner) {
-    if (corner.process == "tt") return {0.8e-9, 0.4e-9, 1.6e-9, 0.6e-9, 40e-9};
-    return {1.4e-9, 0.7e-9, 2.8e-9, 1.0e-9, 40e-9};
+    if (corner.process == "tt") return {1.2e-9, 0.4e-9, 1.6e-9, 0.6e-9, 40e-9};
+    return {2.0e-9, 0.7e-9, 2.8e-9, 1.0e-9, 40e-9};
 }
 
 double window(const Windows& w, double ramp, double load_pf) { return ramp + w.base + w.per_pf * load_pf; }
@@ -72,7 +72,9 @@ std::string read_text(const fs::path& path) {
     return text.str();
 }
 
+// A file that already holds the text is left alone, so that make runs again only the decks that changed.
 void write_text(const fs::path& path, const std::string& text) {
+    if (fs::exists(path) && read_text(path) == text) return;
     fs::create_directories(path.parent_path());
     std::ofstream out(path);
     out << text;

@@ -30,8 +30,8 @@ The extraction holds capacitors only, so the kit's resistor and capacitor corner
 
 | stage | decks |
 |---|---|
-| search | the legal states and side states at the typical corner, the least precharge time at both corners, leakage, pin capacitance, and the constraints of wp_gpn_1 |
-| tables | the 5 by 5 tables of every arc at both corners, at the slowest states that the search found |
+| search | the legal states and side states at the typical corner, leakage, pin capacitance, and the constraints of wp_gpn_1 |
+| tables | the 5 by 5 tables of every arc at both corners, at the slowest states that the search found, and the restore times at the slow corner |
 | bends | the rows and columns added where a table bends sharply |
 | views | no decks: reads every result and writes the views and the report |
 
@@ -53,9 +53,11 @@ An input can raise an output when, with CLK high and the other inputs held, the 
 
 ### Slowest states
 
-A group is a set of inputs of which no legal state raises two, such as a pair or the G, N and P inputs of one bit. A complete state has one input high in every group, which is how the inputs stand at the end of an evaluate. The clock arcs are searched over every complete state, and each data arc over every side state in which all other groups have arrived. For the carry gate that is 162 states and 932 side states.
+A group is a set of inputs of which no legal state raises two, such as a pair or the G, N and P inputs of one bit. A complete state has one input high in every group, which is how the inputs stand at the end of an evaluate. Each data arc is searched over every side state in which all other groups have arrived, 932 side states for the carry gate. A data arc is slowest there, because every arrived input connects more of the dynamic node's neighbours to it.
 
-The search runs at the typical corner only, with slew 0.07 ns and 8 fF on every output. One long transient steps through the states, one clock cycle each, and times every output that rises. The data arcs of one input share a transient, and each cycle times every output that the input raises in that side state. The slowest state of each arc is used at both corners. Where several outputs share their slowest states, one deck sweeps all their tables.
+The clock arcs are searched over every legal state, 768 for the carry gate, not only over the 162 complete ones. A precharge is slowest when few other nodes share the foot's charge. With a single group arrived, the node of that output is the only one that charges the foot through the device that is still on, so the precharge of a carry after its own generate input alone, with the other bits not arrived, can be slower than after any complete state.
+
+The search runs at the typical corner only, with slew 0.07 ns and 8 fF on every output. One long transient steps through the states, one clock cycle each, and times every output that rises. The inputs change 0.3 ns before CLK rises, late in the precharge, so that they do not disturb the nodes that are still being restored. The data arcs of one input share a transient, and each cycle times every output that the input raises in that side state. The slowest state of each arc is used at both corners. Where several outputs share their slowest states, one deck sweeps all their tables.
 
 ### Tables
 
@@ -68,7 +70,7 @@ The index points are the same for every table before bends add any.
 
 Delays run from 50 % to 50 % of VDD, and slews from 20 % to 80 %, with slew_derate_from_library 1. Inputs are straight ramps that last slew / 0.6 from rail to rail. Every output carries the same load, as in sign-off's own runs. Each point waits one and a half times the cell's longest delay in the search, twice that at the slow corner, plus the ramp and 40 ns per pF of load, before the next edge.
 
-A table bends sharply at an index point when the straight line through that point and the one before it misses the next point by more than 5 % and 2 ps. The middles of both intervals beside a bend are added to that index for the whole timing group, and the bends stage sweeps the new rows and columns.
+A table bends sharply at an index point when its slope changes there by more than half of the steeper of the two slopes, and the straight line through that point and the one before it misses the next point by more than 5 % and 2 ps. The middles of both intervals beside a bend are added to that index for the whole timing group, and the bends stage sweeps the new rows and columns. The usual bend is that of a fall slew, flat over fast clock edges and rising once the clock's own ramp is the slower one. A gentle curve, such as the delay of C1 over load, is left to the five points.
 
 ### Constraints
 
@@ -94,7 +96,7 @@ The leakage states are solved as operating points, one copy of the cell per stat
 
 ## Least precharge time
 
-The least precharge time is the time from CLK's falling 50 % crossing until every node that discharged in evaluate is back above 90 % of VDD, with CLK's slew at 0.07 ns and 8 fF on every output. It is measured on the precharged node under each output that rose, in every complete state, at both corners, and the largest is reported. The figure at the slow corner is the one that the clocking relies on. It is not in Liberty. The views stage writes it, with the state and output that set it, to `build/char/precharge.txt`.
+The least precharge time is the time from CLK's falling 50 % crossing until every node that discharged in evaluate is back above 90 % of VDD, with the inputs held, CLK's slew at 0.07 ns and 8 fF on every output. It is measured on the precharged node under each output that rose. At the typical corner every legal state is timed in the search. At the slow corner the eight states whose restore took longest at the typical corner are timed again, as the slowest states of the arcs are reused. The largest time of each corner is reported. The figure at the slow corner is the one that the clocking relies on. It is not in Liberty. The views stage writes it, with the state and output that set it, to `build/char/precharge.txt`.
 
 ## Verilog models
 
