@@ -29,7 +29,7 @@ The port order of the schematic and the LEF is CLK, A, A_N, B, B_N, G, N, P, P_N
 | MING ... MINPN | output inverters, nmos | 0.35/0.13 |
 | MIPG ... MIPPN | output inverters, pmos | 0.60/0.13 |
 
-Unlike the other row cells, the generator gate's inputs come from static flip-flops and can still be high when precharge begins, which is why the foot stays. The operands may change only while CLK is low, and the cell's Liberty is to carry a setup constraint to CLK rising and a hold constraint after CLK falling on A, A_N, B and B_N.
+Unlike the other row cells, the generator gate's inputs come from static flip-flops and can still be high when precharge begins, which is why the foot stays. The operands may change only while CLK is low, and the cell's Liberty carries a setup constraint to CLK rising and a hold constraint after CLK falling on A, A_N, B and B_N. Both come out negative, as doc/characterisation.md explains, and the Verilog model checks them as zero.
 
 ### Layout
 
@@ -100,9 +100,9 @@ All widths are 0.35 um because the channel between the two diffusion strips must
 
 ### Input rules
 
-Each pair is legal when exactly one of its rails is high during evaluate, and both rails are low during precharge. While CLK is high the inputs may only rise. If both rails of an input rise, both nodes discharge and both outputs rise, and the foot does not prevent it.
+A pair is legal with at most one rail high. Both rails are low during precharge and until the pair arrives, and then exactly one is high. While CLK is high the inputs may only rise. If both rails of an input rise, both nodes discharge and both outputs rise, and the foot does not prevent it.
 
-C and C_N come from static flip-flops in the lower slice of an adder, not from a domino gate. Their Liberty is to carry a setup constraint before CLK rising for falling data only, and a hold constraint after CLK falling for rising data only, so that timing analysis catches a carry input that falls after evaluate has begun. Rising data needs no setup, because the carry gate of an upper slice raises C after CLK. The characteriser that writes these constraints is not built yet, and the rule stands as a row of `signoff/pending`.
+C and C_N come from static flip-flops in the lower slice of an adder, not from a domino gate. Their Liberty is to carry a setup constraint before CLK rising for falling data only, and a hold constraint after CLK falling for rising data only, so that timing analysis catches a carry input that falls after evaluate has begun. Rising data needs no setup, because the carry gate of an upper slice raises C after CLK. The characteriser gives setup and hold to the generator gate's operands only so far, so this rule stands as a row of `signoff/pending`.
 
 ## Device counts
 

@@ -102,6 +102,10 @@ The least precharge time is the time from CLK's falling 50 % crossing until ever
 
 Each model assigns every output its Liberty function and carries a specify block. A combinational arc becomes `(CLK => OUT) = (rise, fall);` and a data arc `(IN => OUT) = (rise, rise);`, each delay being the typical table's entry at slew 0.07 ns and load 0.008 pF, which are index points of every table. Setup and hold become `$setup(IN, posedge CLK, limit);` and `$hold(negedge CLK, IN, limit);`, the limit being the larger of the rise and fall constraints at 0.07 ns on both axes. Verilog takes no negative limit, so a negative one is written as zero, which asks the simulation for more than Liberty asks of a timing run.
 
+## Sign-off's search for the slowest state
+
+Sign-off's arcs check times each table at one grid point and at its bends from what it takes for the slowest side state. For the carry gate it tries a sample of the legal states rather than all of them, and for some arcs the sample misses the state that the characteriser found slowest. The table then lies above sign-off's figure by more than its 5 % or 2 ps, and the item fails although the table is right. Each such item is a row of `signoff/pending` whose reason begins with `tool:`. `tests/char/slowest_check.py` stands in for them in `make check`. It simulates every failed arcs item again from sign-off's state and from the characteriser's, and passes only when the first agrees with sign-off's figure, the second is slower than it by more than sign-off allows, and the second agrees with the table. A table that lies below sign-off's figure is never explained this way and fails the check.
+
 ## What is checked where
 
 Sign-off's logic, liberty and arcs checks simulate the cells again and compare the functions, the tables at grid points and bends, the capacitances, leakage and energies. Two figures are not simulated again there: the constraints of wp_gpn_1, whose violation needs an operand to move while CLK is high and so lies outside the legal input sequences, and the least precharge time, which is not in Liberty. Each is compared with a second simulation of the project's own in `make check`.
