@@ -86,6 +86,8 @@ check: all
 	$(TIMED) count $(WEFTPAD) count \
 		$(foreach cell,$(CELLS),--schematic cells/$(cell)/$(cell).cdl --extracted build/extracted/$(cell).spice)
 	$(TIMED) signoff scripts/signed_off signoff/weftpad.toml
+	$(TIMED) slowest_check $(PYTHON_EXE) tests/char/slowest_check.py --report $(SIGNOFF_REPORT) \
+		--slowest $(CHAR)/slowest.txt $(SECOND_ARGS) --work build/second/slowest --pending signoff/pending
 	$(TIMED) bench_times scripts/bench_times build/signoff/weftpad/spec
 	$(MAKE) --no-print-directory datasheets
 

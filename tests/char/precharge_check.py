@@ -3,8 +3,8 @@ import math
 import os
 import sys
 
-from simulation import CORNERS, RAMP, CheckError, corner_named, deck_text, number, ramps, read_cell, read_text, \
-    run_all, run_deck
+from simulation import CORNERS, RAMP, CheckError, corner_named, deck_text, number, parse_when, ramps, read_cell, \
+    read_text, run_all, run_deck
 
 TOLERANCE = 0.1
 RESTORED = 0.9
@@ -19,16 +19,6 @@ class Figure:
         self.picoseconds = picoseconds
         self.state = state
         self.output = output
-
-
-def parse_when(text):
-    state = {}
-    for term in text.split("&"):
-        name = term[1:] if term.startswith("!") else term
-        if not name.isidentifier() or name in state:
-            raise CheckError(f"'{text}' is no condition of one level for each pin")
-        state[name] = not term.startswith("!")
-    return state
 
 
 def read_figures(path):

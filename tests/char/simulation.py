@@ -56,6 +56,17 @@ def joined_lines(text):
 
 # logic of the function files
 
+# a when condition such as A&!A_N, one level for each pin
+def parse_when(text):
+    state = {}
+    for term in text.split("&"):
+        name = term[1:] if term.startswith("!") else term
+        if not name.isidentifier() or name in state:
+            raise CheckError(f"'{text}' is no condition of one level for each pin")
+        state[name] = not term.startswith("!")
+    return state
+
+
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([&|^!()]))")
 
 
@@ -231,18 +242,18 @@ def number(value):
     return f"{value:.6g}"
 
 
-# a pwl source from the level at 0 and edges (start, level), each a ramp of RAMP
-def ramps(start_level, edges):
+# a pwl source from the level at 0 and edges (start, level), each a ramp of the given length
+def ramps(start_level, edges, ramp=RAMP):
     points = [(0.0, start_level)]
     for start, level in edges:
         if start <= points[-1][0]:
             raise CheckError(f"edges at {points[-1][0]:.4g} s and {start:.4g} s overlap")
         points.append((start, points[-1][1]))
-        points.append((start + RAMP, level))
+        points.append((start + ramp, level))
     return "pwl(" + " ".join(f"{number(t)} {number(v)}" for t, v in points) + ")"
 
 
-def deck_text(cell, corner, title, sources, stop, measures):
+def deck_text(cell, corner, title, sources, stop, measures, load=LOAD):
     kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "models")
     lines = [
         f"* {cell.name} {title} at {corner.name}",
@@ -257,7 +268,7 @@ def deck_text(cell, corner, title, sources, stop, measures):
     for pin in cell.inputs:
         lines.append(f"v{pin.lower()} {pin.lower()} 0 {sources[pin]}")
     for output in cell.outputs:
-        lines.append(f"cload_{output.lower()} {output.lower()} 0 {number(LOAD)}")
+        lines.append(f"cload_{output.lower()} {output.lower()} 0 {number(load)}")
     lines += [".control", "set num_threads=1", f"tran 1e-12 {number(stop)} 0 {number(MAX_STEP)}"]
     for name, measure in measures:
         lines.append(f"meas tran {name} {measure}")

@@ -1,6 +1,6 @@
 # Checks of the characterisation
 
-Sign-off does not simulate two of the characteriser's figures again. These are the least precharge time of each cell in `build/char/precharge.txt` and the setup and hold constraints of the operand pins of wp_gpn_1 in the Liberty files. `make check` compares each of them once with a second simulation by the scripts in `tests/char/`. The scripts measure the same property in a different way, and they share no code with the characteriser. The comparison is tight enough to catch a figure that is off by a factor of 2 or that belongs to the other edge. The scripts need only Python's standard library, ngspice and the kit.
+Sign-off does not simulate two of the characteriser's figures again. These are the least precharge time of each cell in `build/char/precharge.txt` and the setup and hold constraints of the operand pins of wp_gpn_1 in the Liberty files. `make check` compares each of them once with a second simulation by the scripts in `tests/char/`. The scripts measure the same property in a different way, and they share no code with the characteriser. The comparison is tight enough to catch a figure that is off by a factor of 2 or that belongs to the other edge. The scripts need only Python's standard library, ngspice and the kit. A third script, described under Slowest states, accounts for the arcs items that sign-off fails because its own search for the slowest state misses one.
 
 ## Simulation
 
@@ -57,3 +57,49 @@ Each script prints one table and exits with 0 only when every row agrees.
 | verdict | agree, DISAGREE or run failed | agree, DISAGREE or run failed |
 
 Both scripts exit with 1 and give the reason on standard error when a file is missing, when a line or table cannot be read, when a cell, pin, corner or table is missing, or when a run fails.
+
+## Slowest states
+
+Sign-off's arcs check compares each delay and slew table at some grid points with a run of its own, from the slowest of a sample of the legal states. For wp_cla4_1 the sample can miss the state that the characteriser found slowest over all of them, and the item fails with the table slower than sign-off's figure. Such an item stays in `signoff/pending` with a reason that begins `tool:`, and `slowest_check.py` shows in `make check` that the miss explains it.
+
+The script takes every failed item of the arcs check from the sign-off report. From the item's text it reads the table figure, the slew and load of the point, sign-off's ngspice figure, the difference that is allowed and sign-off's state. From `build/char/slowest.txt` it takes the characteriser's state for the same cell, arc and edge. It simulates the arc at the item's slew and load twice, once from each state. The runs follow the conventions of the section Simulation, except that every output carries the item's load and that the switching edge has the item's slew.
+
+| arc | stimulus | delay measured from |
+|---|---|---|
+| clock, rise | the inputs held at the state, CLK rising at 0.2 ns | CLK's rising 50 % crossing |
+| clock, fall | the inputs held, CLK rising at 0.2 ns and falling after one wait, both edges with the item's slew | CLK's falling 50 % crossing |
+| data | CLK rising at 0.1 ns, the side inputs held, the arc's input rising 2 ns later (3 ns at the slow corner) | the input's rising 50 % crossing |
+
+Delays end at the output's 50 % crossing, and slews run from 20 to 80 % of VDD. A wait lasts the ramp, 2.5 ns (5 ns at the slow corner) and 40 ns per pF of load, and the run ends one wait after the timed edge.
+
+The data arcs differ from the characteriser's decks, whose input rises 0.5 ns after CLK at the typical corner and 0.8 ns after it at the slow corner. A side state that raises a carry through the propagate chain has not finished evaluating by then, so such a table also times the end of that evaluation. The script waits until the side state has evaluated, which reproduces sign-off's figures for data arcs to within 1 %.
+
+A run agrees with a figure when the two differ by no more than 5 % of the figure or 2 ps, whichever is larger. An item is explained when all three conditions hold.
+
+| condition | holds when |
+|---|---|
+| same measurement | the run from sign-off's state agrees with sign-off's figure |
+| slower state | the run from the characteriser's state exceeds sign-off's figure by more than the allowed difference that the item states |
+| same table | the run from the characteriser's state agrees with the table figure |
+
+An item whose table is faster than sign-off's figure is never explained, as it is a miss of the characteriser's own search.
+
+```
+tests/char/slowest_check.py --report build/signoff/weftpad/report.json --slowest build/char/slowest.txt \
+    --netlists build/extracted --cells cells --work build/second/slowest --jobs 2 --pending signoff/pending
+```
+
+Runs that share a cell, corner, arc, point and state are made once, in `WORK/CELL/CORNER/RUN`. The script prints one table.
+
+| column | meaning |
+|---|---|
+| item | the name of the failed item |
+| table ps | the table figure that the item states |
+| sign-off ps | sign-off's ngspice figure |
+| again ps | the run from sign-off's state |
+| characteriser ps | the run from the characteriser's state |
+| verdict | explained, run failed, or UNEXPLAINED followed by the conditions that fail, which are table faster, runs differ, not slower and table differs |
+
+With `--pending`, every explained item needs a row `weftpad:arcs:ITEM` whose reason begins `tool:`, and every such row of the arcs check must name an item that failed and is explained. Each mismatch is given on standard error.
+
+The script exits with 0 only when every failed item is explained and the pending rows agree. It exits with 1 and gives the reason on standard error when the report or the slowest file is missing or cannot be read, when a failed item is not a delay or slew item or its text cannot be read, when an arc has no slowest state or a state does not fit its arc, or when a run fails.
