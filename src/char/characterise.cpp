@@ -33,14 +33,17 @@ constexpr double input_lead = 0.3e-9;
 
 // Windows are long enough for the slowest output at the largest load. An edge that is not finished when
 // its window closes leaves a failed measurement, which stops the run.
+// The settle lets the side state evaluate before a data input rises, the longest carry chain included, or the
+// end of that chain's discharge would be timed as part of the arc.
 struct Windows {
     double precharge, settle, evaluate;  // cycles of the search transients
+    double glitch;                       // after a hold test's switch
     double base, per_pf;                 // table points: ramp + base + per_pf * load, seconds and s/pF
 };
 
 Windows windows_of(const Corner& corner) {
-    if (corner.process == "tt") return {1.2e-9, 0.4e-9, 1.6e-9, 0.6e-9, 40e-9};
-    return {2.0e-9, 0.7e-9, 2.8e-9, 1.0e-9, 40e-9};
+    if (corner.process == "tt") return {1.2e-9, 1.4e-9, 1.6e-9, 0.4e-9, 0.6e-9, 40e-9};
+    return {2.0e-9, 2.4e-9, 2.8e-9, 0.7e-9, 1.0e-9, 40e-9};
 }
 
 double window(const Windows& w, double ramp, double load_pf) { return ramp + w.base + w.per_pf * load_pf; }
@@ -576,7 +579,7 @@ void constraint_deck(const Options& options, const Corner& corner, const Cell& c
                 const State& judged = setup ? after : before;
                 double data_ramp = ramp_of(constraint_slews_ns[i]), clock_ramp = ramp_of(constraint_slews_ns[j]);
                 double edge_start = edge_at - clock_ramp / 2;
-                double stop = edge_at + clock_ramp / 2 + data_ramp + (setup ? w.evaluate : pass + w.settle);
+                double stop = edge_at + clock_ramp / 2 + data_ramp + (setup ? w.evaluate : pass + w.glitch);
 
                 Waveform clock(0);
                 if (!setup) clock.to(0.2e-9, input_edge, vdd);
@@ -870,7 +873,7 @@ void data_deck(const Options& options, const Corner& corner, const Cell& cell, c
     for (const auto& pin : data_pins(cell)) deck.source(pin, {{0, level(plan.rise, pin) ? vdd : 0}});
     deck.loads(search_load_pf);
     for (const auto& point : points) {
-        double ramp = ramp_of(point.slew_ns), start = 0.2e-9 + w.settle;
+        double ramp = ramp_of(point.slew_ns), start = 0.2e-9 + w.base;
         double stop = start + window(w, ramp, point.load_pf);
         Waveform input(0);
         input.to(start, ramp, vdd);

@@ -10,6 +10,8 @@ from simulation import CORNERS, CheckError, corner_named, deck_text, number, par
 
 RELATIVE = 0.05
 ABSOLUTE_PS = 2.0
+# the characteriser's state must be this much slower than sign-off's, beyond the noise of two decks
+SLOWER = 0.01
 # a stated percentage is rounded, and so are the two figures that it compares
 PERCENT_ROUNDING = 0.5
 
@@ -226,7 +228,7 @@ def unmet(item, again, slowest):
     reasons = []
     if not close(again, item.signoff):
         reasons.append("runs differ")
-    if not slowest - item.signoff > item.allowed:
+    if not slowest > item.signoff * (1 + SLOWER):
         reasons.append("not slower")
     if not close(slowest, item.table):
         reasons.append("table differs")

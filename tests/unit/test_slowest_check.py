@@ -100,10 +100,10 @@ class Verdict(unittest.TestCase):
         self.assertEqual(slowest_check.unmet(item, 31.99, 40.0), [])
         self.assertEqual(slowest_check.unmet(item, 32.01, 40.0), ["runs differ"])
 
-    def test_slower_than_allowed(self):
-        item = self.item(290, 272.8, "+6.3", 13.6)
-        self.assertEqual(slowest_check.unmet(item, 272.8, 286.41), [])
-        self.assertEqual(slowest_check.unmet(item, 272.8, 286.39), ["not slower"])
+    def test_slower_than_signoffs_state(self):
+        item = self.item(287, 272.8, "+5.2", 13.6)
+        self.assertEqual(slowest_check.unmet(item, 272.8, 275.54), [])
+        self.assertEqual(slowest_check.unmet(item, 272.8, 275.52), ["not slower"])
 
     def test_table_again(self):
         item = self.item(318, 272.8, "+16.6", 13.6)

@@ -72,14 +72,14 @@ The script takes every failed item of the arcs check from the sign-off report. F
 
 Delays end at the output's 50 % crossing, and slews run from 20 to 80 % of VDD. A wait lasts the ramp, 2.5 ns (5 ns at the slow corner) and 40 ns per pF of load, and the run ends one wait after the timed edge.
 
-The data arcs differ from the characteriser's decks, whose input rises 0.5 ns after CLK at the typical corner and 0.8 ns after it at the slow corner. A side state that raises a carry through the propagate chain has not finished evaluating by then, so such a table also times the end of that evaluation. The script waits until the side state has evaluated, which reproduces sign-off's figures for data arcs to within 1 %.
+The arc's input rises only after the side state has evaluated, which reproduces sign-off's figures for data arcs to within 1 %. A side state that raises a carry through the propagate chain takes most of a nanosecond to evaluate, and an input that rose earlier would time the end of that evaluation as part of the arc. The characteriser's data decks wait for the same reason, by their own rule.
 
 A run agrees with a figure when the two differ by no more than 5 % of the figure or 2 ps, whichever is larger. An item is explained when all three conditions hold.
 
 | condition | holds when |
 |---|---|
 | same measurement | the run from sign-off's state agrees with sign-off's figure |
-| slower state | the run from the characteriser's state exceeds sign-off's figure by more than the allowed difference that the item states |
+| slower state | the run from the characteriser's state exceeds sign-off's figure by more than 1 % |
 | same table | the run from the characteriser's state agrees with the table figure |
 
 An item whose table is faster than sign-off's figure is never explained, as it is a miss of the characteriser's own search.

@@ -104,7 +104,7 @@ Each model assigns every output its Liberty function and carries a specify block
 
 ## Sign-off's search for the slowest state
 
-Sign-off's arcs check times each table at one grid point and at its bends from what it takes for the slowest side state. For the carry gate it tries a sample of the legal states rather than all of them, and for some arcs the sample misses the state that the characteriser found slowest. The table then lies above sign-off's figure by more than its 5 % or 2 ps, and the item fails although the table is right. Each such item is a row of `signoff/pending` whose reason begins with `tool:`. `tests/char/slowest_check.py` stands in for them in `make check`. It simulates every failed arcs item again from sign-off's state and from the characteriser's, and passes only when the first agrees with sign-off's figure, the second is slower than it by more than sign-off allows, and the second agrees with the table. A table that lies below sign-off's figure is never explained this way and fails the check.
+Sign-off's arcs check times each table at one grid point and at its bends from what it takes for the slowest side state. For the carry gate it tries a sample of the legal states rather than all of them, and for some arcs the sample misses the state that the characteriser found slowest. The table then lies above sign-off's figure by more than its 5 % or 2 ps, and the item fails although the table is within 5 % of the slowest state. Each such item is a row of `signoff/pending` whose reason begins with `tool:`. `tests/char/slowest_check.py` stands in for them in `make check`. It simulates every failed arcs item again from sign-off's state and from the characteriser's, and passes only when the first agrees with sign-off's figure, the second is more than 1 % slower than it, and the second agrees with the table. A table that lies below sign-off's figure is never explained this way and fails the check.
 
 ## What is checked where
 
