@@ -52,7 +52,7 @@ Each script prints one table and exits with 0 only when every row agrees.
 | cell, corner | the line's cell and corner | the cell and the corner of the Liberty file |
 | output or pin, kind, edge | the output whose node is restored | the constrained pin, setup or hold, rise or fall |
 | figure ps | the characteriser's figure | the Liberty entry |
-| second | the width found by the search, in ps | side states that pass 10 ps on the safe side, and side states that fail 10 ps on the other |
+| second | the restore time read from the written waveforms, in ps | side states that pass 10 ps on the safe side, and side states that fail 10 ps on the other |
 | difference | the second figure less the first, in % of the first | |
 | verdict | agree, DISAGREE or run failed | agree, DISAGREE or run failed |
 
