@@ -657,8 +657,13 @@ struct Slowest {
     double longest = 0;                       // the longest delay of the search, which sizes the tables' windows
 };
 
+// Every measurement that a deck echoes is needed, so one that ngspice could not make stops the run here,
+// whether or not a later step asks for it.
 Results results_of(const Options& options, const Corner& corner, const std::string& cell, const std::string& deck) {
-    return Results::read(folder_of(options, corner, cell, deck) / "result.txt", deck_name(corner, cell, deck));
+    auto results = Results::read(folder_of(options, corner, cell, deck) / "result.txt", deck_name(corner, cell, deck));
+    if (!results.failed().empty())
+        throw ResultError(results.deck() + ": the measurement " + results.failed().front() + " failed");
+    return results;
 }
 
 std::size_t chunks_of(std::size_t states) { return (states + 127) / 128; }
@@ -962,16 +967,14 @@ std::vector<Point> bend_points(const std::vector<double>& new_slews, const std::
     return points;
 }
 
-std::vector<Corner> characterised() { return corners(); }
-
 void tables_stage(const Options& options, Stage& stage) {
     for (const auto& name : options.names) {
         Cell cell = load_cell(options, name);
-        for (const auto& corner : characterised())
+        for (const auto& corner : corners())
             if (corner.name != corners().front().name)
                 states_decks(options, corner, cell, restore_candidates(options, cell), "restore", stage);
         auto plans = plans_of(cell, slowest_states(options, cell));
-        for (const auto& corner : characterised())
+        for (const auto& corner : corners())
             for (const auto& plan : plans) plan_deck(options, corner, cell, plan, grid(slews_ns, loads_pf), plan.name, stage);
     }
 }
@@ -986,7 +989,7 @@ void bends_stage(const Options& options, Stage& stage) {
     for (const auto& name : options.names) {
         Cell cell = load_cell(options, name);
         auto plans = plans_of(cell, slowest_states(options, cell));
-        for (const auto& corner : characterised())
+        for (const auto& corner : corners())
             for (const auto& plan : plans) {
                 auto [slews, loads] = added_points(plan, base_group(options, corner, cell, plan));
                 if (slews.empty() && loads.empty()) continue;
@@ -999,7 +1002,7 @@ void search_stage(const Options& options, Stage& stage) {
     for (const auto& name : options.names) {
         Cell cell = load_cell(options, name);
         states_decks(options, corners().front(), cell, legal_states(cell.function), "states", stage);
-        for (const auto& corner : characterised()) {
+        for (const auto& corner : corners()) {
             leakage_deck(options, corner, cell, stage);
             capacitance_deck(options, corner, cell, stage);
             if (has_constraints(cell))
@@ -1221,7 +1224,7 @@ void write_views(const Options& options, const fs::path& liberty_folder, const f
            << "decks" << std::setw(12) << "analyses" << std::setw(10) << "seconds" << std::setw(20)
            << "least precharge ps" << "\n";
     std::vector<CellFunction> functions;
-    for (const auto& corner : characterised()) {
+    for (const auto& corner : corners()) {
         LibraryView library{"weftpad_" + corner.name, corner, {}, "weftpad char"};
         for (const auto& name : options.names) {
             Cell cell = load_cell(options, name);

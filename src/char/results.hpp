@@ -26,6 +26,7 @@ public:
     bool has(const std::string& name) const { return values_.count(name) > 0; }
     const std::string& deck() const { return deck_; }
     std::size_t size() const { return values_.size(); }
+    const std::vector<std::string>& failed() const { return missing_; }
 
 private:
     std::string deck_;
