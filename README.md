@@ -8,9 +8,9 @@ The layouts are not drawn by hand. Each cell is described by a stick file that g
 
 | cell | purpose | state |
 |---|---|---|
-| wp_gpn_1 | generate, kill and propagate terms of one operand bit | drawn and characterised, drawn and model checks and one-rail bench pass |
-| wp_cla4_1 | carries C1 to C4 and their complements for four bits | drawn and characterised, drawn and model checks, one-rail bench and mismatch bench pass |
-| wp_dxor2_1 | sum bit, the exclusive OR of a propagate and a carry pair | drawn and characterised, drawn and model checks and one-rail bench pass |
+| wp_gpn_1 | generate, kill and propagate terms of one operand bit | drawn and characterised, and its drawn checks, model checks and one-rail bench pass |
+| wp_cla4_1 | carries C1 to C4 and their complements for four bits | drawn and characterised, and its drawn checks, logic and liberty checks, one-rail bench and mismatch bench pass, and arcs passes but for items whose slowest state sign-off's sample misses |
+| wp_dxor2_1 | sum bit, the exclusive OR of a propagate and a carry pair | drawn and characterised, and its drawn checks, model checks and one-rail bench pass |
 | wp_drlatch_1 | capture latch that holds a dual-rail result through precharge | planned |
 | wp_pckbuf_4 | precharge clock buffer for one eight-bit adder | planned |
 | wp_cla4ref_1 | conventional reference carry gate with the same pins, for comparison | planned |

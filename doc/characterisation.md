@@ -109,3 +109,33 @@ Sign-off's arcs check times each table at one grid point and at its bends from w
 ## What is checked where
 
 Sign-off's logic, liberty and arcs checks simulate the cells again and compare the functions, the tables at grid points and bends, the capacitances, leakage and energies. Two figures are not simulated again there: the constraints of wp_gpn_1, whose violation needs an operand to move while CLK is high and so lies outside the legal input sequences, and the least precharge time, which is not in Liberty. Each is compared with a second simulation of the project's own in `make check`.
+
+## Figures
+
+The figures below are those of `.ci/run` on a clean clone of commit 83043a4. The characteriser's report gave these decks, analyses and ngspice seconds. The 3,379 seconds of all three cells at both corners are 56 core-minutes against the 60 that the architecture's budget allows, and the four stages took 450 s of wall time on 8 cores.
+
+| cell | corner | decks | analyses | ngspice s | least precharge ps |
+|---|---|---|---|---|---|
+| wp_gpn_1 | typ_1p20V_25C | 19 | 910 | 191 | 283.8 |
+| wp_cla4_1 | typ_1p20V_25C | 76 | 1340 | 1788 | 563.0 |
+| wp_dxor2_1 | typ_1p20V_25C | 23 | 365 | 50 | 183.1 |
+| wp_gpn_1 | slow_1p08V_125C | 19 | 890 | 192 | 419.6 |
+| wp_cla4_1 | slow_1p08V_125C | 50 | 1136 | 1104 | 879.8 |
+| wp_dxor2_1 | slow_1p08V_125C | 18 | 346 | 54 | 263.4 |
+
+The clock arcs of the committed Liberty from the same run, at slew 0.07 ns and load 0.008 pF, the point of the Verilog delays, give the evaluate (rise) and precharge (fall) delays below, in ps.
+
+| cell | output | typical rise | typical fall | slow rise | slow fall |
+|---|---|---|---|---|---|
+| wp_gpn_1 | G | 305 | 211 | 501 | 329 |
+| wp_gpn_1 | N | 314 | 216 | 516 | 337 |
+| wp_gpn_1 | P | 284 | 284 | 461 | 452 |
+| wp_gpn_1 | P_N | 362 | 261 | 601 | 418 |
+| wp_cla4_1 | C1 | 397 | 450 | 661 | 733 |
+| wp_cla4_1 | C4 | 1074 | 384 | 1827 | 615 |
+| wp_cla4_1 | C4_N | 956 | 374 | 1632 | 599 |
+| wp_dxor2_1 | S | 300 | 186 | 490 | 287 |
+| wp_dxor2_1 | S_N | 368 | 223 | 612 | 348 |
+
+The carry gate's C4 evaluates through the propagate chain of all four bits and the carry input, six devices in series, in just over a nanosecond at the typical corner. The least precharge time at the slow corner, 880 ps for the carry gate, is well inside the 5 ns precharge phase of the 100 MHz clock.
+
