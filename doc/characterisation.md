@@ -112,7 +112,7 @@ Sign-off's logic, liberty and arcs checks simulate the cells again and compare t
 
 ## Figures
 
-The figures below are those of `.ci/run` on a clean clone of commit 83043a4. The characteriser's report gave these decks, analyses and ngspice seconds. The 3,379 seconds of all three cells at both corners are 56 core-minutes against the 60 that the architecture's budget allows, and the four stages took 450 s of wall time on 8 cores.
+The figures below are those of `.ci/run` on a clean clone of commit 83043a4. The characteriser's report gave these decks, analyses and ngspice seconds. The 3,379 seconds of all three cells at both corners are 56 core-minutes against the 60 that the architecture's budget allows, and the four stages took 450 s of wall time on 8 cores. A second run, on a clean clone of commit b6ece84, gave the same least precharge times and a Liberty that sign-off's rebuilt check found equal to the committed one, in 3,602 s, which is 60 core-minutes. The budget is thus met only at its edge, and the row plan:budget:characterisation of `signoff/pending` holds it open until the decks of the carry gate, which take 86 % of the time, are made cheaper.
 
 | cell | corner | decks | analyses | ngspice s | least precharge ps |
 |---|---|---|---|---|---|
