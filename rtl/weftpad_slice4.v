@@ -1,4 +1,4 @@
-// The letter numbers the bits 1 to 4 and the buses here count from 0, so operand bit i
+// The carry gate numbers its bits 1 to 4 and the buses here count from 0, so operand bit i
 // drives pins G(i+1), N(i+1) and P(i+1) of the carry gate, and sum bit i takes carry C[i].
 module weftpad_slice4 (CLK, A, A_N, B, B_N, C0, C0_N, S, S_N, C4, C4_N);
     input CLK;

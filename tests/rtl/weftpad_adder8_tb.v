@@ -1,0 +1,57 @@
+`timescale 1ns/1ps
+
+module weftpad_adder8_tb;
+    reg CLK = 1'b0;
+    reg [7:0] A = 8'b0;
+    reg [7:0] B = 8'b0;
+    reg CI = 1'b0;
+    wire [7:0] S;
+    wire [7:0] S_N;
+    wire CO;
+    wire CO_N;
+
+    integer mismatches = 0;
+    integer index;
+
+    weftpad_adder8 dut (.CLK(CLK), .A(A), .A_N(~A), .B(B), .B_N(~B), .CI(CI), .CI_N(~CI),
+        .S(S), .S_N(S_N), .CO(CO), .CO_N(CO_N));
+
+    task judge(input [8:0] expected);
+        begin
+            for (index = 0; index < 8; index = index + 1)
+                if (S[index] !== expected[index] || S_N[index] !== !expected[index]) begin
+                    mismatches = mismatches + 1;
+                    $display("mismatch: S[%0d]=%b S_N[%0d]=%b, expected %b",
+                        index, S[index], index, S_N[index], expected[index]);
+                end
+            if (CO !== expected[8] || CO_N !== !expected[8]) begin
+                mismatches = mismatches + 1;
+                $display("mismatch: CO=%b CO_N=%b, expected %b", CO, CO_N, expected[8]);
+            end
+        end
+    endtask
+
+    task cycle(input [7:0] a, input [7:0] b, input ci);
+        begin
+            #1.0 {CI, B, A} = {ci, b, a};
+            #4.0 CLK = 1'b1;
+            #4.9;
+        end
+    endtask
+
+    // The operands before the vector raise the other rail of every output, so that the
+    // vector's evaluate cannot pass on values left from the cycle before.
+    initial begin
+        cycle(8'b01000000, 8'b10000000, 1'b1);
+        #0.1 CLK = 1'b0;
+        cycle(8'b10111111, 8'b01111111, 1'b0);
+        judge(9'b1_00111110);
+        #0.1 CLK = 1'b0;
+
+        $display("S = %b, CO = %b", S, CO);
+        $display("mismatches = %0d", mismatches);
+        if (mismatches != 0)
+            $fatal(1, "the eight-bit adder fails the vector");
+        $finish;
+    end
+endmodule
