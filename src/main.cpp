@@ -11,6 +11,9 @@
 #include "count/count.hpp"
 #include "gds/gds.hpp"
 #include "lef/lef.hpp"
+#include "pairs/design.hpp"
+#include "pairs/library.hpp"
+#include "pairs/measure.hpp"
 #include "rules/rules.hpp"
 #include "stick/stick.hpp"
 
@@ -21,6 +24,7 @@ using namespace weftpad;
 int usage() {
     std::cerr << "usage: weftpad cell --kit DIR --template FILE --stick FILE --gds FILE --lef FILE [--manifest FILE] [--report]\n"
                  "       weftpad count --schematic FILE [--extracted FILE] [--schematic FILE [--extracted FILE] ...]\n"
+                 "       weftpad pairs --def FILE --lef FILE [--lef FILE ...]\n"
                  "       weftpad char search|tables|bends --kit DIR --work DIR --netlists DIR --cells DIR --lef DIR CELL...\n"
                  "       weftpad char views --kit DIR --work DIR --netlists DIR --cells DIR --lef DIR --liberty DIR\n"
                  "                          --verilog DIR --report FILE CELL...\n";
@@ -111,6 +115,28 @@ int count_command(const std::vector<std::string>& args) {
     return 0;
 }
 
+// the table is printed only once every file has been read and every pair measured
+int pairs_command(const std::vector<std::string>& args) {
+    std::string def;
+    std::vector<std::string> lefs;
+    for (std::size_t i = 0; i < args.size(); i += 2) {
+        if (i + 1 >= args.size()) return usage();
+        if (args[i] == "--def" && def.empty())
+            def = args[i + 1];
+        else if (args[i] == "--lef")
+            lefs.push_back(args[i + 1]);
+        else
+            return usage();
+    }
+    if (def.empty() || lefs.empty()) return usage();
+
+    pairs::Library library;
+    for (const auto& lef : lefs) library.read(lef);
+    auto report = pairs::measure(pairs::read_design(def, library));
+    pairs::write_table(report, std::cout);
+    return 0;
+}
+
 int char_command(const std::vector<std::string>& args) {
     if (args.empty()) return usage();
     std::string stage = args.front();
@@ -159,6 +185,7 @@ int main(int argc, char** argv) {
     try {
         if (command == "cell") return cell_command(args);
         if (command == "count") return count_command(args);
+        if (command == "pairs") return pairs_command(args);
         if (command == "char") return char_command(args);
     } catch (const std::exception& error) {
         std::cerr << "weftpad " << command << ": " << error.what() << "\n";
