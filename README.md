@@ -129,6 +129,62 @@ A keeper is recognised by its connections, not by its name. It is a pmos from a 
 
 The count is a report and never a check. The tool exits with 0 whatever the figures are, with 1 when a netlist cannot be read, and with 2 when the options are wrong. A netlist cannot be read when the file is missing, when a transistor line has other than four nodes, when an M or X line names a model other than sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos and sg13_hv_pmos, when a subcircuit has no `.ENDS`, or when the file has no subcircuit. The message names the file and the line. Only flat netlists are read. An X line that instantiates a subcircuit of the same file is refused rather than expanded, so a hierarchical schematic has to be flattened first. Continuation lines that begin with `+` are joined to the line before them, and comment lines may sit between the two. A word that begins with `$` or `;` starts a comment to the end of the line. Lines of other elements and other dot statements, among them the wiring capacitors of an extraction and `.INCLUDE`, are skipped.
 
+## Measuring pair lengths
+
+The two wires of a dual-rail pair should reach each load at nearly the same time, so the specification bounds the difference of their routed lengths at 1.0 um for every load that both wires share. `weftpad pairs` reads a routed DEF and the LEF files of its technology and cells, and prints the routed length of each wire of every pair to every shared load, with the difference of the two. The command prints the table and the greatest difference but does not judge them. The bound is judged later by sign-off, on a bench.
+
+```
+weftpad pairs --def ROUTED.def \
+    --lef $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef \
+    --lef $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef \
+    --lef build/lef/wp_gpn_1.lef --lef build/lef/wp_cla4_1.lef --lef build/lef/wp_dxor2_1.lef
+```
+
+| option | meaning |
+|---|---|
+| --def | the routed DEF, given once |
+| --lef | a LEF file, repeated for the technology LEF and for every LEF whose macros the DEF places |
+
+The LEF files are read in the order given. A macro or a LEF via that two files define is refused, and so is a via of the DEF that has the name of a LEF via. For the test case `tests/cases/pairs/bound_past.def`, a pair one DEF unit past the bound, the command prints these lines.
+
+```
+driver  pins   load  load_pins  true_um  complement_um  diff_um
+d0      X/X_N  l0    A/A_N      18.000   16.999         1.001
+max_diff_um = 1.001
+```
+
+| column | meaning |
+|---|---|
+| driver | the instance that drives the pair |
+| pins | its two output pins, the true rail first |
+| load | an instance with an input on each of the two wires |
+| load_pins | the load's input on the true wire and its input on the complement wire |
+| true_um | the routed length of the true wire from the driver's pin to the load's pin, in um |
+| complement_um | the same length for the complement wire |
+| diff_um | the absolute difference of the two lengths |
+
+The last line gives the greatest difference of all rows. Lengths are printed with as many decimals as one DEF unit needs, three at 1000 units to the micron, so that a difference one unit past 1.0 um does not round to 1.0. Rows follow the instances in the order of the DEF's COMPONENTS, the pairs of one instance in the order of its LEF pins, and the loads in the order of the true net's connections.
+
+### Pairs and shared loads
+
+A pair is two output pins X and X_N of one instance whose macro gives both pins the direction OUTPUT in its LEF. This takes in the outputs of the row cells, such as S and S_N, P and P_N, and C1 to C4 with C1_N to C4_N, and the outputs Q and Q_N of the kit's flip-flops. A pair counts only when both of its pins are connected to nets. A load is shared when the instance has a pin of direction INPUT on each of the two nets. A load that only one wire reaches, such as the carry gate on the branch of P that P_N lacks, gives no row, but its pin must still be reached and joined as the next section describes. A load with more than one input on one of the wires gives a row for every combination of them. The design's own pins, those of its PINS section, are neither drivers nor loads.
+
+### How length is measured
+
+The length of a wire is measured along the centre lines of its routed segments. The wiring of each net of a pair, the ROUTED, FIXED, COVER and NOSHIELD statements with their NEW parts, becomes a graph of points on layers, built with Boost Graph. The two ends of every segment are points. A via is a point on each of its two routing layers, joined at no length, and its layers come from the DEF's VIAS section or from a VIA of the LEF. A point of a layer that lies on a segment of the same layer, such as the end of a branch that stops on the middle of a run, splits that segment there. The crossing of a horizontal and a vertical segment of one layer splits both. Each edge of the graph weighs the length of segment between its two points, so vias add no length. Extension values of points and RECT patches carry no path length and are ignored. A VIRTUAL point starts a new run without a segment before it. A diagonal segment is measured as a straight line, and crossings of diagonal segments are not joined.
+
+A pin is reached at every point of the wiring that lies inside one of the pin's rectangles on the pin's layer, edges included, whether the point is the end of a segment or the place of a via. The rectangles are those of the pin's LEF ports, moved by the macro's ORIGIN, rounded to DEF units and placed in the component's orientation, which may be any of N, S, E, W, FN, FS, FE and FW. The length from the driver's pin to a load's pin is the shortest path through the graph, found by Dijkstra's search, from any point of the one pin to any point of the other. A pin's own metal joins nothing, so a path cannot pass from one wire to another through the inside of a cell.
+
+SPECIALNETS and the DEF sections that say nothing about signal wiring are passed over. Nets that belong to no pair are read, so that a garbled statement in them is still found, but they are not measured.
+
+### Failures
+
+The tool exits with 0 when it prints the table, whatever the differences are, with 1 when it cannot measure, and with 2 when the options are wrong. Nothing is printed on standard output unless every pair has been measured. The message names the file and, where there is one, the line.
+
+The files cannot be read when a file is missing, when a statement does not parse, when the VIAS, COMPONENTS, PINS or NETS section holds another number of items than it declares, when the DEF has no UNITS or no END DESIGN, when a component uses a macro that no LEF defines, when a net connects to a pin that the component's macro lacks, when a wire lies on a layer that is not a routing layer of the LEF, or when it uses an unknown via or a via that does not join the wire's layer to one other routing layer. A net with a SUBNET or a VPIN is refused rather than read.
+
+A pair cannot be measured when both of its pins are on one net, or when one of its nets connects the driver to anything but has no wiring. Every instance pin of the pair's two nets must be reached by its net's wiring and joined by that wiring to the driver's pin, the pins of loads that only one wire reaches included, and its component must be placed. A pin whose LEF port holds a POLYGON, PATH, VIA or RECT ITERATE shape is refused, because these shapes are not read. A design in which no pair has a shared load is refused as well, because it has no greatest difference to print.
+
 ## Sign-off
 
 Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason. `make check` accepts OPEN so that the work in progress can be tested, but OPEN is not a sign-off. Any other verdict, PARTIAL included, fails `make check`.
