@@ -27,29 +27,34 @@ def column_name(header):
 
 def read_waves(path):
     try:
-        with open(path) as stream:
-            lines = [(number, line.split()) for number, line in enumerate(stream, start=1) if line.strip()]
+        stream = open(path)
     except OSError as error:
         raise BenchError(f"cannot read {path}: {error.strerror}")
-    if not lines:
-        raise BenchError(f"{path} is empty")
 
-    header = lines[0][1]
-    if all(is_number(field) for field in header):
-        raise BenchError(f"{path} has no header line of vector names")
-    names = [column_name(field) for field in header]
-
+    # rows are converted as they are read, since a long bench writes some hundred megabytes
+    names = None
     rows = []
-    for number, fields in lines[1:]:
-        if len(fields) != len(names):
-            raise BenchError(f"{path}:{number}: {len(fields)} values where the header names {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise BenchError(f"{path}:{number}: not a number in '{' '.join(fields)}'")
-        if not all(math.isfinite(value) for value in values):
-            raise BenchError(f"{path}:{number}: a value is not finite")
-        rows.append(values)
+    with stream:
+        for number, line in enumerate(stream, start=1):
+            fields = line.split()
+            if not fields:
+                continue
+            if names is None:
+                if all(is_number(field) for field in fields):
+                    raise BenchError(f"{path} has no header line of vector names")
+                names = [column_name(field) for field in fields]
+                continue
+            if len(fields) != len(names):
+                raise BenchError(f"{path}:{number}: {len(fields)} values where the header names {len(names)}")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise BenchError(f"{path}:{number}: not a number in '{' '.join(fields)}'")
+            if not all(math.isfinite(value) for value in values):
+                raise BenchError(f"{path}:{number}: a value is not finite")
+            rows.append(values)
+    if names is None:
+        raise BenchError(f"{path} is empty")
     return names, rows
 
 
@@ -88,22 +93,32 @@ def judge(rails, vdd):
     return high == 1 and low == len(rails) - 1
 
 
+def evaluate_samples(names, rows, clock_name, phases, vdd, path):
+    samples = sample_rows(rows, column(names, clock_name, path), vdd)
+    if len(samples) != phases:
+        raise BenchError(f"{clock_name} has {len(samples)} evaluate phases where {phases} are expected")
+    return samples
+
+
+def group_violations(names, rows, samples, groups, vdd, path):
+    indices = [[column(names, rail, path) for rail in group] for group in groups]
+    violations = 0
+    for phase, row in enumerate(samples, start=1):
+        for group, columns in zip(groups, indices):
+            rails = [rows[row][index] for index in columns]
+            if not judge(rails, vdd):
+                violations += 1
+                levels = ", ".join(f"{rail} {value:.3f} V" for rail, value in zip(group, rails))
+                print(f"violation in phase {phase} at {rows[row][0]:.4g} s: {levels}", file=sys.stderr)
+    return violations
+
+
 def count(path, vdd, phases, gates):
     names, rows = read_waves(path)
     violations = 0
     for clock_name, groups in gates:
-        clock = column(names, clock_name, path)
-        indices = [[column(names, rail, path) for rail in group] for group in groups]
-        samples = sample_rows(rows, clock, vdd)
-        if len(samples) != phases:
-            raise BenchError(f"{clock_name} has {len(samples)} evaluate phases where {phases} are expected")
-        for phase, row in enumerate(samples, start=1):
-            for group, columns in zip(groups, indices):
-                rails = [rows[row][index] for index in columns]
-                if not judge(rails, vdd):
-                    violations += 1
-                    levels = ", ".join(f"{rail} {value:.3f} V" for rail, value in zip(group, rails))
-                    print(f"violation in phase {phase} at {rows[row][0]:.4g} s: {levels}", file=sys.stderr)
+        samples = evaluate_samples(names, rows, clock_name, phases, vdd, path)
+        violations += group_violations(names, rows, samples, groups, vdd, path)
     return violations
 
 
