@@ -12,7 +12,7 @@ The plan of weftpad was reviewed once before design work began, and the review a
      - Coverage in this project
    * - 1
      - Mismatch samples on the slice bench would overrun the CI time limit.
-     - Covered for the cell benches. The mismatch samples run on the carry gate alone, 30 samples at the typical corner over its 162 codes in the row ``onerail_cla4``, and the carry gate's planted faults name the cell row ``onerail_cells``. ``make check`` prints the ngspice time of every bench run after sign-off. The slice bench, which is to run at the two corners without samples, is not written yet.
+     - Covered. The mismatch samples run on the carry gate alone, 30 samples at the typical corner over its 162 codes in the row ``onerail_cla4``, and the carry gate's planted faults name the cell row ``onerail_cells``. The slice bench ``slice512`` runs its 512 combinations at the two corners without samples, and its two runs of ``signoff sim`` took 524 s and 530 s of ngspice, as the Benches manual gives under Slice and eight-bit benches. ``make check`` prints the ngspice time of every bench run after sign-off.
    * - 2
      - The time budget held only on eight cores and had no row for the die.
      - Partly covered. ``make check`` and ``.ci/run`` print the wall time of each step and the total, and the ngspice time of each bench run, but only the tool, the row template, the three row cells and their benches exist to be timed. The die flow, whose cost the finding concerns, is not built.

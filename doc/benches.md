@@ -44,3 +44,85 @@ Sign-off judges `violations` against the rows onerail_cells and onerail_cla4 of 
 ### Failures
 
 The counter prints no figure and exits with status 1 when the wrdata file is missing or empty, has no header line, has a value that is not a finite number or a row with fewer or more values than the header names, lacks a named column, or shows a number of evaluate phases other than the one given. It does the same when `SIGNOFF_VDD` is unset or not a positive number, and when the runtime file is missing or holds no total analysis time. The cases in `tests/cases/onerail` cover each of these.
+
+## Slice and eight-bit benches
+
+The slice and eight-bit benches run the extracted cells together, as the structural Verilog of the four-bit slice and of the eight-bit adder connects them. `benches/slice512.sp` holds one slice and meets all 512 combinations of A[3:0], B[3:0] and C0, one in each clock cycle, and sign-off judges its sum and its pairs. `benches/vector8.sp` holds two slices as the eight-bit adder and applies the vector of the specification, A=10111111, B=01111111 with carry in 0, which must give S=00111110 and carry out 1. Sign-off runs both decks at the typical and the slow corner without mismatch samples. Both decks are written by `benches/adder_decks.py` and are not edited by hand. After a change of the generator, run it and commit the decks with it. CTest compares the committed decks with a fresh copy.
+
+### Circuit
+
+The instances and their connections follow the Verilog modules weftpad_slice4 and weftpad_adder8, with an `x` before each instance name. Operand bit i drives G(i+1), N(i+1) and P(i+1) of the carry gate, and sum bit i is the exclusive OR of P[i] and C[i], where C[0] is the carry in and C[1] to C[4] are the carries of the carry gate.
+
+| instance | cell | nets |
+|---|---|---|
+| xgenerator0 ... xgenerator3 | wp_gpn_1 | operand bits a0 ... a3 and b0 ... b3, terms g0 ... g3, n0 ... n3, p0 ... p3 |
+| xcarry | wp_cla4_1 | carry in c0, terms of every bit, carries c1 ... c4 |
+| xsum0 ... xsum3 | wp_dxor2_1 | p0 ... p3 and c0 ... c3, sum s0 ... s3 |
+
+Every dual-rail net has its complement beside it with `_n` added, as in a0_n, c4_n and s3_n. The slice bench places the nine instances at the top level, so that the counter reads the inner nets by name. The eight-bit bench holds them in a subcircuit weftpad_slice4 with the ports of the Verilog module, instantiated as xlower and xupper. The lower slice takes carry in ci and gives c4 and c4_n, which are the carry in of the upper slice, and the upper slice gives carry out co. The eight-bit nets are a0 ... a7, b0 ... b7 and s0 ... s7 with their complements.
+
+### Stimulus
+
+The clock is the one of the one-rail benches, low first, so that each cycle is a precharge half followed by an evaluate half. The operands and the carry in behave as the outputs of static flip-flops. The true and complement rails of each hold complementary levels, and they are not returned to zero. They change only 1 ns after CLK falls, with 50 ps edges, so they are settled almost 4 ns before CLK rises again.
+
+| quantity | slice512 | vector8 |
+|---|---|---|
+| cycles | 512 | 4 |
+| clock period | 10 ns, 50% duty | 10 ns, 50% duty |
+| clock and operand edges | 50 ps | 50 ps |
+| operand change after CLK falls | 1 ns | 1 ns |
+| load on every output of the adder | 4 fF | 4 fF |
+| largest time step | 50 ps | 50 ps |
+
+In the slice bench, cycle n holds the combination whose number is n minus 1, counted in binary with C0 as its lowest bit, B[3:0] above it and A[3:0] on top. C0 therefore changes in every cycle and A[3] once, after cycle 256. The eight-bit bench applies the complement of the vector, A=01000000, B=10000000 with carry in 1, in cycles 1 and 3 and the vector in cycles 2 and 4. Every operand rail therefore changes before each evaluate of the vector, and the complement gives S=11000001 with carry out 0, so every output and every carry of both slices ends the cycle before the vector on the other rail. The outputs loaded are S, S_N, C4 and C4_N of the slice bench and S, S_N, CO and CO_N of the eight-bit bench. Inner nets carry only the cells that they drive.
+
+Each deck writes the clock, the operand rails and the outputs with `wrdata` to `BENCH.dat`, and the slice bench adds the carries and the terms g, n, p and p_n of every bit. As in the one-rail benches, the line of `rusage time` goes to `BENCH.time`.
+
+### Counter
+
+`benches/adder_count.py` runs as the post script of both benches. It finds the evaluate phases and judges the pairs and one-hot groups with the code of the one-rail counter, at the same row of each phase and with the same levels, and reads the supply and the runtime file in the same way. In what follows, a rail is high when it is above 0.9 of VDD and low when it is below 0.1 of VDD, the levels of the one-rail counter.
+
+In each phase the counter takes the operands and the carry in from their rails at the row that it judges. A pair gives 1 when its true rail is high and its complement low, and 0 in the opposite case. The counter stops when an operand pair shows any other levels, or changes its value, at any row from the rise of CLK above 0.1 of VDD to the judged row, because the bench would then not be driving the operands as static flip-flops do.
+
+Each output bit of a judged phase counts as one mismatch unless the rail of its expected value is high and the other rail low. A bit with both rails high, both low or one between the two levels is therefore a mismatch, whatever its expected value. In the slice bench every phase is judged against A + B + C0, with S[3:0] as its four lower bits and C4 as its fifth. In the eight-bit bench only the phases whose operands are those of `--vector` are judged, against the sum and carry out given there, so the two complement cycles count for nothing.
+
+| argument | meaning |
+|---|---|
+| WAVES | the wrdata file, relative to `SIGNOFF_DIR` |
+| `--phases N` | the evaluate phases that the clock must show |
+| `--clock NAME` | the clock column |
+| `--width W` | bits of each operand |
+| `--inputs A B CARRY_IN` | operand columns A0 ... and B0 ..., and the carry in, each with its `_n` complement |
+| `--outputs SUM CARRY_OUT` | sum columns SUM0 ... and the carry out, each with its `_n` complement |
+| `--every-combination` | the phases must show each combination of the operands and the carry in once |
+| `--vector A B CARRY_IN SUM CARRY_OUT` | judge only the phases with these operands, against this sum and carry out, in binary with the highest bit first |
+| `--vector-phases N` | the phases that must show the vector's operands |
+| `--group RAILS ...` | pairs and one-hot groups for the violation count, each as its rails joined by commas |
+| `--runtime FILE` | the file with ngspice's total analysis time, relative to `SIGNOFF_DIR` |
+
+The slice bench gives `--every-combination`, so that its 512 phases must hold 512 different combinations, and 16 groups: the pairs s0 ... s3 and c1 ... c4 with their complements, the one-hot group g, n, p of each bit and the pair p, p_n of each bit. The eight-bit bench gives `--vector 10111111 01111111 0 00111110 1` and `--vector-phases 2`.
+
+| figure | bench | meaning |
+|---|---|---|
+| mismatches | slice512, vector8 | output bits of the judged phases that do not show the expected value |
+| violations | slice512 | groups not left with exactly one rail high, over all phases |
+| seconds | slice512, vector8 | ngspice's total analysis time of the run |
+
+Sign-off judges slice512.mismatches against the row slice512_sum, slice512.violations against slice512_rails and vector8.mismatches against vector8. Each mismatch is reported on standard error with its phase, time, operands and rail voltages, and each violation as in the one-rail counter.
+
+### Results
+
+The figures below come from `signoff sim signoff/weftpad.toml BENCH --corner CORNER -j 1`, one run for each bench and corner, with at most two runs at a time on this machine. The time is ngspice's total analysis time as the counter printed it.
+
+| bench | corner | mismatches | violations | ngspice time |
+|---|---|---|---|---|
+| slice512 | typ_1p20V_25C | 0 | 0 | 524 s |
+| slice512 | slow_1p08V_125C | 0 | 0 | 530 s |
+| vector8 | typ_1p20V_25C | 0 | | 8.6 s |
+| vector8 | slow_1p08V_125C | 0 | | 7.7 s |
+
+The two slice runs took 17.6 core-minutes of ngspice together, and each wrote a waveform file of 105 MB.
+
+### Failures
+
+The counter prints no figure and exits with status 1 in every case in which the one-rail counter does so. It does the same when an operand pair is not at a static level while CLK is high, when `--every-combination` is given and the phases do not hold each combination once, and when the number of phases that show the vector's operands differs from `--vector-phases`. The cases in `tests/cases/adder` cover each of these.
