@@ -4,6 +4,9 @@ endif
 ifndef PYTHON_EXE
 $(error PYTHON_EXE is not set: it must name the Python that has KLayout's klayout module)
 endif
+ifndef FLOW_HOME
+$(error FLOW_HOME is not set: it must name the flow folder of OpenROAD-flow-scripts)
+endif
 
 NPROC ?= $(shell nproc)
 CELLS := wp_gpn_1 wp_cla4_1 wp_dxor2_1
@@ -111,3 +114,32 @@ build/datasheet/%.png: build/gds/%.gds scripts/layout_picture.py
 build/datasheet/%.pdf: build/datasheet/%.png scripts/datasheet.py FORCE
 	$(TIMED) "datasheet $*" $(SYSTEM_PYTHON) scripts/datasheet.py --cell $* $(LIBERTY:%=--liberty %) \
 		--report $(SIGNOFF_REPORT) --config signoff/weftpad.toml --picture $< --output $@
+
+DEMO := build/demo
+DEMO_FLOW := $(DEMO)/flow
+DEMO_CONFIG := flow/demo/config.mk
+DEMO_SOURCES := rtl/weftpad_demo.v rtl/weftpad_adder8.v rtl/weftpad_slice4.v $(wildcard flow/demo/*)
+DEMO_RESULTS := $(DEMO_FLOW)/results/ihp-sg13g2/weftpad_demo/base
+DEMO_FINAL := $(foreach ext,odb gds def spef sdc,$(DEMO)/6_final.$(ext))
+PLATFORM_LIB := $(FLOW_HOME)/platforms/ihp-sg13g2/lib
+
+.PHONY: demo
+
+demo: $(DEMO_FINAL) $(DEMO)/sta.txt
+
+# The flow's own make does not see a change of the cells, so every run starts afresh. abc hangs
+# where TMPDIR is long.
+$(DEMO_FINAL) &: $(CELL_GDS) $(CELL_LEF) $(LIBERTY) $(DEMO_SOURCES)
+	rm -rf $(DEMO_FLOW)
+	@mkdir -p $(DEMO_FLOW)
+	$(TIMED) flow env TMPDIR=/tmp $(MAKE) --no-print-directory -C $(DEMO_FLOW) -f $(FLOW_HOME)/Makefile \
+		DESIGN_CONFIG=$(CURDIR)/$(DEMO_CONFIG) WORK_HOME=. NUM_CORES=$(NPROC)
+	cp $(foreach file,$(DEMO_FINAL),$(DEMO_RESULTS)/$(notdir $(file))) $(DEMO)/
+
+$(DEMO)/sta.txt: $(DEMO_FINAL) scripts/demo_sta.tcl
+	$(TIMED) demo_sta env DEMO_ODB=$(DEMO)/6_final.odb DEMO_SDC=$(DEMO)/6_final.sdc DEMO_SPEF=$(DEMO)/6_final.spef \
+		DEMO_TYP_LIBS="$(PLATFORM_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib views/lib/weftpad_typ_1p20V_25C.lib" \
+		DEMO_SLOW_LIBS="$(PLATFORM_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib views/lib/weftpad_slow_1p08V_125C.lib" \
+		openroad -no_init -no_splash -exit scripts/demo_sta.tcl > $@.part
+	mv $@.part $@
+	cat $@
