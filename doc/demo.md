@@ -1,0 +1,134 @@
+# Routed block weftpad_demo
+
+## Design
+
+weftpad_demo is the block that OpenROAD-flow-scripts places and routes for sign-off's routed check. It holds one eight-bit adder, built from the slice and adder Verilog of the library, and a scan chain of sg13g2 flip-flops that loads its operands and reads its results. The block is to grow with the library, so that it always uses every drawn row cell.
+
+Seventeen sg13g2_sdfrbp_1 flip-flops hold the operands A[7:0], B[7:0] and the carry in. Each drives the true rail of its operand from Q and the complement rail from Q_N. With SE low a flip-flop takes its own Q and holds its value, and with SE high it takes the previous stage of the chain. The sum bits S[7:0] and the carry out CO each go through an sg13g2_dlhq_1 latch whose gate is CLK, so the latch follows the result while the adder evaluates and holds it through precharge. These latches stand in for the capture latch wp_drlatch_1, which is not drawn yet. Nine more flip-flops take the latches' outputs with SE low and shift with SE high, and the last of them drives SO. The complement rails S_N[7:0] and CO_N are not captured and have no load.
+
+| part | cell | instances |
+|---|---|---|
+| generator gates | wp_gpn_1 | 8 |
+| carry gates | wp_cla4_1 | 2 |
+| sum gates | wp_dxor2_1 | 8 |
+| operand flip-flops | sg13g2_sdfrbp_1 | 17 |
+| result latches | sg13g2_dlhq_1 | 9 |
+| result flip-flops | sg13g2_sdfrbp_1 | 9 |
+
+The flow flattens the hierarchy and joins the names with a dot, so the row cells keep their names from the adder, such as `adder.lower.generator0`, `adder.lower.carry` and `adder.upper.sum3`.
+
+## Ports
+
+| port | direction | meaning |
+|---|---|---|
+| CLK | input | precharge clock, precharge low and evaluate high |
+| SCLK | input | scan clock, pulsed only while CLK is low |
+| SE | input | scan enable, high to shift and low to hold the operands and capture the results |
+| SI | input | scan input |
+| RESET_B | input | asynchronous reset of every flip-flop, active low |
+| SO | output | scan output |
+
+## Scan chain
+
+The chain runs from SI through the operand flip-flops and then the result flip-flops to SO.
+
+| position | instances | holds |
+|---|---|---|
+| 1 | operand_ci | carry in CI |
+| 2 to 9 | operand_a0 to operand_a7 | A[0] to A[7] |
+| 10 to 17 | operand_b0 to operand_b7 | B[0] to B[7] |
+| 18 to 25 | result_s0 to result_s7 | S[0] to S[7] |
+| 26 | result_co | carry out CO |
+
+An operand vector is loaded with SE high by 17 pulses of SCLK, B[7] first and the carry in last. With SE low, one evaluate phase of CLK lets the latches take the sum, and one SCLK pulse in the following precharge phase moves it into the result flip-flops. With SE high again, SO shows CO at once and then S[7] down to S[0], one bit after each pulse. RESET_B low clears every flip-flop, which gives A = B = 0 with legal complement rails.
+
+## Clocks
+
+The constraints hold two clocks with the same period. SCLK rises 1 ns after CLK falls and falls 2 ns before CLK rises, so a scan pulse lies wholly inside the precharge phase and after the hold time that follows CLK's falling edge.
+
+| clock | port | period | rising edge | falling edge |
+|---|---|---|---|---|
+| CLK | CLK | 10 ns | 0 ns | 5 ns |
+| SCLK | SCLK | 10 ns | 6 ns | 8 ns |
+
+SE, SI and RESET_B have an input delay of 2 ns and SO an output delay of 2 ns, all relative to SCLK. The two clocks are not declared asynchronous or exclusive. OpenSTA therefore times each operand that an SCLK edge launches against the setup of wp_gpn_1's operand pins to the next rising edge of CLK and against their hold after the falling edge of CLK before it, as the Liberty of the cell gives them.
+
+The Liberty gives each row cell combinational arcs from CLK to its outputs, so OpenSTA carries CLK through the adder as a clock. It times the path from CLK through the adder into a result latch as clock used as data, with time borrowed from the latch.
+
+## Flow configuration
+
+The flow's configuration, constraints and hook are in `flow/demo`. The flow reads the cells' LEF from `build/lef`, their GDS from `build/gds` and their Liberty from `views/lib`.
+
+| setting | value | reason |
+|---|---|---|
+| PLATFORM | ihp-sg13g2 | the kit's platform of the flow |
+| ADDITIONAL_LEFS, ADDITIONAL_GDS | the three row cells | the library's abstracts and layouts |
+| ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS | the typical and slow Liberty | the platform adds these to its corner lists, and ignores ADDITIONAL_LIBS |
+| CORNERS | typ slow | both corners that the library characterises |
+| DIE_AREA | 0 0 150 150 | the platform's power ring needs a core of 100 um or more, 20 um inside the die |
+| CORE_AREA | 25 25 125 125 | as above |
+| FILL_CELLS | sg13g2_fill_1, _2, _4, _8 | the kit's decap cells break rule M1.b of its DRC |
+| GPL_TIMING_DRIVEN | 0 | global placement without timing estimates |
+| OR_SEED | 1 | the detailed router's seed, the flow's only one |
+| PRE_FLOORPLAN_TCL | `dont_touch.tcl` | marks the row cells before the floorplan |
+| CTS_ARGS | `-sink_clustering_enable -repair_clock_nets -clk_nets SCLK` | a clock tree for SCLK only |
+| NUM_CORES | `NPROC` of the project's Makefile | |
+
+In the run of `make demo` at commit 74e4964 the floorplan snapped the core to (25.44, 26.46) and (124.80, 124.74) um, and the 53 instances filled 33 % of it.
+
+CTS builds no tree for CLK. The tool moves the loads of a clock net onto the buffers of its tree, and the dont_touch mark forbids that at the row cells. With CTS on both clocks the flow stopped with `[ERROR ODB-0370] Attempt to disconnect term CLK of dont_touch instance adder.upper.sum3`. CLK therefore reaches the 18 row cells and the 9 latches as one net from the port, as it will reach one adder from wp_pckbuf_4.
+
+Yosys's abc can hang where the temporary folder's path is long, so the Makefile runs the flow with TMPDIR set to `/tmp`.
+
+## dont_touch
+
+The flow removes and resizes buffers from the floorplan on, so every `wp_*` instance is marked dont_touch by the hook `dont_touch.tcl`, which runs before the floorplan. The hook takes every instance whose master matches `wp_*` and fails if there is none. The mark is stored in the database, and the later stages read it with the design.
+
+OpenROAD's global_connect skips instances that are marked dont_touch, and the platform's power grid script calls it after the floorplan. The hook therefore joins VDD and VSS with the platform's own rules before it sets the mark. It then reads every row cell back from the database, fails unless each is marked and on VDD and VSS, and prints a line in the floorplan log.
+
+```
+dont_touch: 18 wp_* instances marked before the floorplan, supplies joined
+```
+
+The OpenSTA report reads the mark again from the database that it is given.
+
+## Building
+
+`make demo` runs the flow from the start in `build/demo/flow`, because the flow's own make does not see a change of the cells. It then copies the final files into `build/demo` and prints the OpenSTA report. The target depends on the cells' GDS and LEF, on the committed Liberty, on the Verilog and on the files in `flow/demo`. It does not depend on the characterisation. The Makefile prints the wall time of the flow and of the report.
+
+| file | contents |
+|---|---|
+| build/demo/6_final.odb | routed database, which sign-off's routed check reads |
+| build/demo/6_final.gds | merged GDS, which sign-off's routed check reads |
+| build/demo/6_final.def | DEF written by the flow's final stage |
+| build/demo/6_final.spef | parasitics extracted by the flow's final stage |
+| build/demo/6_final.sdc | constraints of the final stage |
+| build/demo/sta.txt | the OpenSTA report |
+
+## OpenSTA report
+
+`scripts/demo_sta.tcl` runs in OpenROAD on the final database with the final constraints and parasitics, propagates both clocks, and reads the kit's and the library's Liberty at the typical and slow corners. It prints the number of row cells and how many of them are marked dont_touch. For each corner it then prints the worst setup check and the worst hold check that end at an operand pin A, A_N, B or B_N of a wp_gpn_1, with the slack, the endpoint and the whole path. The report is printed and is no gate. It fails if an input is missing or unreadable, if the parasitics leave a driver with a load unannotated, if the design holds no wp_gpn_1, or if no setup or hold path ends at the operand pins.
+
+The tests run the report on a netlist of two generator gates fed by four flip-flops, with written parasitics that load the operand nets of one gate or of the other. The worst setup check must end at the loaded gate and the worst hold check at the other, in both cases. Further cases give a design without a generator gate, constraints without SCLK, parasitics with a net left out, garbled parasitics, a missing parasitics file, a missing database and a missing list of libraries, each of which must fail.
+
+## State
+
+The flow stops at global routing, because the detailed router's pin access finds no access point on several pins of wp_gpn_1 and wp_cla4_1. The run of `make demo` at commit 74e4964 stopped after 43 s of flow with `[ERROR DRT-0073] No access point for adder.lower.generator2/CLK (wp_gpn_1)` and the same error for the other generator and carry gates. The flow's ODB hashes of every stage up to CTS were the same in a second run.
+
+Pin access stops at the first pin without access in each instance, so every pin of the three row cells was also tried alone, with all other pins of the row cells disconnected, on the clock tree database of the same run. Each pin below has no access point. The Metal1 of each lies under a Metal2 strap inside the cell, which leaves no room for a via at the spacing that Metal2 needs. For the pins in the first row the strap belongs to the pin's own net, and the cell's LEF lists it as an obstruction rather than as part of the pin. For those in the second row the strap belongs to another net.
+
+| strap over the pin | wp_gpn_1 | wp_cla4_1 |
+|---|---|---|
+| the pin's own net, an obstruction in the LEF | CLK, A, A_N | CLK, P1, P2, P3, P4 |
+| another net | B, B_N, P, P_N | C0, G1, N2, G3, G4, C1, C1_N, C2_N, C3, C3_N, C4_N |
+
+Every other pin of these two cells, and every pin of wp_dxor2_1, has access points. The second row cannot be mended in the LEF. Sign-off's routed check stays pending until the cells give access to these pins.
+
+OpenSTA on the clock tree database of the same run, with parasitics that OpenROAD estimated from the placement, gives the following worst checks at the operand pins. They are no figures of a routed block.
+
+| check | corner | slack | endpoint | launched by |
+|---|---|---|---|---|
+| setup to CLK rising | typical | 3.637 ns | adder.upper.generator3/B | operand_b7 on SCLK |
+| hold after CLK falling | typical | 1.416 ns | adder.lower.generator0/A_N | operand_a0 on SCLK |
+| setup to CLK rising | slow | 3.406 ns | adder.upper.generator3/B | operand_b7 on SCLK |
+| hold after CLK falling | slow | 1.688 ns | adder.lower.generator0/A_N | operand_a0 on SCLK |
