@@ -127,6 +127,8 @@ PLATFORM_LIB := $(FLOW_HOME)/platforms/ihp-sg13g2/lib
 
 demo: $(DEMO_FINAL) $(DEMO)/sta.txt
 
+all: demo
+
 # The flow's own make does not see a change of the cells, so every run starts afresh. abc hangs
 # where TMPDIR is long.
 $(DEMO_FINAL) &: $(CELL_GDS) $(CELL_LEF) $(LIBERTY) $(DEMO_SOURCES)

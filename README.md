@@ -33,7 +33,7 @@ make check
 
 `make check` first does all that `make` does. It then runs the unit tests through CTest, reads every cell's GDS back with KLayout and compares it with the manifest that the tool wrote beside it, prints the characterisation report and compares the two figures that sign-off does not simulate again with a second simulation of its own, as doc/char_checks.md describes, prints each cell's device counts, and runs `signoff run signoff/weftpad.toml`. Then it prints the ngspice time of each run of the project's benches, which the bench's own counter wrote during sign-off, and last it builds the datasheets. Both commands print the wall time of each step.
 
-`make demo` places and routes the demo block `weftpad_demo` with OpenROAD-flow-scripts in `build/demo/flow`, copies the flow's final database, GDS, DEF, parasitics and constraints into `build/demo`, and prints an OpenSTA report of the setup and hold checks at the operand pins of the generator gates. Today the flow stops at global routing, because the router finds no access point on several pins of wp_gpn_1 and wp_cla4_1. The document "Routed block weftpad_demo" describes the block and lists those pins.
+`make` then places and routes the demo block `weftpad_demo` with OpenROAD-flow-scripts in `build/demo/flow`, which `make demo` does alone. It copies the flow's final database, GDS, DEF, parasitics and constraints into `build/demo`, and prints an OpenSTA report of the setup and hold checks at the operand pins of the generator gates. Today the flow stops at global routing, because the router finds no access point on several pins of wp_gpn_1 and wp_cla4_1. The document "Routed block weftpad_demo" describes the block and lists those pins.
 
 The environment must provide three variables. `PDK_ROOT` names the folder that holds the kit `ihp-sg13g2`, `PYTHON_EXE` names a Python that has KLayout's `klayout` module, and `FLOW_HOME` names the flow folder of OpenROAD-flow-scripts, whose ihp-sg13g2 platform the routed block and its tests use. The Makefile stops at once if any of them is unset. `NPROC` sets the number of compile jobs and the cores of the flow, and defaults to the number of cores.
 

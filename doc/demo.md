@@ -94,7 +94,7 @@ The OpenSTA report reads the mark again from the database that it is given.
 
 ## Building
 
-`make demo` runs the flow from the start in `build/demo/flow`, because the flow's own make does not see a change of the cells. It then copies the final files into `build/demo` and prints the OpenSTA report. The target depends on the cells' GDS and LEF, on the committed Liberty, on the Verilog and on the files in `flow/demo`. It does not depend on the characterisation. The Makefile prints the wall time of the flow and of the report.
+`make` builds the block after the cells, and `make demo` builds it alone. Either runs the flow from the start in `build/demo/flow`, because the flow's own make does not see a change of the cells. It then copies the final files into `build/demo` and prints the OpenSTA report. The target depends on the cells' GDS and LEF, on the committed Liberty, on the Verilog and on the files in `flow/demo`. It does not depend on the characterisation. The Makefile prints the wall time of the flow and of the report.
 
 | file | contents |
 |---|---|
