@@ -14,6 +14,10 @@ VECTOR = (0b10111111, 0b01111111, 0)
 COMPLEMENT = (0b01000000, 0b10000000, 1)
 VECTOR_CYCLES = [COMPLEMENT, VECTOR, COMPLEMENT, VECTOR]
 
+# A carry in that ripples through every bit of both slices, and through the upper carry gate's C0,
+# which the vector never uses. Each carry in gives every output the other rail to the other one.
+CARRY_CYCLES = [(0b11111111, 0b00000000, 0), (0b11111111, 0b00000000, 1)] * 2
+
 
 def bus(name, bits):
     return [f"{name}{bit}" for bit in bits]
@@ -118,12 +122,12 @@ def slice512():
     return deck("slice512", cycles, circuit, outputs, probes)
 
 
-def vector8():
+def adder8(name, cycles):
     a, b, s = bus("a", range(2 * WIDTH)), bus("b", range(2 * WIDTH)), bus("s", range(2 * WIDTH))
     lower, upper = range(WIDTH), range(WIDTH, 2 * WIDTH)
     local = slice_ports(bus("a", range(WIDTH)), bus("b", range(WIDTH)), "c0", bus("s", range(WIDTH)), "c4")
     circuit = [
-        *stimulus(VECTOR_CYCLES, a, b, "ci"),
+        *stimulus(cycles, a, b, "ci"),
         "",
         f".subckt weftpad_slice4 {' '.join(local)}",
         *slice_instances(),
@@ -134,15 +138,20 @@ def vector8():
     ]
     outputs = s + complements(s) + ["co", "co_n"]
     probes = ["clk", *a, *complements(a), *b, *complements(b), "ci", "ci_n", *outputs]
-    return deck("vector8", VECTOR_CYCLES, circuit, outputs, probes)
+    return deck(name, cycles, circuit, outputs, probes)
 
 
 def main():
     folder = sys.argv[1] if len(sys.argv) > 1 else os.path.dirname(os.path.abspath(__file__))
     os.makedirs(folder, exist_ok=True)
-    for name, write in (("slice512", slice512), ("vector8", vector8)):
+    decks = {
+        "slice512": slice512(),
+        "vector8": adder8("vector8", VECTOR_CYCLES),
+        "carry8": adder8("carry8", CARRY_CYCLES),
+    }
+    for name, text in decks.items():
         with open(os.path.join(folder, name + ".sp"), "w") as stream:
-            stream.write(write())
+            stream.write(text)
     return 0
 
 

@@ -44,7 +44,7 @@ The plan of weftpad was reviewed once before design work began, and the review a
 Second review
 -------------
 
-A second reading of the plan and the specification raised two more cases. Nothing was simulated for them, because the parts that they concern are not built yet. Each case stands as a row of ``signoff/pending`` until the part exists, and the rule it asks for is part of that part's description.
+A second reading of the plan and the specification raised two more cases. Each case stands as a row of ``signoff/pending`` until the part that it concerns exists, and the rule it asks for is part of that part's description.
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +55,7 @@ A second reading of the plan and the specification raised two more cases. Nothin
      - State in this project
    * - 1
      - The eight-bit vector never uses the upper slice's carry input, so a cascade with C4 and C4_N exchanged at the upper carry gate's C0 pins still gives the expected sum. A=00011111, B=00000001 would show it, and no bench runs the longest carry path through the upper gate.
-     - Not built yet. The eight-bit bench is to add A=11111111, B=00000000 with Cin=0 and Cin=1 at both corners, in a row of the project's own configuration with no mismatch allowed, and the Icarus testbench is to run the eight-bit Verilog over all operands. Pending as ``plan:bench:vector8_carry_through``.
+     - Covered. The deck ``benches/carry8.sp`` applies A=11111111, B=00000000 with Cin=0 and Cin=1 on the extracted eight-bit adder, and sign-off holds the benches carry8_in0 and carry8_in1 at both corners to the rows of the same names in ``signoff/weftpad.toml``, with no mismatch allowed. The planted fault ``carry_rails_exchanged`` exchanges the carry-in rails at each carry gate, and sign-off requires it to fail carry8_in1. The Icarus testbench of the eight-bit adder sweeps all 131,072 operands after the vector, and its CTest case ``rtl_adder8_carry_rails_exchanged`` shows the vector passing and the sweep failing under the same fault.
    * - 2
      - The static carry-in of the lower slice has no setup or hold constraint, so timing analysis passes a C0 that changes after CLK rises and raises both rails.
      - Not built yet. The Liberty of ``wp_cla4_1`` (C0, C0_N) and of ``wp_dxor2_1`` (C, C_N) is to hold a setup constraint before CLK rising for falling data only, and a hold constraint after CLK falling for rising data only, as the cell reference states for the sum gate. Pending as ``plan:constraint:carry_in``.

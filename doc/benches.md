@@ -110,6 +110,12 @@ The slice bench gives `--every-combination`, so that its 512 phases must hold 51
 
 Sign-off judges slice512.mismatches against the row slice512_sum, slice512.violations against slice512_rails and vector8.mismatches against vector8. Each mismatch is reported on standard error with its phase, time, operands and rail voltages, and each violation as in the one-rail counter.
 
+### Carry through all eight bits
+
+The vector of the specification never uses the carry input of the upper carry gate, because the two low bits of the upper slice generate. The project therefore adds `benches/carry8.sp`, written by the same generator with the circuit of the eight-bit bench. It holds A=11111111 and B=00000000 throughout and sets the carry in to 0, 1, 0 and 1 in its four cycles, so that the carry ripples through every bit of both slices. The two values give every output opposite rails, so each judged cycle follows a cycle that left every output on the other rail.
+
+Sign-off runs the deck twice, as the benches carry8_in0 and carry8_in1, whose counters judge the cycles of one carry in each. carry8_in0 expects S=11111111 with carry out 0, and carry8_in1 expects S=00000000 with carry out 1. Their `mismatches` are held at zero by the rows carry8_in0 and carry8_in1, which `signoff/weftpad.toml` adds to the specification's rows. The planted fault carry_rails_exchanged exchanges the carry-in rails at the carry gate of every slice in the decks, which the vector of the specification does not notice, and sign-off requires that it fails the row carry8_in1.
+
 ### Results
 
 The figures below come from `signoff sim signoff/weftpad.toml BENCH --corner CORNER -j 1`, one run for each bench and corner, with at most two runs at a time on this machine. The time is ngspice's total analysis time as the counter printed it.
