@@ -88,6 +88,7 @@ check: all
 		$(LIBERTY:%=--liberty %) $(SECOND_ARGS) --work build/second/constraint wp_gpn_1 && exit $$status'
 	$(TIMED) count $(WEFTPAD) count \
 		$(foreach cell,$(CELLS),--schematic cells/$(cell)/$(cell).cdl --extracted build/extracted/$(cell).spice)
+	$(TIMED) pairs $(WEFTPAD) pairs --def $(DEMO)/6_final.def $(PLATFORM_LEF:%=--lef %) $(CELL_LEF:%=--lef %)
 	$(TIMED) signoff scripts/signed_off signoff/weftpad.toml
 	$(TIMED) slowest_check $(PYTHON_EXE) tests/char/slowest_check.py --report $(SIGNOFF_REPORT) \
 		--slowest $(CHAR)/slowest.txt $(SECOND_ARGS) --work build/second/slowest --pending signoff/pending
@@ -122,6 +123,7 @@ DEMO_SOURCES := rtl/weftpad_demo.v rtl/weftpad_adder8.v rtl/weftpad_slice4.v $(w
 DEMO_RESULTS := $(DEMO_FLOW)/results/ihp-sg13g2/weftpad_demo/base
 DEMO_FINAL := $(foreach ext,odb gds def spef sdc,$(DEMO)/6_final.$(ext))
 PLATFORM_LIB := $(FLOW_HOME)/platforms/ihp-sg13g2/lib
+PLATFORM_LEF := $(foreach name,sg13g2_tech sg13g2_stdcell,$(FLOW_HOME)/platforms/ihp-sg13g2/lef/$(name).lef)
 
 .PHONY: demo
 

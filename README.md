@@ -29,11 +29,9 @@ make
 make check
 ```
 
-`make` configures and builds the `weftpad` tool with CMake in `build/cmake`, derives the row template `build/tech/row_template.txt` from the kit's sg13g2_stdcell GDS, and draws every cell of the library into `build/gds` and `build/lef`. It extracts every cell with `signoff extract` into `build/extracted`, characterises the extracted cells at both corners, and writes the Liberty, Verilog and CDL views into `build/lib`, `build/verilog` and `build/cdl`. The characterisation takes most of the time, and is described in doc/characterisation.md. `make views` copies the built views over the committed ones in `views/`.
+`make` configures and builds the `weftpad` tool with CMake in `build/cmake`, derives the row template `build/tech/row_template.txt` from the kit's sg13g2_stdcell GDS, and draws every cell of the library into `build/gds` and `build/lef`. It extracts every cell with `signoff extract` into `build/extracted`, characterises the extracted cells at both corners, and writes the Liberty, Verilog and CDL views into `build/lib`, `build/verilog` and `build/cdl`. The characterisation takes most of the time, and is described in doc/characterisation.md. `make views` copies the built views over the committed ones in `views/`. Last, `make` places and routes the demo block `weftpad_demo` with OpenROAD-flow-scripts in `build/demo/flow`, which `make demo` does alone. It copies the flow's final database, GDS, DEF, parasitics and constraints into `build/demo`, and prints an OpenSTA report of the setup and hold checks at the operand pins of the generator gates. doc/demo.md describes the block.
 
-`make check` first does all that `make` does. It then runs the unit tests through CTest, reads every cell's GDS back with KLayout and compares it with the manifest that the tool wrote beside it, prints the characterisation report and compares the two figures that sign-off does not simulate again with a second simulation of its own, as doc/char_checks.md describes, prints each cell's device counts, and runs `signoff run signoff/weftpad.toml`. Then it prints the ngspice time of each run of the project's benches, which the bench's own counter wrote during sign-off, and last it builds the datasheets. Both commands print the wall time of each step.
-
-`make` then places and routes the demo block `weftpad_demo` with OpenROAD-flow-scripts in `build/demo/flow`, which `make demo` does alone. It copies the flow's final database, GDS, DEF, parasitics and constraints into `build/demo`, and prints an OpenSTA report of the setup and hold checks at the operand pins of the generator gates. Today the flow stops at global routing, because the router finds no access point on several pins of wp_gpn_1 and wp_cla4_1. The document "Routed block weftpad_demo" describes the block and lists those pins.
+`make check` first does all that `make` does. It then runs the unit tests through CTest, among them the Icarus testbenches of the slice and the eight-bit adder on the committed Verilog models, reads every cell's GDS back with KLayout and compares it with the manifest that the tool wrote beside it, prints the characterisation report and compares the two figures that sign-off does not simulate again with a second simulation of its own, as doc/char_checks.md describes, and prints each cell's device counts. It prints the table of pair lengths that `weftpad pairs` measures in the routed demo block, and runs `signoff run signoff/weftpad.toml`. Then it prints the ngspice time of each run of the project's benches, which the bench's own counter wrote during sign-off, and last it builds the datasheets. Both commands print the wall time of each step.
 
 The environment must provide three variables. `PDK_ROOT` names the folder that holds the kit `ihp-sg13g2`, `PYTHON_EXE` names a Python that has KLayout's `klayout` module, and `FLOW_HOME` names the flow folder of OpenROAD-flow-scripts, whose ihp-sg13g2 platform the routed block and its tests use. The Makefile stops at once if any of them is unset. `NPROC` sets the number of compile jobs and the cores of the flow, and defaults to the number of cores.
 
@@ -48,11 +46,12 @@ The environment must provide three variables. `PDK_ROOT` names the folder that h
 | KLayout's Python | row template and GDS read-back, at `$PYTHON_EXE` | machine image |
 | Magic and Netgen | extraction and LVS, called by `signoff` | machine image |
 | ngspice | simulation, called by `signoff` and by the characteriser | machine image |
-| OpenSTA, Yosys, Icarus | reading the written Liberty and Verilog in the unit tests | machine image |
+| OpenSTA, Yosys, Icarus | reading the written Liberty and Verilog in the unit tests, and the Icarus testbenches of the slice and the eight-bit adder | machine image |
 | OpenROAD-flow-scripts, OpenROAD | the routed demo block and its OpenSTA report, from `$FLOW_HOME` | machine image |
 | CMake, g++ | building the `weftpad` tool | Debian packages |
 | Boost 1.83 | Polygon, Graph, PropertyTree and Test | Debian packages |
 | reportlab | the datasheets' PDF, under `/usr/bin/python3` | Debian package python3-reportlab |
+| patch | applying the deliberate test bugs of the Icarus testbenches to copies | Debian package patch |
 
 ## Drawing a cell
 
@@ -225,6 +224,8 @@ When there is no report, the page says so and the datasheet is still written. Th
 | doc/stick_format.md | the stick format that describes a cell's topology |
 | doc/benches.md | the project's own SPICE benches and the scripts that judge their runs |
 | doc/char_checks.md | the second simulations that check the characteriser's precharge times and constraints |
+| doc/adder.md | the four-bit slice and the eight-bit adder, and their Icarus testbenches |
+| doc/demo.md | the routed demo block weftpad_demo and its flow |
 | doc/design_review.rst | the project's review table, with the coverage of each finding |
 
 ## Repository
@@ -232,12 +233,16 @@ When there is no report, the page says so and the datasheet is still written. Th
 | folder | contents |
 |---|---|
 | src/ | C++17 sources of the `weftpad` tool |
+| rtl/ | structural Verilog of the slice, the eight-bit adder and the demo block |
+| flow/demo/ | the OpenROAD-flow-scripts configuration of the demo block |
 | cells/CELL/ | stick file, schematic and logic function of each cell |
 | benches/ | SPICE benches |
 | views/ | committed views of the library |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/unit/ | unit tests |
 | tests/readback/ | read-back of written GDS with KLayout |
+| tests/rtl/ | Icarus testbenches of the slice and the eight-bit adder, and their runner |
+| tests/demo/ | the runner of the OpenSTA report's test cases |
 | tests/char/ | second simulations of characterised figures |
 | tests/cases/ | test inputs written for this project |
 | tests/fixtures/ | test inputs taken from elsewhere |
