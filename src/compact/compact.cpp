@@ -391,6 +391,11 @@ std::vector<Lane> assign_lanes(const stick::Cell& cell, int slots, const SlotTes
             // the Metal2 ends of a jog would meet a Metal2 lane that passes over it
             for (const auto& t : m1.terminals)
                 if (t.role == Role::jog && m2.span.first <= t.column && t.column <= m2.span.last) return false;
+
+            // A router reaches a Metal1 pin by a via, whose Metal2 pad a lane over the pin's column or the
+            // next one would meet.
+            for (const auto& t : m1.terminals)
+                if (t.role == Role::pin && m2.span.first <= t.column + 1 && t.column - 1 <= m2.span.last) return false;
         }
         return true;
     };
@@ -1147,7 +1152,7 @@ private:
 
         // pins and their labels
         for (const auto& p : cell_.pins) {
-            Pin pin{p.name, p.direction, p.use, "Metal1", {}};
+            Pin pin{p.name, p.direction, p.use, "Metal1", {}, {}};
             if (p.use == "GROUND" || p.use == "POWER") {
                 bool g = p.use == "GROUND";
                 Rect r{0, g ? row_.vss_rail_bottom : row_.vdd_rail_bottom, w, g ? row_.vss_rail_top : row_.vdd_rail_top};
@@ -1157,14 +1162,24 @@ private:
                 std::size_t c = 0;
                 while (cell_.columns[c].pin != p.name) ++c;
                 Rect r = lane_rect.at(p.name);
-                if (on_metal2(p.name))
+                if (on_metal2(p.name)) {
                     for (const auto& f : features_[c])
                         if (f.layer == Layer::metal1) r = {x_[c] - f.left, f.bottom, x_[c] + f.right, f.top};
+
+                    // the pad lies under the net's own via, so a router reaches the pin on the net's Metal2
+                    std::vector<gtl::rectangle_data<Coord>> boxes;
+                    by_net.at({Layer::metal2, p.name}).get_rectangles(boxes);
+                    for (const auto& b : boxes) pin.metal2_shapes.push_back({gtl::xl(b), gtl::yl(b), gtl::xh(b), gtl::yh(b)});
+                }
                 pin.shapes.push_back(r);
                 cell.labels.push_back({"Metal1.text", p.name, {x_[c], (r.y0 + r.y1) / 2}});
             }
             for (const auto& r : pin.shapes) {
                 Polygon out{"Metal1.pin", {{r.x0, r.y0}, {r.x1, r.y0}, {r.x1, r.y1}, {r.x0, r.y1}}};
+                cell.polygons.push_back(out);
+            }
+            for (const auto& r : pin.metal2_shapes) {
+                Polygon out{"Metal2.pin", {{r.x0, r.y0}, {r.x1, r.y0}, {r.x1, r.y1}, {r.x0, r.y1}}};
                 cell.polygons.push_back(out);
             }
             cell.pins.push_back(pin);

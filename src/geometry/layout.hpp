@@ -42,6 +42,7 @@ struct Pin {
     std::string use;        // SIGNAL, CLOCK, POWER, GROUND
     std::string layer;      // routing layer of its shapes, "Metal1"
     std::vector<Rect> shapes;
+    std::vector<Rect> metal2_shapes;  // the net's own Metal2, where it lies over the Metal1 shapes
 };
 
 struct CellLayout {

@@ -105,6 +105,7 @@ struct PinText {
     bool abutment = false;
     std::string layer;
     std::vector<Rect> rects;
+    std::vector<Rect> metal2_rects;
 };
 
 PinText checked_pin(const Pin& pin, const std::string& cell) {
@@ -133,11 +134,21 @@ PinText checked_pin(const Pin& pin, const std::string& cell) {
         if (r.x1 <= r.x0 || r.y1 <= r.y0)
             fail(context + ": empty rectangle " + std::to_string(r.x0) + "," + std::to_string(r.y0) + " " +
                  std::to_string(r.x1) + "," + std::to_string(r.y1));
-    out.rects = pin.shapes;
-    std::sort(out.rects.begin(), out.rects.end(), rect_less);
-    out.rects.erase(std::unique(out.rects.begin(), out.rects.end(),
+    for (const Rect& r : pin.metal2_shapes)
+        if (r.x1 <= r.x0 || r.y1 <= r.y0)
+            fail(context + ": empty Metal2 rectangle " + std::to_string(r.x0) + "," + std::to_string(r.y0) + " " +
+                 std::to_string(r.x1) + "," + std::to_string(r.y1));
+    if (!pin.metal2_shapes.empty() && out.layer == "Metal2")
+        fail(context + " has Metal2 shapes beside a port on Metal2");
+    auto sorted = [](std::vector<Rect> rects) {
+        std::sort(rects.begin(), rects.end(), rect_less);
+        rects.erase(std::unique(rects.begin(), rects.end(),
                                 [](const Rect& a, const Rect& b) { return !rect_less(a, b) && !rect_less(b, a); }),
-                    out.rects.end());
+                    rects.end());
+        return rects;
+    };
+    out.rects = sorted(pin.shapes);
+    out.metal2_rects = sorted(pin.metal2_shapes);
     return out;
 }
 
@@ -188,9 +199,12 @@ void write(const CellLayout& cell, const RowFacts& row, std::ostream& out) {
             metal.insert(shape);
         }
         Region pin_metal;
-        for (const PinText& pin : pins)
+        for (const PinText& pin : pins) {
             if (pin.layer == routing)
                 for (const Rect& r : pin.rects) pin_metal.insert(box_of(r));
+            if (routing == "Metal2")
+                for (const Rect& r : pin.metal2_rects) pin_metal.insert(box_of(r));
+        }
         metal -= pin_metal;
         std::vector<Box> boxes;
         metal.get_rectangles(boxes);
@@ -223,6 +237,10 @@ void write(const CellLayout& cell, const RowFacts& row, std::ostream& out) {
         text << "    PORT\n"
              << "      LAYER " << pin.layer << " ;\n";
         for (const Rect& r : pin.rects) text << "        " << rect_text(r) << "\n";
+        if (!pin.metal2_rects.empty()) {
+            text << "      LAYER Metal2 ;\n";
+            for (const Rect& r : pin.metal2_rects) text << "        " << rect_text(r) << "\n";
+        }
         text << "    END\n"
              << "  END " << pin.name << "\n";
     }
