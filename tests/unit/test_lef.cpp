@@ -57,10 +57,10 @@ CellLayout small_cell() {
         box("Metal3.drawing", 0, 0, 960, 300),
     };
     cell.pins = {
-        {"VDD", "INOUT", "POWER", "Metal1", {{0, 3560, 960, 4000}}},
-        {"VSS", "INOUT", "GROUND", "Metal1", {{0, -220, 960, 220}}},
-        {"A", "INPUT", "SIGNAL", "Metal1", {{100, 1500, 300, 1900}}},
-        {"Y", "OUTPUT", "SIGNAL", "Metal1", {{600, 600, 800, 3200}}},
+        {"VDD", "INOUT", "POWER", "Metal1", {{0, 3560, 960, 4000}}, {}},
+        {"VSS", "INOUT", "GROUND", "Metal1", {{0, -220, 960, 220}}, {}},
+        {"A", "INPUT", "SIGNAL", "Metal1", {{100, 1500, 300, 1900}}, {}},
+        {"Y", "OUTPUT", "SIGNAL", "Metal1", {{600, 600, 800, 3200}}, {}},
     };
     return cell;
 }
