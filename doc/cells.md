@@ -33,7 +33,20 @@ Unlike the other row cells, the generator gate's inputs come from static flip-fl
 
 ### Layout
 
-The tree is one diffusion path from DG to DN through every nmos device of the trees, broken at DP so that the inverters of P and P_N sit in the middle of the cell. The foot's two fingers share one VSS contact in that path. DP and DPN cross the columns that join DG and DN to their pmos contacts, so they run on Metal2 with A, A_N, CLK, gmid and nmid. The cell is 18.24 um wide, 38 sites.
+The tree is one unbroken diffusion path through every nmos device of the trees, in the order DG, A, gmid, B, F, CLK, VSS, CLK, F, B_N, nmid, A, DP, A_N, gmid, A, DPN, A_N, nmid, A_N, DN. The foot's two fingers share its one VSS contact. The inverter and keeper of G sit at the left end beside DG, and those of N beside DN. The inverters of P and P_N come last, at the right edge, with the keepers and precharge devices of DP and DPN on the pmos strip between them and the pins P and P_N between the two precharge devices. DP and DPN pass the columns that join DN and N to their pmos contacts. gmid and nmid pass each other's contacts, and the lanes leave room for neither of them on Metal1. These four wires therefore run on Metal2 with CLK. Every other wire is on Metal1, and so is every pin but CLK, whose pin takes in its Metal2 wire as well.
+
+A router reaches a Metal1 pin by a via whose Metal2 pad lies in the pin's lane, so the compactor lets no Metal2 lane of another net share that lane over the pin's column or the columns beside it. `weftpad cell --report` gives these lanes, and the seventh lane, over the pmos strip, stays empty.
+
+| lane | height (um) | Metal1 | Metal2 |
+|---|---|---|---|
+| 0 | 0.67 | | gmid |
+| 1 | 1.08 | G, F, DN, P, P_N | nmid |
+| 2 | 1.49 | DG, B | DP |
+| 3 | 1.90 | A | DPN |
+| 4 | 2.31 | B_N, A_N, N | |
+| 5 | 2.72 | | CLK |
+
+The cell is 16.8 um wide, 35 sites, as `weftpad cell` reports it, and sign-off's lvs check gives its area as 63.504 um2.
 
 ## wp_cla4_1
 
