@@ -392,10 +392,9 @@ std::vector<Lane> assign_lanes(const stick::Cell& cell, int slots, const SlotTes
             for (const auto& t : m1.terminals)
                 if (t.role == Role::jog && m2.span.first <= t.column && t.column <= m2.span.last) return false;
 
-            // A router reaches a Metal1 pin by a via, whose Metal2 pad a lane over the pin's column or the
-            // next one would meet.
+            // a router reaches a Metal1 pin by a via, whose Metal2 pad a lane over the pin would meet
             for (const auto& t : m1.terminals)
-                if (t.role == Role::pin && m2.span.first <= t.column + 1 && t.column - 1 <= m2.span.last) return false;
+                if (t.role == Role::pin && m2.span.first <= t.column && t.column <= m2.span.last) return false;
         }
         return true;
     };

@@ -115,6 +115,27 @@ BOOST_AUTO_TEST_CASE(too_few_slots_fail) {
     BOOST_CHECK_THROW(assign_lanes(cell, none), LayoutError);
 }
 
+BOOST_AUTO_TEST_CASE(a_metal2_lane_leaves_a_metal1_pin_free) {
+    auto slot_of = [](const std::vector<Lane>& lanes, const std::string& net) {
+        for (const auto& lane : lanes)
+            if (lane.net == net) return lane.slot;
+        BOOST_FAIL("no lane for " + net);
+        return -1;
+    };
+    auto any_slot = [](const Lane&) { return true; };
+    LaneOptions stacked;
+    stacked.stacked = true;
+
+    // Y is a pin in the first cell, under the span of A
+    auto pin = stick::parse_file(cases("compact/pin_under_metal2.stick"));
+    auto lanes = assign_lanes(pin, 4, any_slot, stacked);
+    BOOST_TEST(slot_of(lanes, "A") != slot_of(lanes, "Y"));
+
+    auto net = stick::parse_file(cases("compact/net_under_metal2.stick"));
+    lanes = assign_lanes(net, 4, any_slot, stacked);
+    BOOST_TEST(slot_of(lanes, "A") == slot_of(lanes, "Y"));
+}
+
 BOOST_AUTO_TEST_CASE(missing_row_template_fails) {
     BOOST_CHECK_THROW(RowTemplate::read(cases("compact/no_such_template.txt")), TemplateError);
 }
