@@ -66,7 +66,21 @@ Without keepers the gate has 43 devices, as in the letter, and the keepers add e
 
 ### Layout
 
-Each bit is a section of its own: on the left the chain device MT(i), the node X(i), its generate device and a foot finger, in the middle the two inverters with the pins C(i) and C(i)_N between them, and on the right the chain device MB(i), the node Y(i) and its kill device. The carry-in devices sit at the left end beside each other, so that C0 and C0_N have adjacent tracks. Every node joins its nmos and pmos contacts in one column, which no other Metal1 wire can cross. The chain links from one section to the next, the propagate inputs that reach both trees, CLK and the foot node F therefore run on Metal2. The diffusion steps at the carry-in device and at each contact between chain devices of different width. The cell is 44.16 um wide, 92 sites.
+Each bit is a section of its own. On the left stands the complement side, with the chain device MB(i), the node Y(i) and the kill device. The true side follows, with the chain device MT(i), the node X(i), the generate device and a foot finger. On the right are the two inverters, with the pins C(i) and C(i)_N between them, and the keeper of Y(i), whose drain shares a column with the source of the next bit's MB(i+1). The carry-in devices sit at the left end with the pins C0 and C0_N between them, and MC0N stands beside MB1, so that Y0 is shared diffusion. Every node joins its nmos and pmos contacts in one column, which no other Metal1 wire can cross. The chain links from one section to the next, X0, the propagate inputs that reach both trees, CLK and the foot node F therefore run on Metal2. The pins of P1 to P4 and CLK lie on these Metal2 wires, and each takes in all of its net's Metal2. The diffusion steps at the carry-in devices and at each contact between chain devices of different width.
+
+The compactor keeps a Metal2 lane of another net out of a Metal1 pin's slot where the lane would pass over the pin's column or the columns beside it, so that a router's via on the pin has room. Because both chain devices of a bit stand ahead of its inverters, only X(i) and Y(i) pass over the carry pins, and each pin's lane finds a slot where no Metal2 of another net passes near the pin. The precharge device of Y(i) stands over a foot contact rather than over the kill device. Two gates of different nets in one column keep their lanes at least two slots apart, and CLK would otherwise have to lie two slots above N(i).
+
+| slot | height | wires |
+|---|---|---|
+| 0 | 0.66 um | F on Metal2, over the nmos strip |
+| 1 | 1.07 um | Y1 to Y4 on Metal2 |
+| 2 | 1.48 um | CLK on Metal2, C0 and C0_N on Metal1 |
+| 3 | 1.89 um | X0 to X4 on Metal2 |
+| 4 | 2.30 um | P1 to P4 on Metal2, and G1 to G4, C1 to C4 and C1_N to C4_N on Metal1 |
+| 5 | 2.71 um | N1 to N4 on Metal1 |
+| 6 | 3.12 um | none, over the pmos strip |
+
+`weftpad cell --report` on the stick file of commit 27dbcfc gives these lanes and a width of 43.2 um, 90 sites. The column order before that commit gave 44.16 um, 92 sites, and no longer compacts under the compactor's rule for Metal1 pins. Sign-off's lvs check gives the cell's area as 163.3 um2.
 
 ## wp_dxor2_1
 
