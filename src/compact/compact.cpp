@@ -392,9 +392,10 @@ std::vector<Lane> assign_lanes(const stick::Cell& cell, int slots, const SlotTes
             for (const auto& t : m1.terminals)
                 if (t.role == Role::jog && m2.span.first <= t.column && t.column <= m2.span.last) return false;
 
-            // a router reaches a Metal1 pin by a via, whose Metal2 pad a lane over the pin would meet
+            // A router reaches a Metal1 pin by a via, whose Metal2 pad a lane would meet over the pin's
+            // column or ending in the next one, even where the two lanes' spans are apart.
             for (const auto& t : m1.terminals)
-                if (t.role == Role::pin && m2.span.first <= t.column && t.column <= m2.span.last) return false;
+                if (t.role == Role::pin && m2.span.first <= t.column + 1 && t.column - 1 <= m2.span.last) return false;
         }
         return true;
     };

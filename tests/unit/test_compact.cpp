@@ -134,6 +134,15 @@ BOOST_AUTO_TEST_CASE(a_metal2_lane_leaves_a_metal1_pin_free) {
     auto net = stick::parse_file(cases("compact/net_under_metal2.stick"));
     lanes = assign_lanes(net, 4, any_slot, stacked);
     BOOST_TEST(slot_of(lanes, "A") == slot_of(lanes, "Y"));
+
+    // the lane of A ends in the column next to the pin, and then two columns before it
+    auto beside = stick::parse_file(cases("compact/pin_beside_metal2.stick"));
+    lanes = assign_lanes(beside, 4, any_slot, stacked);
+    BOOST_TEST(slot_of(lanes, "A") != slot_of(lanes, "Y"));
+
+    auto apart = stick::parse_file(cases("compact/pin_two_columns_from_metal2.stick"));
+    lanes = assign_lanes(apart, 4, any_slot, stacked);
+    BOOST_TEST(slot_of(lanes, "A") == slot_of(lanes, "Y"));
 }
 
 BOOST_AUTO_TEST_CASE(missing_row_template_fails) {
