@@ -31,3 +31,4 @@ export OR_SEED = 1
 # CTS moves the loads of a clock net onto its tree, which a dont_touch instance refuses, so only the
 # scan clock gets a tree. CLK reaches the adder as one net, as it will from wp_pckbuf_4.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets SCLK
+export MAKE_TRACKS = $(DEMO_DIR)/make_tracks.tcl

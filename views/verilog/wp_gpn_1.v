@@ -18,10 +18,10 @@ module wp_gpn_1 (CLK, A, A_N, B, B_N, G, N, P, P_N);
     assign P_N = CLK & (A & B | A_N & B_N);
 
     specify
-        (CLK => G) = (0.3055, 0.2107);
-        (CLK => N) = (0.3144, 0.2157);
-        (CLK => P) = (0.2838, 0.2841);
-        (CLK => P_N) = (0.3615, 0.2612);
+        (CLK => G) = (0.2815, 0.1916);
+        (CLK => N) = (0.2745, 0.1869);
+        (CLK => P) = (0.2477, 0.2482);
+        (CLK => P_N) = (0.3100, 0.2220);
         $setup(A, posedge CLK, 0.0000);
         $hold(negedge CLK, A, 0.0000);
         $setup(A_N, posedge CLK, 0.0000);
