@@ -21,7 +21,7 @@ The plan of weftpad was reviewed once before design work began, and the review a
      - Covered. The characteriser sweeps each table in one ngspice process, searches the slowest side states in long transients at the typical corner only and reuses them at the slow corner, and prints its decks, analyses and ngspice seconds for each cell and corner in ``make check``. doc/characterisation.md gives the figures of the CI run.
    * - 4
      - An operand launched on the precharge edge can race the clock into the gates.
-     - Partly covered. The operand pins of the generator gate carry setup to CLK rising and hold after CLK falling in both Liberty files, and ``make check`` compares them with a second simulation, since sign-off cannot simulate an operand that moves while CLK is high. The demo block's constraints pulse SCLK inside CLK's low phase without declaring the clocks asynchronous, and ``make demo`` prints OpenSTA's worst setup and hold checks at the operand pins from the routed database. The block does not route yet, so those figures exist only for its clock tree database with estimated parasitics, as the routed block's reference gives them.
+     - Partly covered. The operand pins of the generator gate carry setup to CLK rising and hold after CLK falling in both Liberty files, and ``make check`` compares them with a second simulation, since sign-off cannot simulate an operand that moves while CLK is high. The demo block's constraints pulse SCLK inside CLK's low phase without declaring the clocks asynchronous, and ``make demo`` prints OpenSTA's worst setup and hold checks at the operand pins from the routed database with its extracted parasitics. doc/demo.md gives the slacks of a named run at both corners. The report is printed and gates nothing, and the die's capture latch and clock buffer, whose fall delay the finding names, are not drawn.
    * - 5
      - Shifting the scan chain while the clock is high breaks the monotonic inputs.
      - Not covered yet. The capture latch and the die's scan test in Icarus are not built.
@@ -33,10 +33,10 @@ The plan of weftpad was reviewed once before design work began, and the review a
      - Not covered yet. The supply pad and its power-up and discharge benches are not built.
    * - 8
      - The length bound of a pair could not hold for a pair that turns back into its own row.
-     - Partly covered. The compactor puts the Metal1 pins of each pair of a cell on adjacent Metal2 tracks, true rail first, and the CTest cases ``pairs_sit_on_adjacent_tracks_true_rail_first`` and ``every_cell_keeps_its_pairs_on_adjacent_tracks`` hold the three row cells to it. The pair router and the pair length check are not built.
+     - Partly covered. The compactor puts the Metal1 pins of each pair of a cell on adjacent Metal2 tracks, true rail first, and the CTest cases ``pairs_sit_on_adjacent_tracks_true_rail_first`` and ``every_cell_keeps_its_pairs_on_adjacent_tracks`` hold the three row cells to it. ``weftpad pairs`` measures the two wires of every pair in a routed DEF, and ``make check`` prints its table for OpenROAD's routing of the demo block, where the pairs are not balanced. The pair router is not built, so the row pair_length stays pending.
    * - 9
      - The routed block would lose the clock buffer and leave the reference gate unused.
-     - Partly covered. The flow's hook marks every ``wp_*`` instance dont_touch before the floorplan and fails unless all are marked, and the OpenSTA report counts the marks in the database again. The flow stops at global routing, because the router finds no access point on 23 pins of the generator and carry gates, so the routed check of sign-off is pending.
+     - Partly covered. The flow's hook marks every ``wp_*`` instance dont_touch before the floorplan and fails unless all are marked, and the OpenSTA report counts the marks in the database again. The block routes, and sign-off's routed check finds all three row cells in it. The clock buffer and the reference gate, which the finding names, are not drawn yet, and they join the block when they are.
    * - 10
      - The adder supply could join the core supply through the wells and taps of the kit's pads.
      - Not covered yet. The rail-break, the ring test strip and the ring check are not built.

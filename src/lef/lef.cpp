@@ -22,8 +22,13 @@ using Box = gtl::rectangle_data<Unit>;
 // OBS routing and drawing layers
 const std::vector<std::pair<std::string, std::string>> obstruction_layers = {
     {"Metal1", "Metal1.drawing"},
+    {"Via1", "Via1.drawing"},
     {"Metal2", "Metal2.drawing"},
 };
+
+// Magic's extraction with the kit's technology joins two Via1 cuts of different nets that lie exactly
+// the kit's least spacing apart, so a router's cut is kept this much further from the cell's own.
+const Unit via_margin = 10;
 
 [[noreturn]] void fail(const std::string& what) { throw std::runtime_error("lef: " + what); }
 
@@ -206,6 +211,7 @@ void write(const CellLayout& cell, const RowFacts& row, std::ostream& out) {
                 for (const Rect& r : pin.metal2_rects) pin_metal.insert(box_of(r));
         }
         metal -= pin_metal;
+        if (routing == "Via1") gtl::bloat(metal, via_margin);
         std::vector<Box> boxes;
         metal.get_rectangles(boxes);
         std::vector<Rect> rects;

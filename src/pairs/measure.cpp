@@ -1,6 +1,7 @@
 #include "pairs/measure.hpp"
 
 #include <algorithm>
+#include <cstdlib>
 #include <cmath>
 #include <iomanip>
 #include <limits>
@@ -82,10 +83,35 @@ public:
                 boost::add_edge(along[i - 1], along[i], distance(nodes_[along[i - 1]].second, nodes_[along[i]].second),
                                 graph_);
         }
+
+        join_through_pins();
+    }
+
+    // A route may enter a pin's metal at one point and leave it at another, as a router does through the
+    // long pins of the row cells, and the path then counts the Manhattan distance between the two.
+    void join_through_pins() {
+        for (const auto& c : net_.connections) {
+            if (c.component.empty() || c.component == "*") continue;
+            std::vector<std::size_t> points = held(c);
+            for (std::size_t i = 0; i < points.size(); ++i)
+                for (std::size_t j = i + 1; j < points.size(); ++j) {
+                    const Spot& a = nodes_[points[i]].second;
+                    const Spot& b = nodes_[points[j]].second;
+                    double manhattan = static_cast<double>(std::llabs(a.x - b.x) + std::llabs(a.y - b.y));
+                    boost::add_edge(points[i], points[j], manhattan, graph_);
+                }
+        }
     }
 
     // the points of the wiring that lie inside the pin's placed shapes, on the pin's layers
     std::vector<std::size_t> inside(const Connection& c) const {
+        std::vector<std::size_t> found = held(c);
+        if (found.empty())
+            fail(design_, c.line, "pin " + pin_name(c) + " is not reached by the wiring of net " + net_.name);
+        return found;
+    }
+
+    std::vector<std::size_t> held(const Connection& c) const {
         const Component* component = design_.component(c.component);
         const MacroPin* pin = component->macro->pin(c.pin);
         if (!component->placed) fail(design_, component->line, "component " + component->name + " is not placed");
@@ -98,8 +124,8 @@ public:
             for (std::size_t i = 0; i < nodes_.size(); ++i)
                 if (nodes_[i].first == shape.layer && box.holds(nodes_[i].second)) found.push_back(i);
         }
-        if (found.empty())
-            fail(design_, c.line, "pin " + pin_name(c) + " is not reached by the wiring of net " + net_.name);
+        std::sort(found.begin(), found.end());
+        found.erase(std::unique(found.begin(), found.end()), found.end());
         return found;
     }
 

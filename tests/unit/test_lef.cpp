@@ -227,6 +227,18 @@ BOOST_AUTO_TEST_CASE(internal_wires_are_obstructions) {
                boost::test_tools::per_element());
 }
 
+BOOST_AUTO_TEST_CASE(via_cuts_are_obstructions_with_a_margin) {
+    CellLayout cell = small_cell();
+    cell.polygons.push_back(box("Via1.drawing", 375, 2600, 565, 2790));
+    cell.polygons.push_back(box("Via1.drawing", 375, 3010, 565, 3200));
+    const ParsedLef lef = parse(lef_of(cell));
+    BOOST_REQUIRE(lef.obstructions.count("Via1"));
+
+    // each cut grown by 10 nm, and two cuts the least spacing apart still two rectangles
+    BOOST_TEST(tuples(lef.obstructions.at("Via1")) == tuples({{365, 2590, 575, 2800}, {365, 3000, 575, 3210}}),
+               boost::test_tools::per_element());
+}
+
 BOOST_AUTO_TEST_CASE(no_obstruction_overlaps_a_pin) {
     CellLayout cell = small_cell();
     // Metal1 running through the pins

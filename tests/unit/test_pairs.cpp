@@ -248,6 +248,17 @@ BOOST_AUTO_TEST_CASE(unreached_pin_fails) {
     BOOST_TEST(has(error_of("unreached_pin.def"), "unreached_pin.def:17: pin l0 A_N is not reached by the wiring of net x_n"));
 }
 
+BOOST_AUTO_TEST_CASE(a_path_through_the_metal_of_a_pin) {
+    Report report = measured("through_pin.def");
+    BOOST_REQUIRE_EQUAL(report.rows.size(), 1u);
+
+    // true wire: Metal1 500 to 5500 at y 3000 into s0's pin, through the pin from y 3000 to 2600, and
+    // Metal1 5500 to 10500 at y 2600 into l0's pin
+    BOOST_TEST(report.rows[0].true_length == (5500 - 500) + (3000 - 2600) + (10500 - 5500));
+    // complement wire: Metal2 2000 to 500, 1500 to 11500, and 500 to 2000
+    BOOST_TEST(report.rows[0].complement_length == (2000 - 500) + (11500 - 1500) + (2000 - 500));
+}
+
 BOOST_AUTO_TEST_CASE(wiring_that_does_not_join_fails) {
     BOOST_TEST(has(error_of("wiring_gap.def"), "wiring_gap.def:15: the wiring of net x does not join d0 X to l0 A"));
 }
@@ -306,11 +317,11 @@ BOOST_AUTO_TEST_CASE(kit_flip_flop_drives_the_generator) {
     Report report = measure(read_design(cases("kit_cells.def"), library));
     BOOST_REQUIRE_EQUAL(report.rows.size(), 1u);
 
-    // Q: Metal2 2500 to 4500, Metal1 13450 to 32960, Metal2 4500 to 1490
-    BOOST_TEST(report.rows[0].true_length == (4500 - 2500) + (32960 - 13450) + (4500 - 1490));
-    // Q_N: Metal2 2000 to 4000, Metal1 11530 to 33440, Metal2 4000 to 1900
-    BOOST_TEST(report.rows[0].complement_length == (4000 - 2000) + (33440 - 11530) + (4000 - 1900));
-    BOOST_TEST(has(table_of(report), "max_diff_um = 1.490\n"));
+    // Q: Metal2 2500 to 4500, Metal1 13450 to 22960, Metal2 4500 to 1900
+    BOOST_TEST(report.rows[0].true_length == (4500 - 2500) + (22960 - 13450) + (4500 - 1900));
+    // Q_N: Metal2 2000 to 4000, Metal1 11530 to 27440, Metal2 4000 to 2310
+    BOOST_TEST(report.rows[0].complement_length == (4000 - 2000) + (27440 - 11530) + (4000 - 2310));
+    BOOST_TEST(has(table_of(report), "max_diff_um = 5.490\n"));
 }
 
 BOOST_AUTO_TEST_CASE(microns_show_one_def_unit) {

@@ -13,9 +13,9 @@ END COMPONENTS
 
 NETS 2 ;
 - a ( f0 Q ) ( g0 A ) + USE SIGNAL
-  + ROUTED Metal1 ( 13450 2500 ) Via1_XX ( * 4500 ) Via1_XX ( 32960 * ) Via1_XX ( * 1490 ) Via1_XX ;
+  + ROUTED Metal1 ( 13450 2500 ) Via1_XX ( * 4500 ) Via1_XX ( 22960 * ) Via1_XX ( * 1900 ) Via1_XX ;
 - a_n ( f0 Q_N ) ( g0 A_N ) + USE SIGNAL
-  + ROUTED Metal1 ( 11530 2000 ) Via1_XX ( * 4000 ) Via1_XX ( 33440 * ) Via1_XX ( * 1900 ) Via1_XX ;
+  + ROUTED Metal1 ( 11530 2000 ) Via1_XX ( * 4000 ) Via1_XX ( 27440 * ) Via1_XX ( * 2310 ) Via1_XX ;
 END NETS
 
 END DESIGN

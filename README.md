@@ -8,9 +8,9 @@ The layouts are not drawn by hand. Each cell is described by a stick file that g
 
 | cell | purpose | state |
 |---|---|---|
-| wp_gpn_1 | generate, kill and propagate terms of one operand bit | drawn and characterised, and its drawn checks, model checks and one-rail bench pass |
-| wp_cla4_1 | carries C1 to C4 and their complements for four bits | drawn and characterised, and its drawn checks, logic and liberty checks, one-rail bench and mismatch bench pass, and arcs passes but for items whose slowest state sign-off's sample misses |
-| wp_dxor2_1 | sum bit, the exclusive OR of a propagate and a carry pair | drawn and characterised, and its drawn checks, model checks and one-rail bench pass |
+| wp_gpn_1 | generate, kill and propagate terms of one operand bit | drawn and characterised, and its drawn checks, model checks and one-rail bench pass, and it is placed and routed in the demo block |
+| wp_cla4_1 | carries C1 to C4 and their complements for four bits | drawn and characterised, and its drawn checks, logic and liberty checks, one-rail bench and mismatch bench pass, arcs passes but for items whose slowest state sign-off's sample misses, and it is placed and routed in the demo block |
+| wp_dxor2_1 | sum bit, the exclusive OR of a propagate and a carry pair | drawn and characterised, and its drawn checks, model checks and one-rail bench pass, and it is placed and routed in the demo block |
 | wp_drlatch_1 | capture latch that holds a dual-rail result through precharge | planned |
 | wp_pckbuf_4 | precharge clock buffer for one eight-bit adder | planned |
 | wp_cla4ref_1 | conventional reference carry gate with the same pins, for comparison | planned |
@@ -18,7 +18,7 @@ The layouts are not drawn by hand. Each cell is described by a stick file that g
 | wp_railbreak | pad ring spacer that cuts the core supply and carries the others through | planned |
 | wp_padfill_*, wp_padcorner | pad filler and corner cells | planned |
 
-All signals between the row cells are pairs of wires, a true rail `X` and its complement `X_N`. Both wires are low while `CLK` is low, and exactly one rises while `CLK` is high. Whatever is not built or not met yet is listed in `signoff/pending`.
+The three row cells form the four-bit slice and the eight-bit adder of doc/adder.md, whose Icarus testbenches and extracted ngspice benches pass at both corners, and the routed demo block of doc/demo.md. All signals between the row cells are pairs of wires, a true rail `X` and its complement `X_N`. Both wires are low while `CLK` is low, and exactly one rises while `CLK` is high. Whatever is not built or not met yet is listed in `signoff/pending`.
 
 ## Building and testing
 
@@ -175,7 +175,7 @@ A pair is two output pins X and X_N of one instance whose macro gives both pins 
 
 The length of a wire is measured along the centre lines of its routed segments. The wiring of each net of a pair, the ROUTED, FIXED, COVER and NOSHIELD statements with their NEW parts, becomes a graph of points on layers, built with Boost Graph. The two ends of every segment are points. A via is a point on each of its two routing layers, joined at no length, and its layers come from the DEF's VIAS section or from a VIA of the LEF. A point of a layer that lies on a segment of the same layer, such as the end of a branch that stops on the middle of a run, splits that segment there. The crossing of a horizontal and a vertical segment of one layer splits both. Each edge of the graph weighs the length of segment between its two points, so vias add no length. Extension values of points and RECT patches carry no path length and are ignored. A VIRTUAL point starts a new run without a segment before it. A diagonal segment is measured as a straight line, and crossings of diagonal segments are not joined.
 
-A pin is reached at every point of the wiring that lies inside one of the pin's rectangles on the pin's layer, edges included, whether the point is the end of a segment or the place of a via. The rectangles are those of the pin's LEF ports, moved by the macro's ORIGIN, rounded to DEF units and placed in the component's orientation, which may be any of N, S, E, W, FN, FS, FE and FW. The length from the driver's pin to a load's pin is the shortest path through the graph, found by Dijkstra's search, from any point of the one pin to any point of the other. A pin's own metal joins nothing, so a path cannot pass from one wire to another through the inside of a cell.
+A pin is reached at every point of the wiring that lies inside one of the pin's rectangles on the pin's layer, edges included, whether the point is the end of a segment or the place of a via. The rectangles are those of the pin's LEF ports, moved by the macro's ORIGIN, rounded to DEF units and placed in the component's orientation, which may be any of N, S, E, W, FN, FS, FE and FW. The length from the driver's pin to a load's pin is the shortest path through the graph, found by Dijkstra's search, from any point of the one pin to any point of the other. A route may also reach a pin at one point and leave it from another, as OpenROAD does through the long Metal1 and Metal2 pins of the row cells. Every two points of the wiring inside the shapes of one instance pin of the net are therefore joined at the Manhattan distance between them, so that a path may pass through the pin's metal.
 
 SPECIALNETS and the DEF sections that say nothing about signal wiring are passed over. Nets that belong to no pair are read, so that a garbled statement in them is still found, but they are not measured.
 

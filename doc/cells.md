@@ -2,6 +2,8 @@
 
 The row cells of weftpad are 3.78 um high and a whole number of 0.48 um sites wide, with VDD and VSS on Metal1 along the top and bottom edges and their taps underneath, so that they abut sg13g2_stdcell in either flip. Every signal pin is a Metal1 shape under a Metal2 track of its own, and the two rails of a dual-rail pair lie on adjacent tracks with the true rail first. All transistors are sg13_lv_nmos and sg13_lv_pmos for 1.2 V.
 
+The LEF abstract of each cell gives every signal pin its Metal1 shape, and a pin on a Metal2 wire its net's Metal2 as well. All other Metal1, Via1 and Metal2 of the cell is obstruction. Each Via1 cut of the obstruction is drawn 10 nm larger on every side than in the layout. Magic's extraction with the kit's technology file joins two Via1 cuts of different nets that lie exactly the kit's least spacing of 0.22 um apart, while cuts 0.222 um apart stay two nets. In the demo block a router's cut on the pin B_N of wp_gpn_1 stood 0.22 um below the cell's own cut on CLK, and sign-off's LVS of the routed block, which extracts the flattened layout with Magic, found B_N and CLK joined there, although the kit's DRC passed and a hierarchical extraction kept them apart. The larger obstruction keeps a router's cuts at least 0.23 um from the cell's own.
+
 ## wp_gpn_1
 
 The generator gate forms the terms of one operand bit in footed DCVS logic with four precharged nodes. DG falls for A and B, DN for A_N and B_N, DP for A and B_N or A_N and B, and DPN for A and B or A_N and B_N, and an inverter on each node gives G, N, P and P_N. The two lower devices, on B and B_N, are shared by all four trees. The A devices above them reach each node through the internal nodes gmid and nmid, so no node can discharge through another. G, N and P are one-hot while CLK is high, and P and P_N form a pair. N is the kill term A_N and B_N. The letter's printed A_N or B_N would make the carry gate's complement rail wrong at A=1, B=0, C=1.

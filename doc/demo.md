@@ -71,10 +71,13 @@ The flow's configuration, constraints and hook are in `flow/demo`. The flow read
 | GPL_TIMING_DRIVEN | 0 | global placement without timing estimates |
 | OR_SEED | 1 | the detailed router's seed, the flow's only one |
 | PRE_FLOORPLAN_TCL | `dont_touch.tcl` | marks the row cells before the floorplan |
+| MAKE_TRACKS | `make_tracks.tcl` | routing tracks on the pitches of the kit's technology LEF, 0.42 um for the horizontal layers and 0.48 um for the vertical ones |
 | CTS_ARGS | `-sink_clustering_enable -repair_clock_nets -clk_nets SCLK` | a clock tree for SCLK only |
 | NUM_CORES | `NPROC` of the project's Makefile | |
 
-In the run of `make demo` at commit 74e4964 the floorplan snapped the core to (25.44, 26.46) and (124.80, 124.74) um, and the 53 instances filled 33 % of it.
+In the run of `make demo` at commit ada0fe2 the floorplan snapped the core to (25.44, 26.46) and (124.80, 124.74) um, and the 53 instances filled 33 % of it.
+
+The platform's own track script lays Metal1 on a 0.48 um grid and Metal2 on a 0.42 um one, the other way round from the kit's technology LEF, which gives Metal1 a pitch of 0.42 um and Metal2 one of 0.48 um. The row cells put every pin under a Metal2 track of the kit's pitch, and the two rails of a pair on adjacent ones, 0.48 um apart. On the platform's tracks the router reached every pin but could not clear a short between the carry-in rails at the pins C0 and C0_N of the lower carry gate. It kept one violation through fifty iterations, at about 1.5 minutes each, before the run was stopped. With `make_tracks.tcl`, which follows the kit's LEF, the same block routes without a violation.
 
 CTS builds no tree for CLK. The tool moves the loads of a clock net onto the buffers of its tree, and the dont_touch mark forbids that at the row cells. With CTS on both clocks the flow stopped with `[ERROR ODB-0370] Attempt to disconnect term CLK of dont_touch instance adder.upper.sum3`. CLK therefore reaches the 18 row cells and the 9 latches as one net from the port, as it will reach one adder from wp_pckbuf_4.
 
@@ -113,22 +116,15 @@ The tests run the report on a netlist of two generator gates fed by four flip-fl
 
 ## State
 
-The flow stops at global routing, because the detailed router's pin access finds no access point on several pins of wp_gpn_1 and wp_cla4_1. The run of `make demo` at commit 74e4964 stopped after 43 s of flow with `[ERROR DRT-0073] No access point for adder.lower.generator2/CLK (wp_gpn_1)` and the same error for the other generator and carry gates. The flow's ODB hashes of every stage up to CTS were the same in a second run.
+The run of `make demo` at commit ada0fe2 routed the block with no violation left in the detailed router, and its flow took 90 s of wall time on 8 cores and 106 s of processor time, as the stages' logs count it, under 2 of the 15 core-minutes that the section Budgets of "weftpad architecture" gives the routed block. `make check` prints the table of pair lengths that `weftpad pairs` measures in the block's DEF. OpenROAD routes the two rails of a pair as unrelated nets, and in that run the greatest difference between the two wires of a pair was 14.09 um, from operand_ci to the lower carry gate, against the specification's bound of 1.0 um. These tables are the comparison for the project's pair router, which is not written yet.
 
-Pin access stops at the first pin without access in each instance, so every pin of the three row cells was also tried alone, with all other pins of the row cells disconnected, on the clock tree database of the same run. Each pin below has no access point. The Metal1 of each lies under a Metal2 strap inside the cell, which leaves no room for a via at the spacing that Metal2 needs. For the pins in the first row the strap belongs to the pin's own net, and the cell's LEF lists it as an obstruction rather than as part of the pin. For those in the second row the strap belongs to another net.
+The cells as drawn before commits 62eef36 and 27dbcfc gave the router no access to 23 pins of wp_gpn_1 and wp_cla4_1, and the flow stopped at global routing with `[ERROR DRT-0073] No access point for adder.lower.generator2/CLK (wp_gpn_1)`. The Metal1 of each of those pins lay under a Metal2 lane inside the cell. For CLK and A of wp_gpn_1, and for CLK and P1 to P4 of wp_cla4_1, the lane belonged to the pin's own net and the LEF listed it as an obstruction. For the others it belonged to another net. A pin on a Metal2 wire now takes in its net's Metal2, and the compactor keeps the Metal2 lanes of other nets off a Metal1 pin's slot over its column and the column beside it. The stick files of both gates were rearranged under that rule, as the cell reference describes.
 
-| strap over the pin | wp_gpn_1 | wp_cla4_1 |
-|---|---|---|
-| the pin's own net, an obstruction in the LEF | CLK, A, A_N | CLK, P1, P2, P3, P4 |
-| another net | B, B_N, P, P_N | C0, G1, N2, G3, G4, C1, C1_N, C2_N, C3, C3_N, C4_N |
-
-Every other pin of these two cells, and every pin of wp_dxor2_1, has access points. The second row cannot be mended in the LEF. Sign-off's routed check stays pending until the cells give access to these pins.
-
-OpenSTA on the clock tree database of the same run, with parasitics that OpenROAD estimated from the placement, gives the following worst checks at the operand pins. They are no figures of a routed block.
+OpenSTA on the routed database of the same run, with the flow's extracted parasitics, gives the following worst checks at the operand pins.
 
 | check | corner | slack | endpoint | launched by |
 |---|---|---|---|---|
-| setup to CLK rising | typical | 3.637 ns | adder.upper.generator3/B | operand_b7 on SCLK |
-| hold after CLK falling | typical | 1.416 ns | adder.lower.generator0/A_N | operand_a0 on SCLK |
-| setup to CLK rising | slow | 3.406 ns | adder.upper.generator3/B | operand_b7 on SCLK |
-| hold after CLK falling | slow | 1.688 ns | adder.lower.generator0/A_N | operand_a0 on SCLK |
+| setup to CLK rising | typical | 3.665 ns | adder.lower.generator1/B | operand_b1 on SCLK |
+| hold after CLK falling | typical | 1.406 ns | adder.upper.generator0/A_N | operand_a4 on SCLK |
+| setup to CLK rising | slow | 3.444 ns | adder.lower.generator1/B | operand_b1 on SCLK |
+| hold after CLK falling | slow | 1.672 ns | adder.upper.generator0/A_N | operand_a4 on SCLK |
