@@ -12,10 +12,10 @@ The plan of weftpad was reviewed once before design work began, and the review a
      - Coverage in this project
    * - 1
      - Mismatch samples on the slice bench would overrun the CI time limit.
-     - Covered. The mismatch samples run on the carry gate alone, 30 samples at the typical corner over its 162 codes in the row ``onerail_cla4``, and the carry gate's planted faults name the cell row ``onerail_cells``. The slice bench ``slice512`` runs its 512 combinations at the two corners without samples, and its two runs of ``signoff sim`` took 524 s and 530 s of ngspice, as the Benches manual gives under Slice and eight-bit benches. ``make check`` prints the ngspice time of every bench run after sign-off.
+     - Covered. The mismatch samples run on the carry gate alone, 30 samples at the typical corner over its 162 codes in the row ``onerail_cla4``, and the carry gate's planted faults name the cell row ``onerail_cells``. The slice bench ``slice512`` runs its 512 combinations at the two corners without samples, and its two runs took 500 s and 506 s of ngspice in the CI run that the Benches manual gives under Slice and eight-bit benches. ``make check`` prints the ngspice time of every bench run after sign-off.
    * - 2
      - The time budget held only on eight cores and had no row for the die.
-     - Partly covered. ``make check`` and ``.ci/run`` print the wall time of each step and the total, and the ngspice time of each bench run, but only the tool, the row template, the three row cells and their benches exist to be timed. The die flow, whose cost the finding concerns, is not built.
+     - Partly covered. ``make check`` and ``.ci/run`` print the wall time of each step and the total, and the ngspice time of each bench run, but only the tool, the row template, the three row cells, their benches and the routed demo block exist to be timed. The die flow, whose cost the finding concerns, is not built.
    * - 3
      - Characterising the carry gate one point per run would take thousands of runs.
      - Covered. The characteriser sweeps each table in one ngspice process, searches the slowest side states in long transients at the typical corner only and reuses them at the slow corner, and prints its decks, analyses and ngspice seconds for each cell and corner in ``make check``. doc/characterisation.md gives the figures of the CI run.

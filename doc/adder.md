@@ -54,3 +54,7 @@ CTest runs both testbenches on the committed models, and these cases on patched 
 | rtl_slice4_missing_model | a model file that does not exist | the runner reports the missing file |
 
 The exchanged carry rails are the case that the vector of the specification misses. The low two bits of each slice in the vector generate, so no carry in reaches a carry output there. The count of 238,080 wrong output bits is the one that `tests/rtl/exchanged_carry_count.py` works out from a bitwise model of the same fault, and CTest runs that script too.
+
+## Benches on the extracted cells
+
+The same circuits run in ngspice on the extracted cells at both corners of the specification. `benches/slice512.sp` meets all 512 combinations of the slice, `benches/vector8.sp` applies the specification's eight-bit vector, and `benches/carry8.sp` lets a carry ripple through all eight bits with Cin=0 and Cin=1. The Benches manual describes their stimulus, their counter and the figures of a named run.

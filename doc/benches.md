@@ -118,16 +118,20 @@ Sign-off runs the deck twice, as the benches carry8_in0 and carry8_in1, whose co
 
 ### Results
 
-The figures below come from `signoff sim signoff/weftpad.toml BENCH --corner CORNER -j 1`, one run for each bench and corner, with at most two runs at a time on this machine. The time is ngspice's total analysis time as the counter printed it.
+The figures below come from the sign-off run of `.ci/run` on a clean clone of commit 73dbf09, with the generator and carry gates as redrawn for a router's access to their pins. The time is ngspice's total analysis time as the counter printed it.
 
 | bench | corner | mismatches | violations | ngspice time |
 |---|---|---|---|---|
-| slice512 | typ_1p20V_25C | 0 | 0 | 524 s |
-| slice512 | slow_1p08V_125C | 0 | 0 | 530 s |
-| vector8 | typ_1p20V_25C | 0 | | 8.6 s |
-| vector8 | slow_1p08V_125C | 0 | | 7.7 s |
+| slice512 | typ_1p20V_25C | 0 | 0 | 500 s |
+| slice512 | slow_1p08V_125C | 0 | 0 | 506 s |
+| vector8 | typ_1p20V_25C | 0 | | 9.7 s |
+| vector8 | slow_1p08V_125C | 0 | | 6.0 s |
+| carry8_in0 | typ_1p20V_25C | 0 | | 10.3 s |
+| carry8_in0 | slow_1p08V_125C | 0 | | 9.7 s |
+| carry8_in1 | typ_1p20V_25C | 0 | | 10.5 s |
+| carry8_in1 | slow_1p08V_125C | 0 | | 10.3 s |
 
-The two slice runs took 17.6 core-minutes of ngspice together, and each wrote a waveform file of 105 MB.
+The two slice runs took 16.8 core-minutes of ngspice together, and each writes a waveform file of about 105 MB. Before the gates were redrawn, the same benches gave the same figures in runs of `signoff sim signoff/weftpad.toml BENCH --corner CORNER -j 1`, with 524 s and 530 s for the slice.
 
 ### Failures
 

@@ -112,30 +112,30 @@ Sign-off's logic, liberty and arcs checks simulate the cells again and compare t
 
 ## Figures
 
-The figures below are those of `.ci/run` on a clean clone of commit 83043a4. The characteriser's report gave these decks, analyses and ngspice seconds. The 3,379 seconds of all three cells at both corners are 56 core-minutes against the 60 that the architecture's budget allows, and the four stages took 450 s of wall time on 8 cores. A second run, on a clean clone of commit b6ece84, gave the same least precharge times and a Liberty that sign-off's rebuilt check found equal to the committed one, in 3,602 s, which is 60 core-minutes. The budget is thus met only at its edge, and the row plan:budget:characterisation of `signoff/pending` holds it open until the decks of the carry gate, which take 86 % of the time, are made cheaper.
+The figures below are those of `.ci/run` on a clean clone of commit 73dbf09, the first with the generator and carry gates redrawn for a router's access to their pins. The characteriser's report gave these decks, analyses and ngspice seconds. The 2,244 seconds of all three cells at both corners are 37 core-minutes against the 60 that the architecture's budget allows, and the four stages took 300 s of wall time on 8 cores. The cells as drawn before took 3,379 and 3,602 s in two CI runs, 56 and 60 core-minutes, most of it in the carry gate's decks.
 
 | cell | corner | decks | analyses | ngspice s | least precharge ps |
 |---|---|---|---|---|---|
-| wp_gpn_1 | typ_1p20V_25C | 19 | 910 | 191 | 283.8 |
-| wp_cla4_1 | typ_1p20V_25C | 76 | 1340 | 1788 | 563.0 |
-| wp_dxor2_1 | typ_1p20V_25C | 23 | 365 | 50 | 183.1 |
-| wp_gpn_1 | slow_1p08V_125C | 19 | 890 | 192 | 419.6 |
-| wp_cla4_1 | slow_1p08V_125C | 50 | 1136 | 1104 | 879.8 |
-| wp_dxor2_1 | slow_1p08V_125C | 18 | 346 | 54 | 263.4 |
+| wp_gpn_1 | typ_1p20V_25C | 19 | 900 | 131 | 228.9 |
+| wp_cla4_1 | typ_1p20V_25C | 82 | 1600 | 1231 | 521.9 |
+| wp_dxor2_1 | typ_1p20V_25C | 23 | 365 | 34 | 183.1 |
+| wp_gpn_1 | slow_1p08V_125C | 19 | 890 | 138 | 335.1 |
+| wp_cla4_1 | slow_1p08V_125C | 55 | 1261 | 672 | 815.4 |
+| wp_dxor2_1 | slow_1p08V_125C | 18 | 346 | 38 | 263.4 |
 
-The clock arcs of the committed Liberty from the same run, at slew 0.07 ns and load 0.008 pF, the point of the Verilog delays, give the evaluate (rise) and precharge (fall) delays below, in ps.
+The clock arcs of the committed Liberty, which sign-off's rebuilt check in the same run held equal to the Liberty built there, at slew 0.07 ns and load 0.008 pF, the point of the Verilog delays, give the evaluate (rise) and precharge (fall) delays below, in ps.
 
 | cell | output | typical rise | typical fall | slow rise | slow fall |
 |---|---|---|---|---|---|
-| wp_gpn_1 | G | 305 | 211 | 501 | 329 |
-| wp_gpn_1 | N | 314 | 216 | 516 | 337 |
-| wp_gpn_1 | P | 284 | 284 | 461 | 452 |
-| wp_gpn_1 | P_N | 362 | 261 | 601 | 418 |
-| wp_cla4_1 | C1 | 397 | 450 | 661 | 733 |
-| wp_cla4_1 | C4 | 1074 | 384 | 1827 | 615 |
-| wp_cla4_1 | C4_N | 956 | 374 | 1632 | 599 |
+| wp_gpn_1 | G | 282 | 192 | 460 | 297 |
+| wp_gpn_1 | N | 274 | 187 | 448 | 289 |
+| wp_gpn_1 | P | 248 | 248 | 397 | 391 |
+| wp_gpn_1 | P_N | 310 | 222 | 509 | 349 |
+| wp_cla4_1 | C1 | 395 | 446 | 656 | 728 |
+| wp_cla4_1 | C4 | 1005 | 366 | 1708 | 589 |
+| wp_cla4_1 | C4_N | 1027 | 404 | 1752 | 656 |
 | wp_dxor2_1 | S | 300 | 186 | 490 | 287 |
 | wp_dxor2_1 | S_N | 368 | 223 | 612 | 348 |
 
-The carry gate's C4 evaluates through the propagate chain of all four bits and the carry input, six devices in series, in just over a nanosecond at the typical corner. The least precharge time at the slow corner, 880 ps for the carry gate, is well inside the 5 ns precharge phase of the 100 MHz clock.
+The carry gate's C4 evaluates through the propagate chain of all four bits and the carry input, six devices in series, in about a nanosecond at the typical corner. The least precharge time at the slow corner, 815 ps for the carry gate, is well inside the 5 ns precharge phase of the 100 MHz clock.
 

@@ -75,7 +75,7 @@ The flow's configuration, constraints and hook are in `flow/demo`. The flow read
 | CTS_ARGS | `-sink_clustering_enable -repair_clock_nets -clk_nets SCLK` | a clock tree for SCLK only |
 | NUM_CORES | `NPROC` of the project's Makefile | |
 
-In the run of `make demo` at commit ada0fe2 the floorplan snapped the core to (25.44, 26.46) and (124.80, 124.74) um, and the 53 instances filled 33 % of it.
+In the run of `.ci/run` at commit 73dbf09 the floorplan snapped the core to (25.44, 26.46) and (124.80, 124.74) um, and the 53 instances filled 33 % of it.
 
 The platform's own track script lays Metal1 on a 0.48 um grid and Metal2 on a 0.42 um one, the other way round from the kit's technology LEF, which gives Metal1 a pitch of 0.42 um and Metal2 one of 0.48 um. The row cells put every pin under a Metal2 track of the kit's pitch, and the two rails of a pair on adjacent ones, 0.48 um apart. On the platform's tracks the router reached every pin but could not clear a short between the carry-in rails at the pins C0 and C0_N of the lower carry gate. It kept one violation through fifty iterations, at about 1.5 minutes each, before the run was stopped. With `make_tracks.tcl`, which follows the kit's LEF, the same block routes without a violation.
 
@@ -116,15 +116,21 @@ The tests run the report on a netlist of two generator gates fed by four flip-fl
 
 ## State
 
-The run of `make demo` at commit ada0fe2 routed the block with no violation left in the detailed router, and its flow took 90 s of wall time on 8 cores and 106 s of processor time, as the stages' logs count it, under 2 of the 15 core-minutes that the section Budgets of "weftpad architecture" gives the routed block. `make check` prints the table of pair lengths that `weftpad pairs` measures in the block's DEF. OpenROAD routes the two rails of a pair as unrelated nets, and in that run the greatest difference between the two wires of a pair was 14.09 um, from operand_ci to the lower carry gate, against the specification's bound of 1.0 um. These tables are the comparison for the project's pair router, which is not written yet.
+The block routes with no violation left in the detailed router, and sign-off's routed check passes. It finds all three row cells in the block as they are now drawn, the kit's DRC finds no error in the block's GDS, and Magic and Netgen match its 1860 devices. In the run of `.ci/run` on a clean clone of commit 73dbf09 the flow took 99 s of wall time on 8 cores and 130 s of processor time, as the stages' logs count it, which is under 3 of the 15 core-minutes that the section Budgets of "weftpad architecture" gives the routed block.
 
-The cells as drawn before commits 62eef36 and 27dbcfc gave the router no access to 23 pins of wp_gpn_1 and wp_cla4_1, and the flow stopped at global routing with `[ERROR DRT-0073] No access point for adder.lower.generator2/CLK (wp_gpn_1)`. The Metal1 of each of those pins lay under a Metal2 lane inside the cell. For CLK and A of wp_gpn_1, and for CLK and P1 to P4 of wp_cla4_1, the lane belonged to the pin's own net and the LEF listed it as an obstruction. For the others it belonged to another net. A pin on a Metal2 wire now takes in its net's Metal2, and the compactor keeps the Metal2 lanes of other nets off a Metal1 pin's slot over its column and the column beside it. The stick files of both gates were rearranged under that rule, as the cell reference describes.
+`make check` prints the table of pair lengths that `weftpad pairs` measures in the block's DEF. OpenROAD routes the two rails of a pair as unrelated nets, and in the same run the table held 35 rows, whose greatest difference between the two wires was 24.905 um, from operand_ci to the carry-in pins of the lower carry gate, against the specification's bound of 1.0 um. This table is the comparison for the project's pair router, which is not written yet.
 
 OpenSTA on the routed database of the same run, with the flow's extracted parasitics, gives the following worst checks at the operand pins.
 
-| check | corner | slack | endpoint | launched by |
-|---|---|---|---|---|
-| setup to CLK rising | typical | 3.665 ns | adder.lower.generator1/B | operand_b1 on SCLK |
-| hold after CLK falling | typical | 1.406 ns | adder.upper.generator0/A_N | operand_a4 on SCLK |
-| setup to CLK rising | slow | 3.444 ns | adder.lower.generator1/B | operand_b1 on SCLK |
-| hold after CLK falling | slow | 1.672 ns | adder.upper.generator0/A_N | operand_a4 on SCLK |
+| check | corner | slack | endpoint |
+|---|---|---|---|
+| setup to CLK rising | typical | 3.649 ns | adder.upper.generator3/A |
+| hold after CLK falling | typical | 1.425 ns | adder.lower.generator3/A_N |
+| setup to CLK rising | slow | 3.426 ns | adder.upper.generator3/A |
+| hold after CLK falling | slow | 1.698 ns | adder.lower.generator3/A_N |
+
+Every operand reaches its generator gate more than 3.4 ns before CLK rises and changes more than 1.4 ns after CLK falls, at both corners.
+
+The cells as drawn before commits 62eef36 and 27dbcfc gave the router no access to 23 pins of wp_gpn_1 and wp_cla4_1, and the flow stopped at global routing with `[ERROR DRT-0073] No access point for adder.lower.generator2/CLK (wp_gpn_1)`. The Metal1 of each of those pins lay under a Metal2 lane inside the cell. For CLK and A of wp_gpn_1, and for CLK and P1 to P4 of wp_cla4_1, the lane belonged to the pin's own net and the LEF listed it as an obstruction. For the others it belonged to another net. A pin on a Metal2 wire now takes in its net's Metal2, and the compactor keeps the Metal2 lanes of other nets off a Metal1 pin's slot over its column and the column beside it. The stick files of both gates were rearranged under that rule, as the cell reference describes.
+
+With those cells the block routed, but sign-off's LVS of the routed block joined the nets B_N[3] and B_N[7] to CLK. In both generator gates the router had dropped a Via1 cut on the pin B_N 0.22 um below the cell's own cut on CLK, which is the kit's least Via1 spacing, and the kit's DRC passed. Magic's extraction with the kit's technology file joins two such cuts when it reads the flattened layout, and keeps them apart at 0.222 um, as a two-cut layout showed. The cells' LEF now draws each Via1 cut of the obstruction 10 nm larger, as the cell reference gives, and the router keeps its cuts clear of that.
