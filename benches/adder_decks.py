@@ -1,7 +1,7 @@
 import os
 import sys
 
-from onerail_decks import EDGE_PS, LOAD_FF, MAX_STEP_PS, PERIOD_PS, ns
+from onerail_decks import EDGE_PS, LOAD_FF, PERIOD_PS, control, ns
 
 # operands change this long after the cycle starts, which is where CLK falls
 OPERAND_DELAY_PS = 1000
@@ -93,15 +93,7 @@ def deck(name, cycles, circuit, loaded, probes):
         "",
         *[f"c{net} {net} 0 {LOAD_FF}f" for net in loaded],
         "",
-        ".control",
-        "set num_threads=1",
-        "set wr_vecnames",
-        "set wr_singlescale",
-        f"tran 10p {ns(stop)} 0 {MAX_STEP_PS}p",
-        wrap([f"v({net})" for net in probes], f"wrdata {name}.dat "),
-        f"rusage time > {name}.time",
-        ".endc",
-        ".end",
+        *control(name, stop, wrap([f"v({net})" for net in probes], f"wrdata {name}.dat ")),
     ]
     return "\n".join(lines) + "\n"
 
