@@ -42,7 +42,7 @@ struct Pin {
     std::string use;        // SIGNAL, CLOCK, POWER, GROUND
     std::string layer;      // routing layer of its shapes, "Metal1"
     std::vector<Rect> shapes;
-    std::vector<Rect> metal2_shapes;  // the net's own Metal2, where it lies over the Metal1 shapes
+    std::vector<Rect> metal2_shapes;  // all of the net's Metal2, for a pin on a Metal2 wire
 };
 
 struct CellLayout {

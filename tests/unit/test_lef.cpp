@@ -239,6 +239,29 @@ BOOST_AUTO_TEST_CASE(via_cuts_are_obstructions_with_a_margin) {
                boost::test_tools::per_element());
 }
 
+BOOST_AUTO_TEST_CASE(a_pin_on_a_metal2_wire_takes_in_its_metal2) {
+    CellLayout cell = small_cell();
+    cell.pins[2].metal2_shapes = {{400, 500, 540, 3000}};
+    const ParsedLef lef = parse(lef_of(cell));
+    BOOST_REQUIRE(lef.pins.at("A").rects.count("Metal2"));
+    BOOST_TEST(tuples(lef.pins.at("A").rects.at("Metal2")) == tuples({{400, 500, 540, 3000}}),
+               boost::test_tools::per_element());
+
+    // the wire is the pin's now, so no Metal2 is left to obstruct
+    BOOST_TEST(!lef.obstructions.count("Metal2"));
+}
+
+BOOST_AUTO_TEST_CASE(bad_metal2_pin_shapes_throw) {
+    CellLayout empty = small_cell();
+    empty.pins[2].metal2_shapes = {{400, 500, 400, 3000}};
+    BOOST_CHECK_THROW(lef_of(empty), std::runtime_error);
+
+    CellLayout twice = small_cell();
+    twice.pins[2].layer = "Metal2";
+    twice.pins[2].metal2_shapes = {{400, 500, 540, 3000}};
+    BOOST_CHECK_THROW(lef_of(twice), std::runtime_error);
+}
+
 BOOST_AUTO_TEST_CASE(no_obstruction_overlaps_a_pin) {
     CellLayout cell = small_cell();
     // Metal1 running through the pins
