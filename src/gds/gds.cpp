@@ -108,6 +108,12 @@ void check(const Library& library) {
             check_point(r.at, context);
         }
     }
+    for (const Copied& c : library.copied) {
+        check_string(c.name, "structure name", "library '" + library.name + "'");
+        if (!names.insert(c.name).second) fail("library '" + library.name + "': structure '" + c.name + "' twice");
+        if (c.records.size() < 8 || c.records.size() % 2 != 0)
+            fail("library '" + library.name + "': the records of copied structure '" + c.name + "' are cut short");
+    }
 }
 
 // element order
@@ -185,6 +191,7 @@ public:
         for (const Point& p : points) put_point(p);
         if (close) put_point(points.front());
     }
+    void raw(const std::string& records) { bytes_ += records; }
     const std::string& bytes() const { return bytes_; }
 
 private:
@@ -326,6 +333,7 @@ void write(const Library& library, std::ostream& out) {
         }
         r.empty(ENDSTR);
     }
+    for (const Copied& c : library.copied) r.raw(c.records);
     r.empty(ENDLIB);
     out.write(r.bytes().data(), static_cast<std::streamsize>(r.bytes().size()));
     if (!out) fail("cannot write library '" + library.name + "'");
@@ -349,6 +357,7 @@ void write_manifest(const Library& library, std::ostream& out) {
     std::sort(structures.begin(), structures.end(),
               [](const Structure* a, const Structure* b) { return a->name < b->name; });
 
+    if (!library.copied.empty()) fail("library '" + library.name + "' holds copied structures, which no manifest lists");
     out << "library " << escaped(library.name) << '\n';
     out << "units 0.001 1e-09\n";
     for (const Structure* s : structures) {

@@ -38,9 +38,16 @@ struct Structure {
     std::vector<Reference> references;
 };
 
+// a structure taken unchanged from another file, its records from BGNSTR to ENDSTR as read
+struct Copied {
+    std::string name;
+    std::string records;
+};
+
 struct Library {
     std::string name;
     std::vector<Structure> structures;
+    std::vector<Copied> copied;  // written after the library's own structures, in this order
 };
 
 // Counted after normalised_ring. The XY record repeats the first point, so it holds one pair more. Records
