@@ -39,7 +39,7 @@ The plan of weftpad was reviewed once before design work began, and the review a
      - Partly covered. The flow's hook marks every ``wp_*`` instance dont_touch before the floorplan and fails unless all are marked, and the OpenSTA report counts the marks in the database again. The block routes, and sign-off's routed check finds all three row cells in it. The clock buffer and the reference gate, which the finding names, are not drawn yet, and they join the block when they are.
    * - 10
      - The adder supply could join the core supply through the wells and taps of the kit's pads.
-     - Not covered yet. The rail-break, the ring test strip and the ring check are not built.
+     - Partly covered. The rail-break ``wp_railbreak`` is four pad sites wide and cuts vdd on Metal3 to TopMetal1 and the vdd well, tap and Metal1 strips, so the kit pads' wells on either side end 2.76 um apart, and the kit's DRC finds nothing in it or in the ring test strip, which checks NW.b1 between those wells. The project's ring check ``weftpad ring`` follows metal, vias, contacts, diffusion away from gates, well taps and NWell, and the row ring_paths of ``signoff/weftpad_io.toml`` holds the strip to no path from VDD_ADD to another supply. ``make check`` compares the check with KLayout's own net extraction on the strip and on a strip whose rail-breaks leave the well whole, where both find VDD_ADD joined to vdd, and the planted fault ``railbreak_short_ring`` keeps the vdd rail on Metal3 and must give two paths. The entry ``railbreak_short``, which asks the same of the row ring_paths, stays pending, because sign-off cannot extract a strip whose ports are shorted. The strip holds a stand-in segment in place of the supply pad, and the die with its own pad and grid script is not built.
 
 Second review
 -------------

@@ -15,10 +15,10 @@ The layouts are not drawn by hand. Each cell is described by a stick file that g
 | wp_pckbuf_4 | precharge clock buffer for one eight-bit adder | planned |
 | wp_cla4ref_1 | conventional reference carry gate with the same pins, for comparison | planned |
 | wp_padvdd_clamp | core supply pad of the adder supply, with its rail clamp | planned |
-| wp_railbreak | pad ring spacer that cuts the core supply and carries the others through | planned |
+| wp_railbreak | pad ring spacer that cuts the core supply and carries the others through | drawn, clean in the kit's DRC alone and in the ring test strip, where the strip's LVS and the ring check pass; its own LVS is a row of the command in `signoff/pending` |
 | wp_padfill_*, wp_padcorner | pad filler and corner cells | planned |
 
-The three row cells form the four-bit slice and the eight-bit adder of doc/adder.md, whose Icarus testbenches and extracted ngspice benches pass at both corners, and the routed demo block of doc/demo.md. All signals between the row cells are pairs of wires, a true rail `X` and its complement `X_N`. Both wires are low while `CLK` is low, and exactly one rises while `CLK` is high. Whatever is not built or not met yet is listed in `signoff/pending`.
+The three row cells form the four-bit slice and the eight-bit adder of doc/adder.md, whose Icarus testbenches and extracted ngspice benches pass at both corners, and the routed demo block of doc/demo.md. All signals between the row cells are pairs of wires, a true rail `X` and its complement `X_N`. Both wires are low while `CLK` is low, and exactly one rises while `CLK` is high. The rail-break and the ring test strip of doc/pads.md stand for the pad ring until the die is built. Whatever is not built or not met yet is listed in `signoff/pending`.
 
 ## Building and testing
 
@@ -29,9 +29,9 @@ make
 make check
 ```
 
-`make` configures and builds the `weftpad` tool with CMake in `build/cmake`, derives the row template `build/tech/row_template.txt` from the kit's sg13g2_stdcell GDS, and draws every cell of the library into `build/gds` and `build/lef`. It extracts every cell with `signoff extract` into `build/extracted`, characterises the extracted cells at both corners, and writes the Liberty, Verilog and CDL views into `build/lib`, `build/verilog` and `build/cdl`. The characterisation takes most of the time, and is described in doc/characterisation.md. `make views` copies the built views over the committed ones in `views/`. Last, `make` places and routes the demo block `weftpad_demo` with OpenROAD-flow-scripts in `build/demo/flow`, which `make demo` does alone. It copies the flow's final database, GDS, DEF, parasitics and constraints into `build/demo`, and prints an OpenSTA report of the setup and hold checks at the operand pins of the generator gates. doc/demo.md describes the block.
+`make` configures and builds the `weftpad` tool with CMake in `build/cmake`, derives the row template `build/tech/row_template.txt` from the kit's sg13g2_stdcell GDS, and draws every cell of the library into `build/gds` and `build/lef`. The pad-ring cells are drawn from the pad template `build/tech/pad_template.txt`, which it derives from the kit's sg13g2_io GDS, and the ring test strip is placed from them and the kit's pads. It extracts every cell with `signoff extract` into `build/extracted`, characterises the extracted cells at both corners, and writes the Liberty, Verilog and CDL views into `build/lib`, `build/verilog` and `build/cdl`. The characterisation takes most of the time, and is described in doc/characterisation.md. `make views` copies the built views over the committed ones in `views/`. Last, `make` places and routes the demo block `weftpad_demo` with OpenROAD-flow-scripts in `build/demo/flow`, which `make demo` does alone. It copies the flow's final database, GDS, DEF, parasitics and constraints into `build/demo`, and prints an OpenSTA report of the setup and hold checks at the operand pins of the generator gates. doc/demo.md describes the block.
 
-`make check` first does all that `make` does. It then runs the unit tests through CTest, among them the Icarus testbenches of the slice and the eight-bit adder on the committed Verilog models, reads every cell's GDS back with KLayout and compares it with the manifest that the tool wrote beside it, prints the characterisation report and compares the two figures that sign-off does not simulate again with a second simulation of its own, as doc/char_checks.md describes, and prints each cell's device counts. It prints the table of pair lengths that `weftpad pairs` measures in the routed demo block, and runs `signoff run signoff/weftpad.toml`. Then it prints the ngspice time of each run of the project's benches, which the bench's own counter wrote during sign-off, and last it builds the datasheets. Both commands print the wall time of each step.
+`make check` first does all that `make` does. It then runs the unit tests through CTest, among them the Icarus testbenches of the slice and the eight-bit adder on the committed Verilog models, reads every cell's GDS back with KLayout and compares it with the manifest that the tool wrote beside it, prints the characterisation report and compares the two figures that sign-off does not simulate again with a second simulation of its own, as doc/char_checks.md describes, and prints each cell's device counts. It prints the table of pair lengths that `weftpad pairs` measures in the routed demo block, and runs `signoff run signoff/weftpad.toml`. It compares the ring check with KLayout's own net extraction on the ring test strip and on a strip whose rail-breaks leave the well strip whole, runs the ring check on the rail-break alone between each two of its supplies, and runs `signoff run signoff/weftpad_io.toml`. Then it prints the ngspice time of each run of the project's benches, which the bench's own counter wrote during sign-off, and last it builds the datasheets. Both commands print the wall time of each step.
 
 The environment must provide three variables. `PDK_ROOT` names the folder that holds the kit `ihp-sg13g2`, `PYTHON_EXE` names a Python that has KLayout's `klayout` module, and `FLOW_HOME` names the flow folder of OpenROAD-flow-scripts, whose ihp-sg13g2 platform the routed block and its tests use. The Makefile stops at once if any of them is unset. `NPROC` sets the number of compile jobs and the cores of the flow, and defaults to the number of cores.
 
@@ -73,6 +73,60 @@ weftpad cell --kit $PDK_ROOT/ihp-sg13g2 --template build/tech/row_template.txt \
 | --manifest | a record of what was written, which the read-back compares with the GDS |
 
 The row template holds the heights of the wells, implants, taps and rails of the kit's row cells, in um, one figure a line. `scripts/row_template.py` takes each as the most common value over the kit's cells, fillers and decaps aside, and fails if a figure is found in fewer than half of them. The file is generated and is not edited by hand.
+
+## Drawing a pad-ring cell
+
+Cells of the pad ring are drawn from the kit's own ring conventions rather than from a stick file. Every pad, filler and corner of sg13g2_io carries the same horizontal bands across its whole width: supply rails on Metal3 to TopMetal2, and well, diffusion and Metal1 strips below them. `scripts/pad_template.py` measures these bands in the kit's wider fillers and writes them to `build/tech/pad_template.txt`, one band a line, with the supply that the kit's sg13g2_IOPadIOVss ties each band to. The script takes the band set that more fillers share than any other, and it stops if a band's supply differs between the kit's LEF and its layout. The file is generated and is not edited by hand.
+
+```
+band NWell.drawing 166.230 167.770 0.620 0.620 vdd
+```
+
+| field | meaning |
+|---|---|
+| layer | the kit's layer name |
+| bottom, top | the band's extent in y, in um |
+| left, right | how far the band reaches past the cell's left and right sides, negative where it stops short of them |
+| net | the supply of the band in the kit's pad, or `-` where the band reaches no labelled supply |
+
+The template also gives the pad site and the least distance of a contact from a cell's side in the kit's fillers. A cell is then described by a few lines, such as these for the rail-break.
+
+```
+cell wp_railbreak
+sites 4
+class SPACER
+cut vdd Metal3 Metal4 Metal5 TopMetal1 NWell Activ Metal1
+```
+
+| statement | meaning |
+|---|---|
+| cell NAME | the cell's name, once |
+| sites N | the width in pad sites, once |
+| class CLASS | the LEF class after PAD, such as SPACER; needed only for a LEF |
+| cut NET LAYER... | the bands of that supply on those layers are left out |
+| rename NET NAME | the bands of that supply carry another name in this cell |
+
+`weftpad pad` draws every band that is not cut, from the cell's left side to its right side and as far past them as the template says. It puts a contact array wherever a Metal1 band lies on a diffusion band, at the kit's contact size, with the wider spacing that the kit asks of large arrays, inside the diffusion and metal enclosures and no nearer a side than the kit's fillers put theirs. Each Metal1 band and each rail band with a supply gets a pin shape and a text label of that supply on the layer's pin and text purposes. The placement boundary covers the cell.
+
+```
+weftpad pad --kit $PDK_ROOT/ihp-sg13g2 --template build/tech/pad_template.txt \
+    --description cells/wp_railbreak/wp_railbreak.pad --gds build/gds/wp_railbreak.gds \
+    --lef build/lef/wp_railbreak.lef --manifest build/gds/wp_railbreak.manifest
+```
+
+The LEF gives the cell CLASS PAD with the description's class, the pad site and the symmetry of the kit's pads. Its pins are the supply rails on Metal3 and above, as in the kit's LEF, with USE GROUND for a supply whose name ends in `ss` and USE POWER for the others. All other metal is OBS. The command refuses a description with an unknown statement, a second cell, sites or class line, a width that is not a whole number of sites, a supply both cut and renamed, or a cut or rename that no band of the template matches, and names the file, line and column.
+
+## Placing a strip of pad-ring cells
+
+`weftpad strip` places pad-ring cells side by side, from left to right, each with its placement boundary against the last one's. The ring test strip of doc/pads.md is placed this way.
+
+```
+weftpad strip --kit $PDK_ROOT/ihp-sg13g2 --place strips/ring_strip/ring_strip.place \
+    --library $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/gds/sg13g2_io.gds \
+    --library build/gds/wp_railbreak.gds --library build/gds/ring_standin.gds --gds build/gds/ring_strip.gds
+```
+
+The placement file names the strip in a `strip NAME` line and each cell in a `place CELL` line. Each cell is taken from the one library that defines it and copied with every structure below it, record for record, so the kit's pads enter the strip unchanged. The labels that a placed cell carries on the text purpose of a metal layer are repeated in the strip's top structure, where sign-off looks for ports. The command refuses a cell that no library holds or that two hold, a cell without a placement boundary, and a placement file with a line it cannot read.
 
 ## Characterising the cells
 
@@ -187,11 +241,88 @@ The files cannot be read when a file is missing, when a statement does not parse
 
 A pair cannot be measured when both of its pins are on one net, or when one of its nets connects the driver to anything but has no wiring. Every instance pin of the pair's two nets must be reached by its net's wiring and joined by that wiring to the driver's pin, the pins of loads that only one wire reaches included, and its component must be placed. A pin whose LEF port holds a POLYGON, PATH, VIA or RECT ITERATE shape is refused, because these shapes are not read. A design in which no pair has a shared load is refused as well, because it has no greatest difference to print.
 
+## Checking the ring
+
+The adder's supply VDD_ADD is a segment of the pad ring's core supply, cut off from the rest of vdd by rail-breaks. `weftpad ring` is the project's own check that such a split supply stays split. It reads the GDS of a ring or a strip of ring cells, follows everything that conducts from the shapes labelled with the split supply, and reports each path that reaches a shape labelled with another supply, with the bridge where the path crosses between cells. The kit's DRC does not judge this. The command prints the paths and their count but does not judge them. Sign-off judges the count as the figure ring.paths, whose maximum is 0, on the ring test strip of doc/pads.md.
+
+```
+weftpad ring --kit $PDK_ROOT/ihp-sg13g2 --gds RING.gds \
+    --net VDD_ADD --supply vdd --supply vss --supply iovdd --supply iovss
+```
+
+| option | meaning |
+|---|---|
+| --kit | the kit's root folder, whose layer table `sg13g2.lyp` gives the layers |
+| --gds | the layout to check |
+| --top | the structure to check, given at most once, which is by default the one structure that no other references |
+| --net | the split supply, given once |
+| --supply | a supply that the split supply must not reach, given once for each |
+
+### Conductors
+
+The top structure is flattened through all its references, each placed by mirroring about x, then rotating, then translating. Every flattened shape remembers its owner, which is the direct reference of the top that brings it in, or the top itself for the top's own shapes. Every layer and datatype of a shape or a text in the structures that the top reaches must be in the kit's layer table. Shapes on known layers that do not conduct are ignored.
+
+The conductors are NWell, GatPoly, Activ, Cont, Metal1, Via1, Metal2, Via2, Metal3, Via3, Metal4, Via4, Metal5, TopVia1, TopMetal1, TopVia2 and TopMetal2, by the kit's layer names. The drawing and the pin purpose of a layer both count as that layer. Diffusion conducts only away from a gate, so each Activ shape is cut by the GatPoly shapes that it meets, with the booleans of Boost Polygon, and each piece keeps the owner of its Activ shape. A well tap is the n-type part of diffusion inside NWell, that is a piece less pSD and within NWell, and each tap is a shape of its own beside the piece that it comes from. The substrate does not conduct, so the split supply reaches it only through the well's junction, which the check does not cross. MIM, Vmim and the resistor and marker layers do not conduct either. A poly resistor still conducts, because its GatPoly does.
+
+| shape | touches |
+|---|---|
+| every conductor, diffusion and well tap | shapes of its own layer |
+| Metal1 to TopMetal2 | its neighbours in the chain Metal1, Via1, Metal2, Via2, Metal3, Via3, Metal4, Via4, Metal5, TopVia1, TopMetal1, TopVia2, TopMetal2 |
+| Cont | Metal1, GatPoly and diffusion |
+| well tap | NWell and diffusion |
+
+Two shapes touch when they overlap or share an edge or a corner. The touching pairs of each line of the table come from one `boost::polygon::connectivity_extraction`, which is given the shapes of the one or two layers of that rule and reports edge and corner contacts as connected. When every shape of a rule is Manhattan, the rule uses the Manhattan form of the extraction, which gives the same pairs in about a quarter of the time. The shapes and their touching pairs form an undirected `boost::adjacency_list` with one vertex for each shape.
+
+### Labels
+
+A text on the text, label or pin purpose of a conducting layer, such as Metal3.text, Metal3.label or Metal3.pin, names every shape of that layer that contains its point or touches it. A text on Activ names the diffusion pieces and well taps there. Texts on other layers are ignored, such as the kit's `sub!` on TEXT.drawing. Strings are compared exactly, case included. The check fails when a text whose string is the split supply or one of the supplies touches no shape of its layer, and when the split supply or a supply is carried by no shape at all.
+
+### Paths and bridges
+
+A path is one independent connection from the split supply to another supply, and its bridge is where it crosses between cells. The check finds paths one at a time.
+
+1. A breadth-first search of Boost Graph starts from every shape that carries the split supply at once. It passes through the shapes and touching pairs that are not removed yet, and stops at the first shape that carries a supply. Shapes are numbered in the order in which the flattening meets them, with the diffusion pieces and well taps last, and every shape's neighbours are visited in that order, so the result does not change from run to run. When no supply is reached, the check ends.
+2. The path is the chain of shapes from a shape of the split supply to that supply shape. Its bridge is every shape of the path whose owner is neither the owner of the first shape nor that of the last. When there is none, the path goes straight from the first owner's cell into the last's, and the bridge is the touching pair where the owner first changes. When the first and last shapes have the same owner, as in a flat layout or a short inside one cell, the bridge is the whole path less its two labelled ends. If nothing is left, it is the touching pair into the last shape, and if the path is a single shape that carries both labels, it is that shape.
+3. The bridge is removed and the search starts again. Bridge shapes are removed. For a touching pair, every touching pair between the same two owners on the same two layers is removed with it, because a pin shape that lies over its drawing touches the same neighbours and would otherwise count the same junction again.
+
+The check stops with a failure when it finds a path after 10000 have been reported.
+
+### Output
+
+For the test case `tests/cases/ring/well_whole.txt`, whose right rail-break leaves the well strip whole, the command prints these lines.
+
+```
+path 1 from VDD_ADD to vdd
+  bridge NWell 44.000 2.000 48.000 8.000 in break_well at 44.000 0.000
+paths = 1
+```
+
+| line | meaning |
+|---|---|
+| path N from NET to SUPPLY | a path in the order found, with the supplies that its last shape carries, joined by `and` when there are several |
+| bridge LAYER X0 Y0 X1 Y1 in CELL at X Y | one shape of the bridge, with its layer, its bounding box in um and its owner |
+| bridge ... touching ... | a bridge that is a touching pair, with both shapes |
+| paths = N | the count of paths, always the last line |
+
+The layer of a diffusion piece or a well tap is printed as Activ. The owner is the referenced structure and its placement in um, followed by `mirrored` and `rotated A` where the placement has them, or `in the top` for a shape of the top. Coordinates have three decimals.
+
+### Reading the GDS
+
+The GDS is read by the project's own reader, which the strip placer uses too. The database unit must be 1 nm. A BOX is read as its four corners and a PATH as its outline. A PATH must run horizontally and vertically with a PATHTYPE of 0, 2 or 4, and its outline follows KLayout, with square bends and an odd width widened by one unit. An AREF becomes one reference for each place. A reference must have a magnification of 1 and no absolute angle, and its angle must be a multiple of 90 degrees. The presentation, transformation and width of a text are read and dropped, and so are element flags, plex numbers and properties. NODE elements are skipped, and only zero bytes may follow ENDLIB.
+
+### Failures
+
+The command exits with 0 when it prints its report, whatever the count is, with 1 when it cannot check, and with 2 when the options are wrong. Nothing is printed on standard output unless the whole check has run. The message on standard error begins with `weftpad ring: ` and names the file.
+
+The check cannot run when the GDS cannot be read, when a shape or text of the checked structures lies on a layer that the kit's layer table lacks, when there is no top or more than one and `--top` is not given, when `--top` names no structure, when a structure references itself, when a placed shape falls outside the 32-bit range, when a label names nothing as the section on labels says, and when it finds more paths than the limit that the section on paths gives. A message of the reader follows `weftpad ring: ` with `gds: `, the file and the byte offset of the record. It refuses a file that is missing, that does not begin with HEADER, or that ends without ENDLIB or inside a structure. It refuses a truncated record, a record length that is odd or under 4, an unknown record type, a record where it does not belong, and a record of the wrong data type or size. It also refuses a database unit other than 1 nm, the references and paths that it does not read, a reference to a structure that the file does not define, and a structure defined twice. The message for an unknown layer names the structure and the layer as `layer N/M`.
+
+The options are wrong when `--kit`, `--gds`, `--net` or every `--supply` is missing, when an option other than `--supply` is given twice, when a supply is given twice or equals the split supply, and when an option is unknown.
+
 ## Sign-off
 
 Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason. `make check` accepts OPEN so that the work in progress can be tested, but OPEN is not a sign-off. Any other verdict, PARTIAL included, fails `make check`.
 
-Rows of `signoff/pending` whose key begins with `plan:` are the project's own. They list the cells, configurations, benches, checks and planted faults of the plan that are not built yet and that `signoff` does not know about. The plan has three configurations, `signoff/weftpad.toml` for the row cells, `signoff/weftpad_io.toml` for the pad cells and `signoff/weftpad_die.toml` for the die. Only the first is written so far. The files `signoff/*.limits.toml` are equal copies of the locked specification and are never edited here.
+Rows of `signoff/pending` whose key begins with `plan:` are the project's own. They list the cells, configurations, benches, checks and planted faults of the plan that are not built yet and that `signoff` does not know about. The plan has three configurations, `signoff/weftpad.toml` for the row cells, `signoff/weftpad_io.toml` for the pad cells and `signoff/weftpad_die.toml` for the die. The first two are written, and `make check` runs both. The files `signoff/*.limits.toml` are equal copies of the locked specification and are never edited here.
 
 ## Datasheets
 
@@ -226,6 +357,7 @@ When there is no report, the page says so and the datasheet is still written. Th
 | doc/char_checks.md | the second simulations that check the characteriser's precharge times and constraints |
 | doc/adder.md | the four-bit slice and the eight-bit adder, and their Icarus testbenches |
 | doc/demo.md | the routed demo block weftpad_demo and its flow |
+| doc/pads.md | the pad-ring cells and the ring test strip |
 | doc/design_review.rst | the project's review table, with the coverage of each finding |
 
 ## Repository
@@ -235,19 +367,21 @@ When there is no report, the page says so and the datasheet is still written. Th
 | src/ | C++17 sources of the `weftpad` tool |
 | rtl/ | structural Verilog of the slice, the eight-bit adder and the demo block |
 | flow/demo/ | the OpenROAD-flow-scripts configuration of the demo block |
-| cells/CELL/ | stick file, schematic and logic function of each cell |
-| benches/ | SPICE benches |
+| cells/CELL/ | stick file or pad description, schematic and logic function of each cell |
+| strips/ | placement, schematic and stand-in segment of the ring test strip |
+| benches/ | SPICE benches and the scripts that count their runs |
 | views/ | committed views of the library |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/unit/ | unit tests |
 | tests/readback/ | read-back of written GDS with KLayout |
+| tests/ring/ | the ring check's second method in KLayout, and the comparison of the two |
 | tests/rtl/ | Icarus testbenches of the slice and the eight-bit adder, and their runner |
 | tests/demo/ | the runner of the OpenSTA report's test cases |
 | tests/char/ | second simulations of characterised figures |
 | tests/cases/ | test inputs written for this project |
 | tests/fixtures/ | test inputs taken from elsewhere |
 | tests/faults/ | patches of the planted faults |
-| scripts/ | row template generator, datasheet scripts and build helpers |
+| scripts/ | row and pad template generators, datasheet scripts and build helpers |
 | doc/ | the project's documents, among them the design review table |
 | .ci/ | the CI script |
 | build/ | everything built, not committed |

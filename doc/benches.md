@@ -136,3 +136,20 @@ The two slice runs took 16.8 core-minutes of ngspice together, and each writes a
 ### Failures
 
 The counter prints no figure and exits with status 1 in every case in which the one-rail counter does so. It does the same when an operand pair is not at a static level while CLK is high, when `--every-combination` is given and the phases do not hold each combination once, and when the number of phases that show the vector's operands differs from `--vector-phases`. The cases in `tests/cases/adder` cover each of these.
+
+## Ring bench
+
+The bench ring of `signoff/weftpad_io.toml` gives the figure ring.paths, which the specification bounds at 0 on the ring test strip of doc/pads.md. It is a command bench, because the figure comes from the strip's layout and not from a simulation, and it runs once for all corners.
+
+`benches/ring_bench.py` reads the strip's netlist that sign-off extracted, named by SIGNOFF_NETLIST, and fails unless the strip's subcircuit there has VDD_ADD and each other supply as ports of their own. It then runs `weftpad ring` on the strip's GDS, with the strip as the top, and prints the check's report, which ends in the line `paths = N`.
+
+| option | meaning |
+|---|---|
+| --weftpad | the weftpad binary |
+| --kit | the kit's root folder |
+| --gds | the strip's layout |
+| --cell | the strip's name, which is both the top of the GDS and the subcircuit of the netlist |
+| --net | the split supply |
+| --supply | a supply that the split supply must not reach, once for each |
+
+The script exits with 1 and prints no figure when SIGNOFF_NETLIST is unset or cannot be read, when the netlist lacks the strip or one of the ports, when the ring check cannot run, and when the check's last line is not its count. CTest runs it on the ring check's clean case and on the case whose rail-break keeps the well whole, and on each of these faults.

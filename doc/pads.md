@@ -1,0 +1,66 @@
+# Pad-ring cells
+
+The die's pad ring is built from the kit's sg13g2_io cells and the project's own. The adder's supply VDD_ADD enters through its own segment of the ring, which two rail-breaks bound, so that the adder's current can be measured apart from the core's. This manual describes the rail-break `wp_railbreak` and the ring test strip on which the ring check and the kit's DRC and LVS run before the die exists.
+
+## The ring of the kit
+
+Every pad, filler and corner of sg13g2_io is 180 um high on sg13g2_ioSite (1 um by 180 um) and carries the same horizontal bands across its whole width, so that cells placed side by side join their supplies. The kit's LEF gives the supply rails on Metal3 to TopMetal2. Below them, and not in the LEF, lie three NWell strips with their well taps, four substrate tap strips under pSD, and a Metal1 strip on each tap strip. The wells reach 0.62 um past each cell's sides. The well strip at 166.23 to 167.77 um is tied to vdd by its taps, so vdd joins from pad to pad through the well and the Metal1 strip as well as through its rails.
+
+`scripts/pad_template.py` measures the bands in the kit's wider fillers and records them, with the supply of each, in `build/tech/pad_template.txt`, from which `weftpad pad` draws the project's pad-ring cells. The README describes both under Drawing a pad-ring cell.
+
+## wp_railbreak
+
+The rail-break is a pad-ring spacer four sites wide, 4 um by 180 um. It carries iovdd, iovss and vss through on every layer on which the kit's pads carry them, together with the well, diffusion and Metal1 strips that are not tied to vdd, and it breaks vdd everywhere.
+
+| supply | layers | in the rail-break |
+|---|---|---|
+| iovss | Metal3 to TopMetal2, and the substrate tap strips at 65 to 140.17 um | carried |
+| iovdd | Metal3 to TopMetal2, and the well strip at 147.73 to 149.27 um with its tap strip | carried |
+| vss | Metal3 to TopMetal1, and the substrate tap strip at 156.85 to 157.15 um | carried |
+| vdd | Metal3 to TopMetal1, and the well strip at 166.23 to 167.77 um with its tap and Metal1 strips | broken |
+| none | the well strip at 5.38 to 61.62 um with its two tap strips | carried |
+
+The break in the well sets the width. The wells of the cells on either side reach 0.62 um into the rail-break, so four sites leave 4 - 2 x 0.62 = 2.76 um between the two vdd well ends, more than the 1.8 um that NW.b1 asks between wells of different nets. Three sites would leave 1.76 um, and a rail-break of one or two sites would join the wells or break NW.b1.
+
+| pin | use | layers |
+|---|---|---|
+| iovdd | POWER | Metal3, Metal4, Metal5, TopMetal1, TopMetal2 |
+| iovss | GROUND | Metal3, Metal4, Metal5, TopMetal1, TopMetal2 |
+| vss | GROUND | Metal3, Metal4, Metal5, TopMetal1 |
+
+The LEF gives the cell CLASS PAD SPACER on sg13g2_ioSite with the symmetry of the kit's pads, and all other metal as OBS. Each rail is labelled with its supply on its layer's text purpose, and so is each Metal1 strip that the template ties to a supply, although the cell does not join those strips to its rails. Like the kit's fillers, the rail-break has no devices but its substrate taps. Its schematic, `cells/wp_railbreak/wp_railbreak.cdl`, holds one tap under the iovss strips and one under the vss strip.
+
+The description `cells/wp_railbreak/wp_railbreak.pad` cuts vdd on Metal3, Metal4, Metal5, TopMetal1, NWell, Activ and Metal1, which are all the layers on which the template has a vdd band.
+
+## The ring test strip
+
+The strip places a kit pad, a rail-break, a segment of VDD_ADD, a second rail-break and a second kit pad side by side, 248 um long.
+
+| place | cell | x (um) | supply of the vdd bands |
+|---|---|---|---|
+| 1 | sg13g2_IOPadIOVss | 0 | vdd |
+| 2 | wp_railbreak | 80 | none |
+| 3 | ring_standin | 84 | VDD_ADD |
+| 4 | wp_railbreak | 164 | none |
+| 5 | sg13g2_IOPadIOVss | 168 | vdd |
+
+The segment stands in for the supply pad wp_padvdd_clamp until that pad is drawn. It is a pad-ring cell of 80 sites drawn by `weftpad pad` from `strips/ring_strip/ring_standin.pad`, with every band of the template and vdd renamed VDD_ADD, so its rails, its well strip and its Metal1 strip all carry VDD_ADD. `weftpad strip` places the five cells from `strips/ring_strip/ring_strip.place`, copying the kit's pad unchanged from the kit's GDS.
+
+The strip's schematic, `strips/ring_strip/ring_strip.cdl`, holds the strip and the stand-in. The Makefile writes `build/cdl/ring_strip.cdl` from it and the kit's subcircuit of each kit pad that the strip places, because sign-off's LVS stops with an error naming sg13g2_IOPadIOVss when the strip's own schematic lacks it. The two kit pads' vdd pieces and the segment's VDD_ADD pieces are joined only by the rest of the ring, so the configuration lists them as joined.
+
+## Verification
+
+`signoff/weftpad_io.toml` holds the rail-break and the strip. It includes the specification's limits for the pad cells, in which every row but ring_paths concerns the supply pad and stands in `signoff/pending` until that pad is drawn.
+
+| item | how it is shown |
+|---|---|
+| the rail-break and the strip are clean in the kit's DRC | sign-off's drc, on both; on the strip this includes NW.b1 between the kit pads' vdd wells and the rail-break's neighbours |
+| the strip's supplies are what its schematic says | sign-off's lvs, with the kit pads' devices and the stand-in's taps |
+| VDD_ADD touches no other supply | the row ring_paths, from the bench ring, which runs `weftpad ring` on the strip |
+| the ring check finds a rail-break that joins vdd | the planted fault railbreak_short_ring, which keeps the vdd rail on Metal3 in the rail-break and requires the ring check to report two paths, one at each rail-break |
+| the ring check agrees with KLayout's net extraction | `make check` runs tests/ring/compare_ring.py on the strip and on a strip whose rail-breaks keep the well strip whole |
+| no two supplies of the rail-break touch | `make check` runs the ring check on the rail-break alone, from each of its supplies to the others |
+
+Sign-off's LVS refuses a cell whose schematic holds no devices once its substrate taps are taken as wires, and the rail-break's schematic, like those of the kit's fillers, holds nothing else. That item stays in `signoff/pending` as a row of the command, and the strip's LVS, in which the rail-break stands between a kit pad and the segment, and the ring check on the rail-break alone stand in for it.
+
+The bench ring runs `benches/ring_bench.py`. It reads the strip's netlist that sign-off extracted, as sign-off asks of every command bench, and fails unless VDD_ADD and each other supply are ports of their own there. It then runs the ring check on the strip's GDS and prints its report, whose last line gives the figure paths. Sign-off extracts the strip only when its ports match the schematic, and refuses a layout in which vdd and VDD_ADD are shorted. Under a fault that shorts them, the row ring_paths therefore gives no value instead of a failing one, so the fault entry railbreak_short, which names that row, stays in `signoff/pending` as a row of the command, and railbreak_short_ring runs the ring check on the faulted strip as the project's own test.
