@@ -4,7 +4,8 @@ import re
 import sys
 
 import klayout.db as db
-from xml.etree import ElementTree
+
+import kit_layers
 
 # drawn bands that run across every pad, filler and corner of the ring
 BAND_LAYERS = [
@@ -47,19 +48,9 @@ def fail(message):
 
 def layer_numbers(path):
     try:
-        root = ElementTree.parse(path).getroot()
-    except (OSError, ElementTree.ParseError) as error:
+        return kit_layers.read(path)
+    except kit_layers.UNREADABLE as error:
         fail(f"cannot read {path}: {error}")
-    numbers = {}
-    for entry in root.iter("properties"):
-        name = entry.findtext("name")
-        source = entry.findtext("source")
-        if not name or not source or "/" not in source:
-            continue
-        layer, datatype = source.split("@")[0].split("/")
-        if layer.strip().isdigit() and datatype.strip().isdigit():
-            numbers.setdefault(name.strip(), (int(layer), int(datatype)))
-    return numbers
 
 
 def lef_macros(path):

@@ -3,7 +3,8 @@ import os
 import sys
 
 import klayout.db as db
-from xml.etree import ElementTree
+
+import kit_layers
 
 FIGURES = [
     "nwell_bottom",
@@ -48,21 +49,11 @@ def fail(message):
     sys.exit(1)
 
 
-# layer numbers by their names in the kit's layer properties
 def layer_numbers(path):
     try:
-        root = ElementTree.parse(path).getroot()
-    except (OSError, ElementTree.ParseError) as error:
+        numbers = kit_layers.read(path)
+    except kit_layers.UNREADABLE as error:
         fail(f"cannot read {path}: {error}")
-    numbers = {}
-    for entry in root.iter("properties"):
-        name = entry.findtext("name")
-        source = entry.findtext("source")
-        if not name or not source or "/" not in source:
-            continue
-        layer, datatype = source.split("@")[0].split("/")
-        if layer.strip().isdigit() and datatype.strip().isdigit():
-            numbers.setdefault(name.strip(), (int(layer), int(datatype)))
     found = {}
     for key, name in LAYERS.items():
         if name not in numbers:
