@@ -42,7 +42,9 @@ PAD_LEF := $(PAD_CELLS:%=build/lef/%.lef)
 PAD_MANIFEST := $(PAD_CELLS:%=build/gds/%.manifest)
 STRIP := strips/ring_strip
 STRIP_GDS := build/gds/ring_strip.gds
-STANDIN_GDS := build/gds/ring_standin.gds
+SUPPLY_PAD := wp_padvdd_clamp
+SUPPLY_PAD_GDS := build/gds/$(SUPPLY_PAD).gds
+SUPPLY_PAD_LEF := build/lef/$(SUPPLY_PAD).lef
 STRIP_CDL := build/cdl/ring_strip.cdl
 KIT_IO_CDL := $(KIT)/libs.ref/sg13g2_io/cdl/sg13g2_io.cdl
 RING_SUPPLIES := --supply vdd --supply vss --supply iovdd --supply iovss
@@ -50,7 +52,7 @@ RING_SUPPLIES := --supply vdd --supply vss --supply iovdd --supply iovss
 .PHONY: all check views
 
 all: $(CELL_GDS) $(CELL_LEF) $(CELL_MANIFEST) $(VIEWS) $(PAD_GDS) $(PAD_LEF) $(PAD_MANIFEST) $(STRIP_GDS) \
-	$(STRIP_CDL)
+	$(STRIP_CDL) $(SUPPLY_PAD_GDS) $(SUPPLY_PAD_LEF)
 
 # cmake decides what is stale, so the tool is always handed to it
 $(WEFTPAD): FORCE
@@ -78,23 +80,26 @@ build/gds/$(1).gds build/lef/$(1).lef build/gds/$(1).manifest &: cells/$(1)/$(1)
 endef
 $(foreach cell,$(PAD_CELLS),$(eval $(call pad_rule,$(cell))))
 
-$(STANDIN_GDS): $(STRIP)/ring_standin.pad $(PAD_TEMPLATE) $(WEFTPAD)
-	@mkdir -p build/gds
-	$(TIMED) "pad ring_standin" $(WEFTPAD) pad --kit $(KIT) --template $(PAD_TEMPLATE) --description $< --gds $@
+# the supply pad is drawn by a KLayout script of its own, around the ring bands of the template
+$(SUPPLY_PAD_GDS) $(SUPPLY_PAD_LEF) &: cells/$(SUPPLY_PAD)/$(SUPPLY_PAD).py cells/$(SUPPLY_PAD)/$(SUPPLY_PAD).cdl \
+		$(PAD_TEMPLATE)
+	@mkdir -p build/gds build/lef
+	$(TIMED) "pad $(SUPPLY_PAD)" $(PYTHON_EXE) $< --template $(PAD_TEMPLATE) --gds $(SUPPLY_PAD_GDS) \
+		--lef $(SUPPLY_PAD_LEF)
 
-$(STRIP_GDS): $(STRIP)/ring_strip.place $(PAD_GDS) $(STANDIN_GDS) $(KIT_IO_GDS) $(WEFTPAD)
+$(STRIP_GDS): $(STRIP)/ring_strip.place $(PAD_GDS) $(SUPPLY_PAD_GDS) $(KIT_IO_GDS) $(WEFTPAD)
 	$(TIMED) "strip ring_strip" $(WEFTPAD) strip --kit $(KIT) --place $< --library $(KIT_IO_GDS) \
-		$(PAD_GDS:%=--library %) --library $(STANDIN_GDS) --gds $@
+		$(PAD_GDS:%=--library %) --library $(SUPPLY_PAD_GDS) --gds $@
 
 # the second method's case, a strip whose rail-breaks leave the well strip whole
 WELL_WHOLE := build/ring_second
 RING_COMPARE := $(PYTHON_EXE) tests/ring/compare_ring.py --weftpad $(WEFTPAD) --kit $(KIT) --net VDD_ADD $(RING_SUPPLIES)
-$(WELL_WHOLE)/ring_strip.gds: tests/cases/ring/wp_railbreak_well_whole.pad $(STRIP)/ring_strip.place $(STANDIN_GDS) \
-		$(PAD_TEMPLATE) $(KIT_IO_GDS) $(WEFTPAD)
+$(WELL_WHOLE)/ring_strip.gds: tests/cases/ring/wp_railbreak_well_whole.pad $(STRIP)/ring_strip.place \
+		$(SUPPLY_PAD_GDS) $(PAD_TEMPLATE) $(KIT_IO_GDS) $(WEFTPAD)
 	@mkdir -p $(@D)
 	$(WEFTPAD) pad --kit $(KIT) --template $(PAD_TEMPLATE) --description $< --gds $(@D)/wp_railbreak.gds
 	$(WEFTPAD) strip --kit $(KIT) --place $(STRIP)/ring_strip.place --library $(KIT_IO_GDS) \
-		--library $(@D)/wp_railbreak.gds --library $(STANDIN_GDS) --gds $@
+		--library $(@D)/wp_railbreak.gds --library $(SUPPLY_PAD_GDS) --gds $@
 
 # sign-off takes the kit's pads' subcircuits from the cell's own schematic
 $(STRIP_CDL): $(STRIP)/ring_strip.cdl $(STRIP)/ring_strip.place $(KIT_IO_CDL)
@@ -130,7 +135,7 @@ views: $(VIEWS)
 	cp $(BUILT_LIBERTY) views/lib/
 	cp $(BUILT_VERILOG) views/verilog/
 	cp $(BUILT_CDL) views/cdl/
-	cp $(CELL_LEF) $(PAD_LEF) views/lef/
+	cp $(CELL_LEF) $(PAD_LEF) $(SUPPLY_PAD_LEF) views/lef/
 
 check: all $(WELL_WHOLE)/ring_strip.gds
 	$(TIMED) ctest ctest --test-dir $(CMAKE_DIR) --output-on-failure
@@ -150,6 +155,8 @@ check: all $(WELL_WHOLE)/ring_strip.gds
 		--gds build/gds/wp_railbreak.gds --net $$net $$(for other in iovdd iovss vss; do \
 		[ $$other = $$net ] || echo --supply $$other; done) || exit 1; done'
 	$(TIMED) signoff_io scripts/signed_off signoff/weftpad_io.toml
+	$(TIMED) clamp_hand $(PYTHON_EXE) tests/pad/clamp_hand.py --kit $(KIT) \
+		--values build/signoff/weftpad_io/spec/values.csv
 	$(TIMED) slowest_check $(PYTHON_EXE) tests/char/slowest_check.py --report $(SIGNOFF_REPORT) \
 		--slowest $(CHAR)/slowest.txt $(SECOND_ARGS) --work build/second/slowest --pending signoff/pending
 	$(TIMED) bench_times scripts/bench_times build/signoff/weftpad/spec

@@ -14,11 +14,11 @@ The layouts are not drawn by hand. Each cell is described by a stick file that g
 | wp_drlatch_1 | capture latch that holds a dual-rail result through precharge | planned |
 | wp_pckbuf_4 | precharge clock buffer for one eight-bit adder | planned |
 | wp_cla4ref_1 | conventional reference carry gate with the same pins, for comparison | planned |
-| wp_padvdd_clamp | core supply pad of the adder supply, with its rail clamp | planned |
+| wp_padvdd_clamp | core supply pad of the adder supply, with its rail clamp | drawn, clean in the kit's DRC and in LVS, alone and in the ring test strip, and its clamp benches pass at the four pad corners |
 | wp_railbreak | pad ring spacer that cuts the core supply and carries the others through | drawn, clean in the kit's DRC alone and in the ring test strip, where the strip's LVS and the ring check pass; its own LVS is a row of the command in `signoff/pending` |
 | wp_padfill_*, wp_padcorner | pad filler and corner cells | planned |
 
-The three row cells form the four-bit slice and the eight-bit adder of doc/adder.md, whose Icarus testbenches and extracted ngspice benches pass at both corners, and the routed demo block of doc/demo.md. All signals between the row cells are pairs of wires, a true rail `X` and its complement `X_N`. Both wires are low while `CLK` is low, and exactly one rises while `CLK` is high. The rail-break and the ring test strip of doc/pads.md stand for the pad ring until the die is built. Whatever is not built or not met yet is listed in `signoff/pending`.
+The three row cells form the four-bit slice and the eight-bit adder of doc/adder.md, whose Icarus testbenches and extracted ngspice benches pass at both corners, and the routed demo block of doc/demo.md. All signals between the row cells are pairs of wires, a true rail `X` and its complement `X_N`. Both wires are low while `CLK` is low, and exactly one rises while `CLK` is high. The supply pad, the rail-break and the ring test strip of doc/pads.md stand for the pad ring until the die is built. Whatever is not built or not met yet is listed in `signoff/pending`.
 
 ## Building and testing
 
@@ -116,6 +116,13 @@ weftpad pad --kit $PDK_ROOT/ihp-sg13g2 --template build/tech/pad_template.txt \
 
 The LEF gives the cell CLASS PAD with the description's class, the pad site and the symmetry of the kit's pads. Its pins are the supply rails on Metal3 and above, as in the kit's LEF, with USE GROUND for a supply whose name ends in `ss` and USE POWER for the others. All other metal is OBS. The command refuses a description with an unknown statement, a second cell, sites or class line, a width that is not a whole number of sites, a supply both cut and renamed, or a cut or rename that no band of the template matches, and names the file, line and column.
 
+The supply pad `wp_padvdd_clamp` holds a clamp circuit under its rails, so it is drawn by a KLayout script of its own rather than from a description. The script draws the same bands from the same template near the pad's sides, with vdd named VDD_ADD, places its devices with the kit's device generators where it needs them, and writes the pad's LEF. doc/pads.md describes the pad.
+
+```
+$PYTHON_EXE cells/wp_padvdd_clamp/wp_padvdd_clamp.py --template build/tech/pad_template.txt \
+    --gds build/gds/wp_padvdd_clamp.gds --lef build/lef/wp_padvdd_clamp.lef
+```
+
 ## Placing a strip of pad-ring cells
 
 `weftpad strip` places pad-ring cells side by side, from left to right, each with its placement boundary against the last one's. The ring test strip of doc/pads.md is placed this way.
@@ -123,7 +130,7 @@ The LEF gives the cell CLASS PAD with the description's class, the pad site and 
 ```
 weftpad strip --kit $PDK_ROOT/ihp-sg13g2 --place strips/ring_strip/ring_strip.place \
     --library $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/gds/sg13g2_io.gds \
-    --library build/gds/wp_railbreak.gds --library build/gds/ring_standin.gds --gds build/gds/ring_strip.gds
+    --library build/gds/wp_railbreak.gds --library build/gds/wp_padvdd_clamp.gds --gds build/gds/ring_strip.gds
 ```
 
 The placement file names the strip in a `strip NAME` line and each cell in a `place CELL` line. Each cell is taken from the one library that defines it and copied with every structure below it, record for record, so the kit's pads enter the strip unchanged. The labels that a placed cell carries on the text purpose of a metal layer are repeated in the strip's top structure, where sign-off looks for ports. The command refuses a cell that no library holds or that two hold, a cell without a placement boundary, and a placement file with a line it cannot read.
@@ -367,8 +374,8 @@ When there is no report, the page says so and the datasheet is still written. Th
 | src/ | C++17 sources of the `weftpad` tool |
 | rtl/ | structural Verilog of the slice, the eight-bit adder and the demo block |
 | flow/demo/ | the OpenROAD-flow-scripts configuration of the demo block |
-| cells/CELL/ | stick file or pad description, schematic and logic function of each cell |
-| strips/ | placement, schematic and stand-in segment of the ring test strip |
+| cells/CELL/ | stick file, pad description or layout generator, schematic and logic function of each cell |
+| strips/ | placement and schematic of the ring test strip |
 | benches/ | SPICE benches and the scripts that count their runs |
 | views/ | committed views of the library |
 | signoff/ | sign-off configurations, the locked limits and the pending list |

@@ -153,3 +153,33 @@ The bench ring of `signoff/weftpad_io.toml` gives the figure ring.paths, which t
 | --supply | a supply that the split supply must not reach, once for each |
 
 The script exits with 1 and prints no figure when SIGNOFF_NETLIST is unset or cannot be read, when the netlist lacks the strip or one of the ports, when the ring check cannot run, and when the check's last line is not its count. CTest runs it on the ring check's clean case and on the case whose rail-break keeps the well whole, and on each of these faults.
+
+## Clamp benches
+
+The clamp benches simulate the extracted supply pad wp_padvdd_clamp alone, with its ports VDD_ADD, iovdd, iovss and vss in that order, at the four pad corners of `signoff/weftpad_io.limits.toml`. In every deck iovss and vss are at ground. iovdd is held at 3.3 V, the kit's typical I/O supply, wherever the die is powered, so that the pad's I/O well strip is reverse biased as in operation, and it is grounded in the discharge bench, where nothing is powered.
+
+| bench | stimulus | largest time step |
+|---|---|---|
+| clamp_dc | VDD_ADD held at {vdd}, which the rows set to 1.2 V | |
+| clamp_esd | a current into the unpowered VDD_ADD that rises from 0 to 1.33 A in 10 ns, holds for 150 ns and falls in 10 ns | 0.5 ns |
+| clamp_powerup | VDD_ADD ramped from 0 to 1.2 V in 100 us and then held | 0.5 us |
+| clamp_trigger | VDD_ADD stepped from 0 to {vdd} in 1 ns | 20 ns |
+
+| figure | meaning |
+|---|---|
+| clamp_dc.leakage_na | current drawn from VDD_ADD at the operating point, in nA |
+| clamp_esd.vpeak_v | highest VDD_ADD over the run of 200 ns, in V |
+| clamp_powerup.ipeak_ma | highest current drawn from the supply during the ramp, in mA |
+| clamp_powerup.settle_ratio | current drawn 20 us after the ramp, divided by the static leakage at 1.2 V from the deck's own operating point |
+| clamp_trigger.tau_us | time from the step until the trigger node rc reaches 1 - 1/e of VDD_ADD, in us |
+| clamp_trigger.ontime_us | time for which the clamp's gate g stays above half of VDD_ADD, in us |
+
+The power-up figures take the whole supply current, so they include the current that charges the pad's capacitance. Each deck writes its intermediate measures to `BENCH.meas` and the line of `rusage time` to `BENCH.time` in its run folder, so that its log holds no other line of the form `name = number`. The power-up peak lies decades under its bound, so the bench lists it in `as_printed`, which keeps sign-off from taking it for a figure in the wrong unit.
+
+The discharge and power-up decks use no corner supply, because the pad is unpowered during a discharge and the specification ramps to 1.2 V at every corner. Sign-off asks a row whose deck uses no corner supply to give the reason, and the specification's rows clamp_voltage, clamp_powerup_peak and clamp_powerup_settle give none. They stay in `signoff/pending` as rows of the command, and the configuration's own rows clamp_voltage_unpowered, clamp_powerup_peak_fixed and clamp_powerup_settle_fixed repeat their bounds on the same benches with that reason. The rows clamp_tau and clamp_ontime record the trigger's figures without a bound.
+
+The pad is extracted with wiring capacitance only. An extraction with wiring resistance as well took 809 s of Magic in a run on this machine, and its discharge run at the slow corner stopped on a time step too small, so the clamp's figures leave out the resistance of its metal.
+
+### Hand calculation
+
+`tests/pad/clamp_hand.py` computes the trigger's resistance, capacitance, time constant and on-time at each corner of the limits file. It reads the drawn rhigh and MIM from the schematic and the model numbers from the kit's cornerRES.lib, resistors_mod.lib, cornerCAP.lib and capacitors_mod.lib. The on-time is tau ln(VDD / V_switch), with V_switch at half of VDD. After sign-off, `make check` compares these with the rows clamp_tau and clamp_ontime of `build/signoff/weftpad_io/spec/values.csv`. It fails when a simulated figure lies more than 25 % from the hand figure, and it names the corner and both numbers. It also fails when a file is missing or garbled, or when a corner or a row is missing. CTest runs it on the cases in `tests/cases/clamp` and compares its resistance and capacitance with ngspice's models of the kit at every pad corner.

@@ -1,6 +1,6 @@
 # Pad-ring cells
 
-The die's pad ring is built from the kit's sg13g2_io cells and the project's own. The adder's supply VDD_ADD enters through its own segment of the ring, which two rail-breaks bound, so that the adder's current can be measured apart from the core's. This manual describes the rail-break `wp_railbreak` and the ring test strip on which the ring check and the kit's DRC and LVS run before the die exists.
+The die's pad ring is built from the kit's sg13g2_io cells and the project's own. The adder's supply VDD_ADD enters through its own segment of the ring, which two rail-breaks bound, so that the adder's current can be measured apart from the core's. This manual describes the supply pad `wp_padvdd_clamp`, the rail-break `wp_railbreak` and the ring test strip on which the ring check and the kit's DRC and LVS run before the die exists.
 
 ## The ring of the kit
 
@@ -32,35 +32,80 @@ The LEF gives the cell CLASS PAD SPACER on sg13g2_ioSite with the symmetry of th
 
 The description `cells/wp_railbreak/wp_railbreak.pad` cuts vdd on Metal3, Metal4, Metal5, TopMetal1, NWell, Activ and Metal1, which are all the layers on which the template has a vdd band.
 
+## wp_padvdd_clamp
+
+The supply pad brings the adder's supply VDD_ADD into the ring. It is 80 um by 180 um on sg13g2_ioSite, as the kit's sg13g2_IOPadVdd, and carries every band of the kit's ring at its sides, with the vdd rails, the vdd well strip and its tap and Metal1 strips on VDD_ADD. Between its rails it holds a rail clamp that an RC trigger turns on when VDD_ADD rises faster than the trigger's time constant, as in a discharge into an unpowered pad, and holds off at a steady supply. The bond pad is placed by the die flow, as with the kit's pads.
+
+| pin | use | layers |
+|---|---|---|
+| VDD_ADD | POWER | Metal3, Metal4, Metal5, TopMetal1 |
+| iovdd | POWER | Metal3, Metal4, Metal5, TopMetal1, TopMetal2 |
+| iovss | GROUND | Metal3, Metal4, Metal5, TopMetal1, TopMetal2 |
+| vss | GROUND | Metal3, Metal4, Metal5, TopMetal1 |
+
+### Circuit
+
+The resistor XR1 runs from VDD_ADD to the trigger node rc, and the MIM capacitor XC1 from rc to vss. At a steady supply rc follows VDD_ADD, the first of three inverters pulls its output low, and the clamp's gate g sits at vss. When VDD_ADD rises quickly, rc lags, and the chain drives g to VDD_ADD until rc has risen past the first inverter's threshold, about 0.7 of the time constant later. The trigger uses a MIM, because a thin-oxide capacitor leaks about 31 nA per pF and a MOS gate's capacitance in the kit's models hardly grows with length beyond about 1 um. Every device runs from VDD_ADD and vss.
+
+| device | kind | size |
+|---|---|---|
+| XR1 | rhigh | 0.5 um by 200 um, as 25 segments of 8 um in series |
+| XC1 | cap_cmim | 16 um by 70 um |
+| MN1, MP1 | sg13_lv_nmos, sg13_lv_pmos | 2 um and 6 um |
+| MN2, MP2 | sg13_lv_nmos, sg13_lv_pmos | 10 um and 20 um |
+| MN3, MP3 | sg13_lv_nmos, sg13_lv_pmos | 40 um in 8 fingers and 160 um in 32 fingers |
+| MCL | sg13_lv_nmos | 1200 um in 240 fingers of 5 um |
+
+All transistors have the least length, 0.13 um, because longer gates leak more in this kit. The clamp was first sized at 1100 um, where the discharge bench's peak on the schematic at the slow corner was 2.486 V against 2.5 V. At 1200 um the same bench gives 2.339 V, which leaves about 0.2 ohm for the wiring of the clamp's path. The resistor was lengthened from 180 um to 200 um so that the time constant keeps a margin above 0.5 us at the fast hot corner, where the kit's resistance is lowest.
+
+### Layout
+
+`cells/wp_padvdd_clamp/wp_padvdd_clamp.py` draws the pad with KLayout. It reads the ring bands from the pad template, the device sizes from the schematic and the rule values from the kit's rule table, and stops if the schematic asks for a device that its floor plan does not hold. It uses the kit's device generators for the resistor and the MIM and draws the transistors and taps itself.
+
+| part | place |
+|---|---|
+| clamp MCL | two rows of 120 fingers at y 141 to 146 and 150.7 to 155.7 um, on either side of the iovdd well strip, which stays whole |
+| inverters and resistor | a window at x 2.5 to 77.5 um and y 117.5 to 138.5 um cut into the upper iovss tap strip, whose rest stays as a frame |
+| MIM | on the Metal5 vss band at y 161 to 177 um, under a TopMetal1 island that is its top plate |
+
+Each source and drain of the clamp has a Metal2 stripe. The sources rise to the vss rail on Metal3 right above the rows, and the drains to the VDD_ADD rail on Metal3 at 160 to 178 um. On each supply the Metal4 band lies over the other supply's Metal3 band, so Metal4 tabs across the gap between the bands join each supply's layers. The MIM's island takes the place of TopMetal1 vss over the capacitor, and vss stays continuous on Metal3 to Metal5. The island reaches the resistor and the first inverter through the gap between the bands at the pad's left side. Metal2 straps tie the iovss tap strips and the iovdd well strip to their rails, so no supply of the pad needs to be joined by the level above.
+
+The clamp's drain stripes are the narrowest part of the discharge path, and no check of this project judges current density.
+
+### Figures
+
+Sign-off judges the pad at the four pad corners of the specification on its extracted netlist, which holds wiring capacitance but not wiring resistance. doc/benches.md describes the benches.
+
 ## The ring test strip
 
-The strip places a kit pad, a rail-break, a segment of VDD_ADD, a second rail-break and a second kit pad side by side, 248 um long.
+The strip places a kit pad, a rail-break, the supply pad, a second rail-break and a second kit pad side by side, 248 um long.
 
 | place | cell | x (um) | supply of the vdd bands |
 |---|---|---|---|
 | 1 | sg13g2_IOPadIOVss | 0 | vdd |
 | 2 | wp_railbreak | 80 | none |
-| 3 | ring_standin | 84 | VDD_ADD |
+| 3 | wp_padvdd_clamp | 84 | VDD_ADD |
 | 4 | wp_railbreak | 164 | none |
 | 5 | sg13g2_IOPadIOVss | 168 | vdd |
 
-The segment stands in for the supply pad wp_padvdd_clamp until that pad is drawn. It is a pad-ring cell of 80 sites drawn by `weftpad pad` from `strips/ring_strip/ring_standin.pad`, with every band of the template and vdd renamed VDD_ADD, so its rails, its well strip and its Metal1 strip all carry VDD_ADD. `weftpad strip` places the five cells from `strips/ring_strip/ring_strip.place`, copying the kit's pad unchanged from the kit's GDS.
-
-The strip's schematic, `strips/ring_strip/ring_strip.cdl`, holds the strip and the stand-in. The Makefile writes `build/cdl/ring_strip.cdl` from it and the kit's subcircuit of each kit pad that the strip places, because sign-off's LVS stops with an error naming sg13g2_IOPadIOVss when the strip's own schematic lacks it. The two kit pads' vdd pieces and the segment's VDD_ADD pieces are joined only by the rest of the ring, so the configuration lists them as joined.
+`weftpad strip` places the five cells from `strips/ring_strip/ring_strip.place`, copying the kit's pad unchanged from the kit's GDS. The strip's schematic, `strips/ring_strip/ring_strip.cdl`, instantiates the five cells. The Makefile writes `build/cdl/ring_strip.cdl` from it and the kit's subcircuit of each kit pad that the strip places, because sign-off's LVS stops with an error naming sg13g2_IOPadIOVss when the strip's own schematic lacks it. The two kit pads' vdd pieces are joined only by the rest of the ring, so the configuration lists vdd as joined.
 
 ## Verification
 
-`signoff/weftpad_io.toml` holds the rail-break and the strip. It includes the specification's limits for the pad cells, in which every row but ring_paths concerns the supply pad and stands in `signoff/pending` until that pad is drawn.
+`signoff/weftpad_io.toml` holds the supply pad, the rail-break and the strip. It includes the specification's limits for the pad cells.
 
 | item | how it is shown |
 |---|---|
-| the rail-break and the strip are clean in the kit's DRC | sign-off's drc, on both; on the strip this includes NW.b1 between the kit pads' vdd wells and the rail-break's neighbours |
-| the strip's supplies are what its schematic says | sign-off's lvs, with the kit pads' devices and the stand-in's taps |
+| the supply pad, the rail-break and the strip are clean in the kit's DRC | sign-off's drc, on all three; on the strip this includes NW.b1 between the kit pads' vdd wells and the rail-break's neighbours |
+| the strip's supplies are what its schematic says | sign-off's lvs, with the kit pads' devices, the supply pad and the rail-breaks |
+| the supply pad's clamp meets the specification's leakage, discharge and power-up rows at every pad corner | sign-off's spec, from the clamp benches of doc/benches.md |
+| the trigger's time constant and on-time agree with the drawn resistor and capacitor | `make check` compares sign-off's figures with the hand calculation of doc/benches.md |
+| the clamp rows find an open trigger resistor | the planted fault clamp_resistor_open, which leaves the resistor unconnected at its rc end in both views and must fail the row clamp_powerup_peak_fixed |
 | VDD_ADD touches no other supply | the row ring_paths, from the bench ring, which runs `weftpad ring` on the strip |
 | the ring check finds a rail-break that joins vdd | the planted fault railbreak_short_ring, which keeps the vdd rail on Metal3 in the rail-break and requires the ring check to report two paths, one at each rail-break |
 | the ring check agrees with KLayout's net extraction | `make check` runs tests/ring/compare_ring.py on the strip and on a strip whose rail-breaks keep the well strip whole |
 | no two supplies of the rail-break touch | `make check` runs the ring check on the rail-break alone, from each of its supplies to the others |
 
-Sign-off's LVS refuses a cell whose schematic holds no devices once its substrate taps are taken as wires, and the rail-break's schematic, like those of the kit's fillers, holds nothing else. That item stays in `signoff/pending` as a row of the command, and the strip's LVS, in which the rail-break stands between a kit pad and the segment, and the ring check on the rail-break alone stand in for it.
+Sign-off's LVS refuses a cell whose schematic holds no devices once its substrate taps are taken as wires, and the rail-break's schematic, like those of the kit's fillers, holds nothing else. That item stays in `signoff/pending` as a row of the command, and the strip's LVS, in which the rail-break stands between a kit pad and the supply pad, and the ring check on the rail-break alone stand in for it.
 
 The bench ring runs `benches/ring_bench.py`. It reads the strip's netlist that sign-off extracted, as sign-off asks of every command bench, and fails unless VDD_ADD and each other supply are ports of their own there. It then runs the ring check on the strip's GDS and prints its report, whose last line gives the figure paths. Sign-off extracts the strip only when its ports match the schematic, and refuses a layout in which vdd and VDD_ADD are shorted. Under a fault that shorts them, the row ring_paths therefore gives no value instead of a failing one, so the fault entry railbreak_short, which names that row, stays in `signoff/pending` as a row of the command, and railbreak_short_ring runs the ring check on the faulted strip as the project's own test.
