@@ -27,10 +27,10 @@ The plan of weftpad was reviewed once before design work began, and the review a
      - Not covered yet. The capture latch and the die's scan test in Icarus are not built.
    * - 6
      - The clamp's leakage and clamping limits could not both hold at the hot corners.
-     - Not covered yet. The supply pad and its clamp benches are not built, and the pad configuration is not written.
+     - Covered. ``signoff/weftpad_io.toml`` names the four pad corners with fast-hot, and the rows clamp_leakage_typical and clamp_leakage hold the supply pad's leakage at 1.2 V to 100 nA at the typical corner and 25 uA at every corner. The pad's clamp of 1200 um of sg13_lv_nmos at the least length meets both, with 56.6 nA at typical and 13.7 uA at fast-hot, and holds the discharge to 2.338 V at the slow corner, in the run that doc/pads.md names. Its trigger capacitor is a MIM.
    * - 7
      - The RC window of the clamp allowed a crowbar at power-up and a clamp that releases too early.
-     - Not covered yet. The supply pad and its power-up and discharge benches are not built.
+     - Covered. The trigger's time constant is 1.239 us at the slow corner and 0.616 us at fast-hot, and ``make check`` compares it and the on-time with a hand calculation from the drawn resistor and capacitor. The bench clamp_powerup judges the peak current of a 100 us ramp and the current 20 us after it against the static leakage at every corner, and the planted fault clamp_resistor_open, whose clamp stays on through the ramp, must fail the peak. The specification's rows of the discharge and the power-up stand in ``signoff/pending`` as rows of the command, because they give no reason for a deck without a corner supply, and the configuration's own rows with the same bounds stand in for them.
    * - 8
      - The length bound of a pair could not hold for a pair that turns back into its own row.
      - Partly covered. The compactor puts the Metal1 pins of each pair of a cell on adjacent Metal2 tracks, true rail first, and the CTest cases ``pairs_sit_on_adjacent_tracks_true_rail_first`` and ``every_cell_keeps_its_pairs_on_adjacent_tracks`` hold the three row cells to it. ``weftpad pairs`` measures the two wires of every pair in a routed DEF, and ``make check`` prints its table for OpenROAD's routing of the demo block, where the pairs are not balanced. The pair router is not built, so the row pair_length stays pending.
@@ -39,7 +39,7 @@ The plan of weftpad was reviewed once before design work began, and the review a
      - Partly covered. The flow's hook marks every ``wp_*`` instance dont_touch before the floorplan and fails unless all are marked, and the OpenSTA report counts the marks in the database again. The block routes, and sign-off's routed check finds all three row cells in it. The clock buffer and the reference gate, which the finding names, are not drawn yet, and they join the block when they are.
    * - 10
      - The adder supply could join the core supply through the wells and taps of the kit's pads.
-     - Partly covered. The rail-break ``wp_railbreak`` is four pad sites wide and cuts vdd on Metal3 to TopMetal1 and the vdd well, tap and Metal1 strips, so the kit pads' wells on either side end 2.76 um apart, and the kit's DRC finds nothing in it or in the ring test strip, which checks NW.b1 between those wells. The project's ring check ``weftpad ring`` follows metal, vias, contacts, diffusion away from gates, well taps and NWell, and the row ring_paths of ``signoff/weftpad_io.toml`` holds the strip to no path from VDD_ADD to another supply. ``make check`` compares the check with KLayout's own net extraction on the strip and on a strip whose rail-breaks leave the well whole, where both find VDD_ADD joined to vdd, and the planted fault ``railbreak_short_ring`` keeps the vdd rail on Metal3 and must give two paths. The entry ``railbreak_short``, which asks the same of the row ring_paths, stays pending, because sign-off cannot extract a strip whose ports are shorted. The strip holds a stand-in segment in place of the supply pad, and the die with its own pad and grid script is not built.
+     - Partly covered. The rail-break ``wp_railbreak`` is four pad sites wide and cuts vdd on Metal3 to TopMetal1 and the vdd well, tap and Metal1 strips, so the kit pads' wells on either side end 2.76 um apart, and the kit's DRC finds nothing in it or in the ring test strip, which checks NW.b1 between those wells. The project's ring check ``weftpad ring`` follows metal, vias, contacts, diffusion away from gates, well taps and NWell, and the row ring_paths of ``signoff/weftpad_io.toml`` holds the strip to no path from VDD_ADD to another supply. ``make check`` compares the check with KLayout's own net extraction on the strip and on a strip whose rail-breaks leave the well whole, where both find VDD_ADD joined to vdd, and the planted fault ``railbreak_short_ring`` keeps the vdd rail on Metal3 and must give two paths. The entry ``railbreak_short``, which asks the same of the row ring_paths, stays pending, because sign-off cannot extract a strip whose ports are shorted. The strip holds the supply pad ``wp_padvdd_clamp`` between the two rail-breaks. The die with its own pad and grid script is not built.
 
 Second review
 -------------

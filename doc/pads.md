@@ -74,7 +74,18 @@ The clamp's drain stripes are the narrowest part of the discharge path, and no c
 
 ### Figures
 
-Sign-off judges the pad at the four pad corners of the specification on its extracted netlist, which holds wiring capacitance but not wiring resistance. doc/benches.md describes the benches.
+Sign-off judges the pad at the four pad corners of the specification on its extracted netlist, which holds wiring capacitance but not wiring resistance. doc/benches.md describes the benches. These figures come from the run of `signoff run signoff/weftpad_io.toml` at commit 99c9eeb on this machine.
+
+| figure | limit | typical | slow | fast, -40 C | fast, 125 C |
+|---|---|---|---|---|---|
+| leakage at 1.2 V (nA) | 100 at typical, 25000 | 56.6 | 477.9 | 17.9 | 13747 |
+| peak VDD_ADD in the discharge (V) | 2.5 | 1.842 | 2.338 | 1.586 | 1.821 |
+| peak current of the power-up ramp (mA) | 1 | 0.00024 | 0.00125 | 0.00013 | 0.0166 |
+| current 20 us after the ramp over leakage | 2 | 1.000 | 1.000 | 1.000 | 1.000 |
+| trigger time constant (us) | 0.5 to 10 in the plan | 1.145 | 1.239 | 0.902 | 0.616 |
+| clamp on-time (us) | none | 0.856 | 0.916 | 0.679 | 0.476 |
+
+The hand calculation from the drawn resistor and capacitor gives time constants 3.7 to 5.0 % shorter and on-times 10.7 to 17.0 % shorter than these, because the first inverter switches a little above half of VDD_ADD and the extracted resistor adds the heads of its 25 segments. Under the planted fault clamp_resistor_open the power-up peak reads 393 to 697 mA.
 
 ## The ring test strip
 
