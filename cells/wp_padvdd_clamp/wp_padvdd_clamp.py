@@ -4,9 +4,11 @@ import os
 import re
 import sys
 from collections import namedtuple
-from xml.etree import ElementTree
 
 import klayout.db as db
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "scripts"))
+import kit_layers  # noqa: E402
 
 CELL = "wp_padvdd_clamp"
 SITES = 80
@@ -308,19 +310,9 @@ def devices_of(path, rules):
 
 def layer_numbers(path):
     try:
-        root = ElementTree.parse(path).getroot()
-    except (OSError, ElementTree.ParseError) as error:
+        return kit_layers.read(path)
+    except kit_layers.UNREADABLE as error:
         fail(f"cannot read {path}: {error}")
-    numbers = {}
-    for entry in root.iter("properties"):
-        name = entry.findtext("name")
-        source = entry.findtext("source")
-        if not name or not source or "/" not in source:
-            continue
-        layer, datatype = source.split("@")[0].split("/")
-        if layer.strip().isdigit() and datatype.strip().isdigit():
-            numbers.setdefault(name.strip(), (int(layer), int(datatype)))
-    return numbers
 
 
 def device_library(kit):
