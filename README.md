@@ -42,8 +42,8 @@ The environment must provide three variables. `PDK_ROOT` names the folder that h
 | tool | used for | source |
 |---|---|---|
 | signoff | the project's sign-off | machine image |
-| IHP SG13G2 kit | rules, layers, device models and reference cells, under `$PDK_ROOT/ihp-sg13g2` | machine image |
-| KLayout's Python | row template and GDS read-back, at `$PYTHON_EXE` | machine image |
+| IHP SG13G2 kit | rules, layers, device models, device generators and reference cells, under `$PDK_ROOT/ihp-sg13g2` | machine image |
+| KLayout's Python | row and pad templates, the supply pad's layout, GDS read-back and the ring check's second method, at `$PYTHON_EXE` | machine image |
 | Magic and Netgen | extraction and LVS, called by `signoff` | machine image |
 | ngspice | simulation, called by `signoff` and by the characteriser | machine image |
 | OpenSTA, Yosys, Icarus | reading the written Liberty and Verilog in the unit tests, and the Icarus testbenches of the slice and the eight-bit adder | machine image |

@@ -178,7 +178,7 @@ The power-up figures take the whole supply current, so they include the current 
 
 The discharge and power-up decks use no corner supply, because the pad is unpowered during a discharge and the specification ramps to 1.2 V at every corner. Sign-off asks a row whose deck uses no corner supply to give the reason, and the specification's rows clamp_voltage, clamp_powerup_peak and clamp_powerup_settle give none. They stay in `signoff/pending` as rows of the command, and the configuration's own rows clamp_voltage_unpowered, clamp_powerup_peak_fixed and clamp_powerup_settle_fixed repeat their bounds on the same benches with that reason. The rows clamp_tau and clamp_ontime record the trigger's figures without a bound.
 
-The pad is extracted with wiring capacitance only. An extraction with wiring resistance as well took 809 s of Magic in a run on this machine, and its discharge run at the slow corner stopped on a time step too small, so the clamp's figures leave out the resistance of its metal.
+The pad is extracted with wiring capacitance only, so the clamp's figures leave out the resistance of its metal. In a run on this machine with the clamp at 1100 um, sign-off's extraction with wiring resistance took 809 s, and the discharge run on that netlist at the slow corner stopped on a time step too small.
 
 ### Hand calculation
 
