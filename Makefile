@@ -138,7 +138,7 @@ views: $(VIEWS)
 	cp $(CELL_LEF) $(PAD_LEF) $(SUPPLY_PAD_LEF) views/lef/
 
 check: all $(WELL_WHOLE)/ring_strip.gds
-	$(TIMED) ctest ctest --test-dir $(CMAKE_DIR) --output-on-failure
+	$(TIMED) ctest ctest --test-dir $(CMAKE_DIR) --output-on-failure -j $(NPROC)
 	$(TIMED) readback $(PYTHON_EXE) tests/readback/gds_readback.py \
 		$(foreach cell,$(CELLS) $(PAD_CELLS),--pair build/gds/$(cell).gds build/gds/$(cell).manifest)
 	cat $(CHAR)/report.txt
@@ -148,7 +148,22 @@ check: all $(WELL_WHOLE)/ring_strip.gds
 	$(TIMED) count $(WEFTPAD) count \
 		$(foreach cell,$(CELLS),--schematic cells/$(cell)/$(cell).cdl --extracted build/extracted/$(cell).spice)
 	$(TIMED) pairs $(WEFTPAD) pairs --def $(DEMO)/6_final.def $(PLATFORM_LEF:%=--lef %) $(CELL_LEF:%=--lef %)
+	$(MAKE) --no-print-directory -j 2 --output-sync=target check-cells check-pads
+	$(TIMED) slowest_check $(PYTHON_EXE) tests/char/slowest_check.py --report $(SIGNOFF_REPORT) \
+		--slowest $(CHAR)/slowest.txt $(SECOND_ARGS) --work build/second/slowest --pending signoff/pending
+	$(TIMED) bench_times scripts/bench_times build/signoff/weftpad/spec
+	$(MAKE) --no-print-directory datasheets
+
+FORCE:
+
+# The two sign-offs run side by side, because the cells' spec check keeps only a few cores busy for most of its
+# run. Each prints its output when it ends. Both are parts of check and expect all to be built.
+.PHONY: check-cells check-pads
+
+check-cells:
 	$(TIMED) signoff scripts/signed_off signoff/weftpad.toml
+
+check-pads:
 	$(TIMED) ring_second sh -c '$(RING_COMPARE) --gds $(STRIP_GDS) --expect none && \
 		$(RING_COMPARE) --gds $(WELL_WHOLE)/ring_strip.gds --expect vdd'
 	$(TIMED) railbreak_apart sh -c 'for net in iovdd iovss vss; do tests/ring/no_paths.sh $(WEFTPAD) --kit $(KIT) \
@@ -157,12 +172,6 @@ check: all $(WELL_WHOLE)/ring_strip.gds
 	$(TIMED) signoff_io scripts/signed_off signoff/weftpad_io.toml
 	$(TIMED) clamp_hand $(PYTHON_EXE) tests/pad/clamp_hand.py --kit $(KIT) \
 		--values build/signoff/weftpad_io/spec/values.csv
-	$(TIMED) slowest_check $(PYTHON_EXE) tests/char/slowest_check.py --report $(SIGNOFF_REPORT) \
-		--slowest $(CHAR)/slowest.txt $(SECOND_ARGS) --work build/second/slowest --pending signoff/pending
-	$(TIMED) bench_times scripts/bench_times build/signoff/weftpad/spec
-	$(MAKE) --no-print-directory datasheets
-
-FORCE:
 
 LIBERTY := views/lib/weftpad_typ_1p20V_25C.lib views/lib/weftpad_slow_1p08V_125C.lib
 SIGNOFF_REPORT := build/signoff/weftpad/report.json
