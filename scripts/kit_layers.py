@@ -1,11 +1,12 @@
 from xml.etree import ElementTree
 
-UNREADABLE = (OSError, ElementTree.ParseError)
 
-
-# layer numbers by their names in the kit's layer properties
-def read(path):
-    root = ElementTree.parse(path).getroot()
+# layer numbers by their names in the kit's layer properties; fail takes the message when the file is unreadable
+def read(path, fail):
+    try:
+        root = ElementTree.parse(path).getroot()
+    except (OSError, ElementTree.ParseError) as error:
+        fail(f"cannot read {path}: {error}")
     numbers = {}
     for entry in root.iter("properties"):
         name = entry.findtext("name")

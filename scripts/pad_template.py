@@ -46,13 +46,6 @@ def fail(message):
     sys.exit(1)
 
 
-def layer_numbers(path):
-    try:
-        return kit_layers.read(path)
-    except kit_layers.UNREADABLE as error:
-        fail(f"cannot read {path}: {error}")
-
-
 def lef_macros(path):
     try:
         with open(path) as stream:
@@ -174,7 +167,7 @@ def main():
     if not kit:
         fail("PDK_ROOT is not set")
     root = os.path.join(kit, "ihp-sg13g2")
-    numbers = layer_numbers(os.path.join(root, "libs.tech", "klayout", "tech", "sg13g2.lyp"))
+    numbers = kit_layers.read(os.path.join(root, "libs.tech", "klayout", "tech", "sg13g2.lyp"), fail)
     needed = BAND_LAYERS + ["prBoundary.boundary", "Cont.drawing", "GatPoly.drawing"] + \
         [f"{name}.drawing" for name in CHAIN] + [f"{name}.text" for name in CHAIN if "Via" not in name]
     missing = [name for name in needed if name not in numbers]

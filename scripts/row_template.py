@@ -50,10 +50,7 @@ def fail(message):
 
 
 def layer_numbers(path):
-    try:
-        numbers = kit_layers.read(path)
-    except kit_layers.UNREADABLE as error:
-        fail(f"cannot read {path}: {error}")
+    numbers = kit_layers.read(path, fail)
     found = {}
     for key, name in LAYERS.items():
         if name not in numbers:

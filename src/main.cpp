@@ -49,7 +49,7 @@ gds::Library library_of(const CellLayout& cell, const Rules& rules) {
         LayerNumber number = rules.layer(l.layer);
         top.texts.push_back({number.layer, number.datatype, l.text, l.at});
     }
-    return {cell.name, {top}};
+    return {cell.name, {top}, {}};
 }
 
 void report(const compact::Result& result, const stick::Cell& cell) {

@@ -308,13 +308,6 @@ def devices_of(path, rules):
     return devices
 
 
-def layer_numbers(path):
-    try:
-        return kit_layers.read(path)
-    except kit_layers.UNREADABLE as error:
-        fail(f"cannot read {path}: {error}")
-
-
 def device_library(kit):
     python = os.path.join(kit, "libs.tech", "klayout", "python")
     sys.path.insert(0, os.path.join(python, "pycell4klayout-api", "source", "python"))
@@ -855,7 +848,7 @@ def main():
 
     template = read_template(arguments.template)
     width, height = template["width"], template["height"]
-    numbers = layer_numbers(os.path.join(arguments.kit, "libs.tech", "klayout", "tech", "sg13g2.lyp"))
+    numbers = kit_layers.read(os.path.join(arguments.kit, "libs.tech", "klayout", "tech", "sg13g2.lyp"), fail)
     rules = Rules(arguments.kit)
     devices = devices_of(arguments.schematic, rules)
     device_library(arguments.kit)

@@ -8,10 +8,15 @@
 #include <tuple>
 
 #include "lef/lef.hpp"
+#include "stick/stick.hpp"
 
 namespace weftpad::pad {
 
 namespace {
+
+using stick::is_name;
+using stick::split;
+using stick::Token;
 
 // the layers that a pad's LEF gives as pins; the kit's pads carry no pins on Metal1 and Metal2
 const std::vector<std::string> pin_layers = {"Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"};
@@ -35,32 +40,6 @@ Coord nanometres(const std::string& text, const std::string& where) {
     }
     if (used != text.size() || !std::isfinite(value)) throw PadError(where + ": '" + text + "' is not a length in um");
     return static_cast<Coord>(std::llround(value * 1000.0));
-}
-
-struct Token {
-    std::string text;
-    int column = 0;
-};
-
-std::vector<Token> split(const std::string& line) {
-    std::vector<Token> tokens;
-    std::size_t i = 0;
-    while (i < line.size() && line[i] != '#') {
-        if (std::isspace(static_cast<unsigned char>(line[i]))) {
-            ++i;
-            continue;
-        }
-        std::size_t start = i;
-        while (i < line.size() && !std::isspace(static_cast<unsigned char>(line[i])) && line[i] != '#') ++i;
-        tokens.push_back({line.substr(start, i - start), static_cast<int>(start) + 1});
-    }
-    return tokens;
-}
-
-bool is_name(const std::string& s) {
-    if (s.empty() || !(std::isalpha(static_cast<unsigned char>(s[0])) || s[0] == '_')) return false;
-    return std::all_of(s.begin(), s.end(),
-                       [](char c) { return std::isalnum(static_cast<unsigned char>(c)) || c == '_'; });
 }
 
 Polygon box(const std::string& layer, Coord x0, Coord y0, Coord x1, Coord y1) {

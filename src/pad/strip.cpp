@@ -8,6 +8,7 @@
 #include <sstream>
 
 #include "pad/pad.hpp"
+#include "stick/stick.hpp"
 
 namespace weftpad::pad {
 
@@ -15,12 +16,6 @@ namespace {
 
 const std::vector<std::string> labelled_layers = {"Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1",
                                                   "TopMetal2"};
-
-bool is_name(const std::string& s) {
-    if (s.empty() || !(std::isalpha(static_cast<unsigned char>(s[0])) || s[0] == '_')) return false;
-    return std::all_of(s.begin(), s.end(),
-                       [](char c) { return std::isalnum(static_cast<unsigned char>(c)) || c == '_'; });
-}
 
 bool same(const LayerNumber& a, int layer, int datatype) { return a.layer == layer && a.datatype == datatype; }
 
@@ -44,7 +39,7 @@ Strip Strip::parse(std::istream& in, const std::string& file) {
         std::string key, name, extra;
         if (!(words >> key)) continue;
         const std::string where = file + ":" + std::to_string(number);
-        if (!(words >> name) || (words >> extra) || !is_name(name))
+        if (!(words >> name) || (words >> extra) || !stick::is_name(name))
             throw PadError(where + ": expected 'strip NAME' or 'place CELL'");
         if (key == "strip") {
             if (!strip.name.empty()) throw PadError(where + ": a second strip line");

@@ -31,17 +31,6 @@ const PinDecl* Cell::pin(const std::string& name) const {
     return nullptr;
 }
 
-namespace {
-
-struct Token {
-    std::string text;
-    int column = 0;
-};
-
-[[noreturn]] void fail(const Where& where, const std::string& message) {
-    throw StickError(where.str() + ": " + message);
-}
-
 std::vector<Token> split(const std::string& line) {
     std::vector<Token> tokens;
     std::size_t i = 0;
@@ -63,6 +52,12 @@ bool is_name(const std::string& s) {
     for (char c : s)
         if (!(std::isalnum(static_cast<unsigned char>(c)) || c == '_')) return false;
     return true;
+}
+
+namespace {
+
+[[noreturn]] void fail(const Where& where, const std::string& message) {
+    throw StickError(where.str() + ": " + message);
 }
 
 // sizes are written in um, as in the schematic, and must sit on the 5 nm grid

@@ -16,6 +16,17 @@ public:
     using std::runtime_error::runtime_error;
 };
 
+// a word of a line with its column, counted from 1; '#' starts a comment to the end of the line
+struct Token {
+    std::string text;
+    int column = 0;
+};
+
+std::vector<Token> split(const std::string& line);
+
+// a letter or '_', then letters, digits and '_'
+bool is_name(const std::string& s);
+
 struct Where {
     std::string file;
     int line = 0;
