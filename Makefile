@@ -162,6 +162,12 @@ FORCE:
 
 check-cells:
 	$(TIMED) signoff scripts/signed_off signoff/weftpad.toml
+	$(TIMED) clock_hand $(PYTHON_EXE) tests/comparison/clock_hand.py --values build/signoff/weftpad/spec/values.csv \
+		--cells build/signoff/weftpad/spec/letter/typ_1p20V_25C/cells.spice --deck benches/letter.sp \
+		--liberty views/lib/weftpad_typ_1p20V_25C.lib \
+		--kit-liberty $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
+		--kit-cdl $(KIT)/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl \
+		--models $(KIT)/libs.tech/ngspice/models/sg13g2_moslv_parm.lib
 
 check-pads:
 	$(TIMED) ring_second sh -c '$(RING_COMPARE) --gds $(STRIP_GDS) --expect none && \

@@ -2,6 +2,7 @@ import argparse
 import os
 import sys
 
+from comparison import Rail, energies, slice_delays, static_delays, static_mismatches, worst
 from onerail_count import (HIGH, LOW, BenchError, analysis_seconds, column, evaluate_samples, group_violations,
                            read_waves, supply)
 
@@ -68,12 +69,13 @@ def phase_operands(adder, rows, clock, samples, vdd):
     return decoded
 
 
+# the first phases hold each combination once, and any after them are the bench's own additions
 def every_combination(adder, decoded):
     combinations = 1 << (2 * adder.width + 1)
-    if len(decoded) != combinations:
+    if len(decoded) < combinations:
         raise BenchError(f"{len(decoded)} evaluate phases cannot hold each of the {combinations} combinations once")
     first = {}
-    for phase, operands in enumerate(decoded, start=1):
+    for phase, operands in enumerate(decoded[:combinations], start=1):
         if operands in first:
             raise BenchError(f"phase {phase} repeats {adder.describe(operands)} of phase {first[operands]}")
         first[operands] = phase
@@ -118,7 +120,51 @@ def count(path, vdd, options):
     figures = {"mismatches": output_mismatches(adder, rows, judged_phases(adder, samples, decoded, options), vdd)}
     if options.group:
         figures["violations"] = group_violations(names, rows, samples, options.group, vdd, path)
+    if options.static is not None:
+        figures.update(compare(names, rows, samples, adder, decoded, options, vdd, path))
+    if options.supply:
+        supplies = [(name, column(names, f"i({source})", path)) for name, source in options.supply]
+        clock = column(names, options.clock, path)
+        for name, joules in energies(rows, clock, supplies, samples, options.energy_phases, vdd).items():
+            figures[f"energy_{name}_fj"] = joules * 1e15
     return figures
+
+
+# the slice's delays, the static adder's beside them on the same operands, and the ratios of the worst
+def compare(names, rows, samples, adder, decoded, options, vdd, path):
+    a, b, carry_in = options.inputs
+    s, carry_out = options.outputs
+    prefix = options.static
+    inputs = [Rail(names, f"{prefix}{net}", path)
+              for net in [f"{a}{bit}" for bit in range(adder.width)] + [f"{b}{bit}" for bit in range(adder.width)]
+              + [carry_in]]
+    outputs = [Rail(names, f"{prefix}{s}{bit}", path) for bit in range(adder.width)]
+    outputs.append(Rail(names, f"{prefix}{carry_out}", path))
+
+    sums = [f"{s}{bit}" for bit in range(adder.width)]
+    slice_delay = slice_delays(rows, column(names, options.clock, path), adder.outputs, samples, vdd)
+    static_delay = static_delays(rows, inputs, outputs, samples, vdd)
+    report = lambda line: print(line, file=sys.stderr)
+    figures = {"static_mismatches": static_mismatches(inputs, outputs, rows, samples, vdd, adder.width, decoded, report)}
+    picks = {
+        "slice_carry": worst(slice_delay, [carry_out]),
+        "slice_sum": worst(slice_delay, sums),
+        "static_carry": worst(static_delay, [prefix + carry_out]),
+        "static_sum": worst(static_delay, [prefix + net for net in sums]),
+    }
+    for name, (delay, phase, net) in picks.items():
+        print(f"{name} is {net} in phase {phase}, {adder.describe(decoded[phase - 1])}", file=sys.stderr)
+        figures[f"{name}_ps"] = delay * 1e12
+    figures["carry_ratio"] = picks["slice_carry"][0] / picks["static_carry"][0]
+    figures["sum_ratio"] = picks["slice_sum"][0] / picks["static_sum"][0]
+    return figures
+
+
+def supply_source(text):
+    name, separator, source = text.partition("=")
+    if not separator or not name.isidentifier() or not source:
+        raise argparse.ArgumentTypeError(f"'{text}' is not NAME=SOURCE")
+    return name, source
 
 
 def arguments():
@@ -133,12 +179,18 @@ def arguments():
     parser.add_argument("--outputs", nargs=2, required=True, metavar=("SUM", "CARRY_OUT"),
                         help="sum prefix and the carry out net")
     parser.add_argument("--every-combination", action="store_true",
-                        help="the phases must show each combination of the operands and carry in once")
+                        help="the first phases must show each combination of the operands and carry in once")
     parser.add_argument("--vector", nargs=5, metavar=("A", "B", "CARRY_IN", "SUM", "CARRY_OUT"),
                         help="judge only the phases with these operands, against this sum, in binary")
     parser.add_argument("--vector-phases", type=int, help="phases that must show the vector's operands")
     parser.add_argument("--group", nargs="+", metavar="RAILS",
                         help="pairs and one-hot groups to count violations of, each as its rails joined by commas")
+    parser.add_argument("--static", metavar="PREFIX",
+                        help="the prefix of the static adder's nets, whose delays are compared with the slice's")
+    parser.add_argument("--supply", action="append", type=supply_source, metavar="NAME=SOURCE",
+                        help="a supply's name and the voltage source whose current the waves hold")
+    parser.add_argument("--energy-phases", nargs=2, type=int, metavar=("FIRST", "LAST"),
+                        help="the phases over which each supply's energy is averaged")
     parser.add_argument("--runtime", help="file where ngspice's rusage wrote the total analysis time")
     options = parser.parse_args()
 
@@ -152,6 +204,8 @@ def arguments():
             parser.error("--vector needs --vector-phases of at least 1")
     elif options.vector_phases is not None:
         parser.error("--vector-phases needs --vector")
+    if (options.supply is None) != (options.energy_phases is None):
+        parser.error("--supply and --energy-phases go together")
     if options.group is not None:
         options.group = [text.split(",") for text in options.group]
         if any(len(group) < 2 for group in options.group):

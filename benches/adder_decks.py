@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 
 from onerail_decks import EDGE_PS, LOAD_FF, PERIOD_PS, control, ns
@@ -17,6 +18,23 @@ VECTOR_CYCLES = [COMPLEMENT, VECTOR, COMPLEMENT, VECTOR]
 # A carry in that ripples through every bit of both slices, and through the upper carry gate's C0,
 # which the vector never uses. Each carry in gives every output the other rail to the other one.
 CARRY_CYCLES = [(0b11111111, 0b00000000, 0), (0b11111111, 0b00000000, 1)] * 2
+
+# The comparison's loads and its cycles after the 512 combinations. These give the static adder ripples
+# that the counting order does not hold: C0 falling with A=1111, B=0000, and B0 and A0 each rising and
+# falling with bits 1 to 3 propagating.
+COMPARISON_LOAD_FF = 5
+
+# The comparison's decks take steps of up to 100 ps, because at 50 ps the slice bench's two runs beside the
+# static adder would not fit the CI's hour. doc/comparison.md gives what that costs in accuracy.
+COMPARISON_MAX_STEP_PS = 100
+RIPPLE_CYCLES = [(0b1111, 0b0000, 1), (0b1111, 0b0000, 0), (0b1111, 0b0001, 0), (0b1111, 0b0000, 0),
+                 (0b0000, 0b1111, 0), (0b0001, 0b1111, 0), (0b0000, 0b1111, 0), (0b0000, 0b1111, 1)]
+
+# the letter's case, A=1111 and B=0000 with the carry in stepping 0, 1, 0, 1
+LETTER_CYCLES = [(0b1111, 0b0000, cycle % 2) for cycle in range(10)]
+
+KIT_CDL = "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
+STATIC_VERILOG = "rtl/weftpad_static4.v"
 
 
 def bus(name, bits):
@@ -98,20 +116,121 @@ def deck(name, cycles, circuit, loaded, probes):
     return "\n".join(lines) + "\n"
 
 
-# carry in is the lowest bit of the cycle number, then B, then A
-def slice512():
+class DeckError(Exception):
+    pass
+
+
+def read(path):
+    try:
+        with open(path) as stream:
+            return stream.read()
+    except OSError as error:
+        raise DeckError(f"cannot read {path}: {error.strerror}")
+
+
+def kit_ports(kit):
+    text = read(os.path.join(kit, KIT_CDL))
+    return {fields[1]: fields[2:] for fields in (line.split() for line in text.splitlines())
+            if len(fields) > 2 and fields[0].upper() == ".SUBCKT"}
+
+
+def spice_net(verilog):
+    match = re.fullmatch(r"(\w+)\[(\d+)\]", verilog)
+    return (match.group(1) + match.group(2) if match else verilog).lower()
+
+
+# the static adder's Verilog as a subcircuit, with the kit's pin order and the supply after its ports
+def static_subcircuit(root, kit):
+    path = os.path.join(root, STATIC_VERILOG)
+    text = read(path)
+    ports = kit_ports(kit)
+
+    lines = []
+    for cell, instance, connections in re.findall(r"^\s*(sg13g2_\w+)\s+(\w+)\s*\((.*?)\);", text, re.M | re.S):
+        pins = dict(re.findall(r"\.(\w+)\((\w+(?:\[\d+\])?)\)", connections))
+        if cell not in ports:
+            raise DeckError(f"{path}: the kit has no cell {cell}")
+        order = ports[cell]
+        if set(pins) != set(order) - {"VDD", "VSS"}:
+            raise DeckError(f"{path}: {instance} connects {sorted(pins)} where {cell} has {order}")
+        nets = [spice_net(pins[pin]) if pin in pins else pin.lower() for pin in order]
+        lines.append(f"x{instance} {' '.join(nets)} {cell}")
+    if not lines:
+        raise DeckError(f"{path} holds no kit cells")
+
+    header = re.search(r"module\s+weftpad_static4\s*\(([^)]*)\)", text)
+    if not header:
+        raise DeckError(f"{path} holds no module weftpad_static4")
+    ports_of_module = []
+    for port in (name.strip() for name in header.group(1).split(",")):
+        width = re.search(rf"(?:input|output)\s+\[(\d+):0\]\s+{port}\s*;", text)
+        ports_of_module += bus(port.lower(), range(int(width.group(1)) + 1)) if width else [port.lower()]
+    return [f".subckt weftpad_static4 {' '.join(ports_of_module)} vdd vss", *lines, ".ends"]
+
+
+# Each operand rail of the slice, each operand of the static adder and the slice's clock pass through kit
+# buffers, whose supplies are apart from the adders' own so that every energy is read on its own source.
+SUPPLIES = [("vdd", "slice"), ("drive_vdd", "slice_drivers"), ("clock_vdd", "clock"),
+            ("static_vdd", "static"), ("static_drive_vdd", "static_drivers")]
+
+
+def comparison_circuit(cycles, root, kit):
     a, b = bus("a", range(WIDTH)), bus("b", range(WIDTH))
-    cycles = [(cycle >> (WIDTH + 1), (cycle >> 1) % (1 << WIDTH), cycle % 2) for cycle in range(1 << (2 * WIDTH + 1))]
+    half = PERIOD_PS // 2
+    static = [f"static_{net}" for net in [*a, *b, "c0"]]
+    static_outputs = [f"static_s{bit}" for bit in range(WIDTH)] + ["static_c4"]
+    lines = [f"v{supply} {supply} 0 {{vdd}}" for supply, _ in SUPPLIES[1:]]
+    lines += [
+        "",
+        f"vclk clk_in 0 pulse(0 {{vdd}} {ns(half)} {EDGE_PS}p {EDGE_PS}p {half - EDGE_PS}p {ns(PERIOD_PS)})",
+        "xclock clk clk_in clock_vdd 0 sg13g2_buf_8",
+        "",
+    ]
+    for source in stimulus(cycles, a, b, "c0"):
+        name, net, rest = source.split(" ", 2)
+        lines.append(f"{name} {net}_in {rest}")
+
+    lines.append("")
+    for net in [*a, *complements(a), *b, *complements(b), "c0", "c0_n"]:
+        lines.append(f"xdrive_{net} {net} {net}_in drive_vdd 0 sg13g2_buf_1")
+    for net, source in zip(static, [*a, *b, "c0"]):
+        lines.append(f"xdrive_{net} {net} {source}_in static_drive_vdd 0 sg13g2_buf_1")
+    lines += ["", *slice_instances(), "", *static_subcircuit(root, kit),
+              wrap([*static, *static_outputs, "static_vdd", "0", "weftpad_static4"], "xstatic ")]
+    return lines, static, static_outputs
+
+
+def comparison_deck(name, cycles, root, kit):
+    a, b = bus("a", range(WIDTH)), bus("b", range(WIDTH))
     s = bus("s", range(WIDTH))
     carries = bus("c", range(1, WIDTH + 1))
+    circuit, static, static_outputs = comparison_circuit(cycles, root, kit)
+    outputs = s + complements(s) + ["c4", "c4_n"]
     inner = []
     for bit in range(WIDTH):
         inner += [f"g{bit}", f"n{bit}", f"p{bit}", f"p{bit}_n"]
-    outputs = s + complements(s) + ["c4", "c4_n"]
     probes = ["clk", *a, *complements(a), *b, *complements(b), "c0", "c0_n",
-              *s, *complements(s), *carries, *complements(carries), *inner]
-    circuit = [*stimulus(cycles, a, b, "c0"), "", *slice_instances()]
-    return deck("slice512", cycles, circuit, outputs, probes)
+              *s, *complements(s), *carries, *complements(carries), *inner, *static, *static_outputs]
+    currents = [f"i(v{supply})" for supply, _ in SUPPLIES]
+    stop = len(cycles) * PERIOD_PS + 1000
+    lines = [
+        f"{name}, generated by benches/adder_decks.py",
+        "",
+        "vvdd vdd 0 {vdd}",
+        *circuit,
+        "",
+        *[f"c{net} {net} 0 {COMPARISON_LOAD_FF}f" for net in outputs + static_outputs],
+        "",
+        *control(name, stop, wrap([f"v({net})" for net in probes] + currents, f"wrdata {name}.dat "),
+                 COMPARISON_MAX_STEP_PS),
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# carry in is the lowest bit of the cycle number, then B, then A
+def slice512(root, kit):
+    cycles = [(cycle >> (WIDTH + 1), (cycle >> 1) % (1 << WIDTH), cycle % 2) for cycle in range(1 << (2 * WIDTH + 1))]
+    return comparison_deck("slice512", cycles + RIPPLE_CYCLES, root, kit)
 
 
 def adder8(name, cycles):
@@ -135,12 +254,23 @@ def adder8(name, cycles):
 
 def main():
     folder = sys.argv[1] if len(sys.argv) > 1 else os.path.dirname(os.path.abspath(__file__))
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    if "PDK_ROOT" not in os.environ:
+        print("adder_decks: PDK_ROOT is not set, and the static adder takes its pin order from the kit",
+              file=sys.stderr)
+        return 1
+    kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
+    try:
+        decks = {
+            "slice512": slice512(root, kit),
+            "letter": comparison_deck("letter", LETTER_CYCLES, root, kit),
+            "vector8": adder8("vector8", VECTOR_CYCLES),
+            "carry8": adder8("carry8", CARRY_CYCLES),
+        }
+    except DeckError as error:
+        print(f"adder_decks: {error}", file=sys.stderr)
+        return 1
     os.makedirs(folder, exist_ok=True)
-    decks = {
-        "slice512": slice512(),
-        "vector8": adder8("vector8", VECTOR_CYCLES),
-        "carry8": adder8("carry8", CARRY_CYCLES),
-    }
     for name, text in decks.items():
         with open(os.path.join(folder, name + ".sp"), "w") as stream:
             stream.write(text)

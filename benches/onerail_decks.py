@@ -77,13 +77,13 @@ def deck(name):
 
 
 # the transient, the waveforms and the run time of a deck
-def control(name, stop, wrdata):
+def control(name, stop, wrdata, max_step_ps=MAX_STEP_PS):
     return [
         ".control",
         "set num_threads=1",
         "set wr_vecnames",
         "set wr_singlescale",
-        f"tran 10p {ns(stop)} 0 {MAX_STEP_PS}p",
+        f"tran 10p {ns(stop)} 0 {max_step_ps}p",
         wrdata,
         # in the log, rusage's line would read like a figure
         f"rusage time > {name}.time",

@@ -60,3 +60,31 @@ A second reading of the plan and the specification raised two more cases. Each c
      - The static carry-in of the lower slice has no setup or hold constraint, so timing analysis passes a C0 that changes after CLK rises and raises both rails.
      - Not built yet. The Liberty of ``wp_cla4_1`` (C0, C0_N) and of ``wp_dxor2_1`` (C, C_N) is to hold a setup constraint before CLK rising for falling data only, and a hold constraint after CLK falling for rising data only, as the cell reference states for the sum gate. Pending as ``plan:constraint:carry_in``.
 
+
+Review of the comparison and sizing steps
+-----------------------------------------
+
+The plan's comparison, hold bench and re-sizing were reviewed once more after the row cells, their views, the slice and the routed demo block were in place. The review accepted five findings, numbered 11 to 15 after the first ten.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 60
+
+   * - No.
+     - Finding
+     - Coverage in this project
+   * - 11
+     - The hold bench could pass with a keeper missing, because a node joined to nodes that keep their level through on devices stays high without its own keeper.
+     - Covered. The rows hold_gpn, hold_cla4 and hold_dxor2 hold CLK high for 50 us after an evaluate at both corners, over codes in which every dynamic node stays undischarged with every device that joins it to another dynamic node off. The carry gate's codes are the plan's two, G1 to G4 high with C0 and N1 to N4 high with C0_N, and two more that also discharge the neighbours of each held node. The hold time comes from runs of the two faulted cells at the slow corner, where P passed 0.1 of VDD after 7.64 us and C2_N after 39.08 us. The planted faults gpn_keeper_dp and cla4_keeper_y2 must fail hold_gpn and hold_cla4, and both fail at the slow corner only. The plan's codes alone leave the keeper of Y2 unseen, at 5.5 uV on C2_N after 50 us. The Benches manual gives the codes and the runs under Hold benches.
+   * - 12
+     - The comparison and the hold bench would overrun the CI time limit.
+     - Partly covered, and the comparison's line of the budget is not met. The slice bench itself drives the slice through the kit's buffers and holds the static adder beside it, so one run at each corner gives the slice's checks and the comparison, and the letter's case is a short deck of ten cycles at the typical corner. The hold bench is one row per cell, with steps of up to 20 ns while nothing switches. ``make check`` prints the ngspice time of every bench run. The hold benches and their two faults take about 1.4 core-minutes against their 4. The comparison adds about 29 core-minutes against its 6, because each time step of the kit's buffers and static cells costs as much as one of the slice's own, and the slice bench was given steps of up to 100 ps and an hour's time-out to keep the CI inside its limit. doc/comparison.md gives the figures and what the longer step costs in accuracy.
+   * - 13
+     - Slew tables timed at their own slowest state would break the stand-in for the rows of the command, which timed every item from the delay's state.
+     - Covered. The characteriser sweeps each slew table at the state of the largest slew, found in the same search as the largest delay, and writes both states in its report and in ``build/char/slowest.txt``. ``tests/char/slowest_check.py`` times a slew item from the slew's state, and its CTest cases hold C0 to C2 of the carry gate, whose two states differ. The C0 to C2 rise_transition at 0.135 ns and 18 fF now reads 327.1 ps at the typical corner, where it read 292.4 ps at the delay's state. ``make check`` runs the stand-in on a clean clone.
+   * - 14
+     - The sizing's ceilings on energy and area could neither be met nor recorded.
+     - Partly covered. The delay ratios comparison_carry and comparison_sum are rows of ``signoff/weftpad.toml``, at most 1.0 at both corners, and stand in ``signoff/pending`` with their measured values until the row cells are re-sized. The energy per addition of the letter's case and the slice's area of cells are goals without bounds, computed and recorded in every run. Their bounds of 750 fJ and 950 um2 come with the re-sizing, which is not done.
+   * - 15
+     - The redraw would break the planted faults, and a layout fault cannot probe the inner nodes.
+     - Not covered yet. The row cells are not redrawn, so every planted fault, the two keeper faults among them, still applies to the cells as first drawn. The bench row that prints the lowest level of the dynamic nodes that must stay high comes with the redraw.

@@ -381,6 +381,10 @@ void states_decks(const Options& options, const Corner& corner, const Cell& cell
                                                    " targ " + deck.crossing(output, vdd / 2, true, rise));
                 deck.measure("fall_" + suffix, "trig " + deck.crossing(cell.function.clock, vdd / 2, false, fall) +
                                                    " targ " + deck.crossing(output, vdd / 2, false, fall));
+                deck.measure("slew_rise_" + suffix, "trig " + deck.crossing(output, 0.2 * vdd, true, rise) +
+                                                        " targ " + deck.crossing(output, 0.8 * vdd, true, rise));
+                deck.measure("slew_fall_" + suffix, "trig " + deck.crossing(output, 0.8 * vdd, false, fall) +
+                                                        " targ " + deck.crossing(output, 0.2 * vdd, false, fall));
                 deck.measure("restore_" + suffix,
                              "trig " + deck.crossing(cell.function.clock, vdd / 2, false, fall) + " targ " +
                                  deck.crossing(deck.node(cell.node_of_output.at(output)), restored_share * vdd, true,
@@ -441,9 +445,11 @@ void search_deck(const Options& options, const Corner& corner, const Cell& cell,
             if (output_of(cell, output, with(search.sides[k], search.input, false), true) ||
                 !output_of(cell, output, with(search.sides[k], search.input, true), true))
                 continue;
-            deck.measure("delay_" + lower(output) + "_" + std::to_string(k),
-                         "trig " + deck.crossing(search.input, vdd / 2, true, after) + " targ " +
-                             deck.crossing(output, vdd / 2, true, after));
+            std::string suffix = lower(output) + "_" + std::to_string(k);
+            deck.measure("delay_" + suffix, "trig " + deck.crossing(search.input, vdd / 2, true, after) + " targ " +
+                                                deck.crossing(output, vdd / 2, true, after));
+            deck.measure("slew_" + suffix, "trig " + deck.crossing(output, 0.2 * vdd, true, after) + " targ " +
+                                               deck.crossing(output, 0.8 * vdd, true, after));
         }
     }
     deck.finish_run();
@@ -651,10 +657,15 @@ void constraint_deck(const Options& options, const Corner& corner, const Cell& c
 
 // results of the search stage
 
+// the states of an arc's largest delay and of its largest slew, which need not be the same
+struct States {
+    State delay, slew;
+};
+
 struct Slowest {
-    std::map<std::string, State> rise, fall;  // clock arcs, by output
-    std::map<std::string, State> data;        // data arcs, by arc name
-    double longest = 0;                       // the longest delay of the search, which sizes the tables' windows
+    std::map<std::string, States> rise, fall;  // clock arcs, by output
+    std::map<std::string, States> data;        // data arcs, by arc name
+    double longest = 0;                        // the longest delay of the search, which sizes the tables' windows
 };
 
 // Every measurement that a deck echoes is needed, so one that ngspice could not make stops the run here,
@@ -714,35 +725,36 @@ Slowest slowest_states(const Options& options, const Cell& cell) {
     auto states = legal_states(cell.function);
     auto chunks = chunk_results(options, typical, cell, "states", states.size());
     for (const auto& output : cell.function.outputs) {
-        std::vector<double> rises, falls;
+        std::vector<Cycle> rises, falls;
         std::vector<std::size_t> which;
         for (std::size_t k = 0; k < states.size(); ++k) {
             if (!output_of(cell, output, states[k], true)) continue;
             std::string suffix = lower(output) + "_" + std::to_string(k);
-            const auto& chunk = chunks[k / 128];
-            rises.push_back(within(chunk.at("rise_" + suffix), w.evaluate - ramp, chunk.deck(), "rise_" + suffix));
-            falls.push_back(within(chunk.at("fall_" + suffix), w.precharge - ramp, chunk.deck(), "fall_" + suffix));
+            const Results* chunk = &chunks[k / 128];
+            rises.push_back({chunk, "rise_" + suffix, "slew_rise_" + suffix});
+            falls.push_back({chunk, "fall_" + suffix, "slew_fall_" + suffix});
             which.push_back(k);
         }
         if (which.empty()) throw std::runtime_error(cell.function.name + ": no state raises " + output);
-        picked.rise[output] = states[which[slowest(rises)]];
-        picked.longest = std::max({picked.longest, *std::max_element(rises.begin(), rises.end()),
-                                   *std::max_element(falls.begin(), falls.end())});
-        picked.fall[output] = states[which[slowest(falls)]];
+        auto rise = pick(rises, w.evaluate - ramp), fall = pick(falls, w.precharge - ramp);
+        picked.rise[output] = {states[which[rise.delay]], states[which[rise.slew]]};
+        picked.fall[output] = {states[which[fall.delay]], states[which[fall.slew]]};
+        picked.longest = std::max({picked.longest, rise.longest, fall.longest});
     }
     auto searches = searches_of(cell);
     for (const auto& arc : searched_arcs(cell)) {
         const auto& search = *std::find_if(searches.begin(), searches.end(),
                                            [&](const Search& s) { return s.input == arc.input; });
         auto results = results_of(options, typical, cell.function.name, "search_" + lower(arc.input));
-        std::vector<double> delays;
+        std::vector<Cycle> cycles;
         for (const auto& side : arc.side_states) {
             auto k = std::find(search.sides.begin(), search.sides.end(), side) - search.sides.begin();
-            std::string name = "delay_" + lower(arc.output) + "_" + std::to_string(k);
-            delays.push_back(within(results.at(name), w.evaluate - ramp, results.deck(), name));
+            std::string suffix = lower(arc.output) + "_" + std::to_string(k);
+            cycles.push_back({&results, "delay_" + suffix, "slew_" + suffix});
         }
-        picked.data[arc_name(arc)] = arc.side_states[slowest(delays)];
-        picked.longest = std::max(picked.longest, *std::max_element(delays.begin(), delays.end()));
+        auto found = pick(cycles, w.evaluate - ramp);
+        picked.data[arc_name(arc)] = {arc.side_states[found.delay], arc.side_states[found.slew]};
+        picked.longest = std::max(picked.longest, found.longest);
     }
     return picked;
 }
@@ -771,15 +783,25 @@ int rising_outputs(const Cell& cell, const State& state) {
     return count;
 }
 
-// Outputs whose slowest states are the same share a deck, and every transient times them all.
+// Outputs whose slowest states are the same share a deck, and every transient times them all. A plan of the
+// delays times the slews at the delays' states too. Where a slew is largest at another state, a plan of slews
+// alone sweeps it there.
 struct Plan {
     std::string name;
     bool clock = false;
     std::string input;  // data arcs
     std::vector<std::string> outputs;
-    State rise, fall;  // clock arcs: the slowest states of each edge; data arcs: the side state in rise
+    State rise, fall;  // clock arcs: the states of each edge; data arcs: the side state in rise
+    std::vector<std::string> kinds;  // what it times of each output: delay_rise_, slew_rise_ and so on
     double longest = 0;
 };
+
+const std::vector<std::string> clock_kinds = {"delay_rise_", "slew_rise_", "delay_fall_", "slew_fall_"};
+const std::vector<std::string> data_kinds = {"delay_rise_", "slew_rise_"};
+
+bool times(const Plan& plan, const std::string& kind) {
+    return std::find(plan.kinds.begin(), plan.kinds.end(), kind) != plan.kinds.end();
+}
 
 std::string joined(const std::vector<std::string>& names) {
     std::string text;
@@ -787,32 +809,55 @@ std::string joined(const std::vector<std::string>& names) {
     return text;
 }
 
+void add_to_plan(std::vector<Plan>& plans, const Plan& wanted, const std::string& output) {
+    auto same = std::find_if(plans.begin(), plans.end(), [&](const Plan& p) {
+        return p.clock == wanted.clock && p.input == wanted.input && p.rise == wanted.rise && p.fall == wanted.fall &&
+               p.kinds == wanted.kinds;
+    });
+    if (same == plans.end()) {
+        plans.push_back(wanted);
+        plans.back().outputs = {output};
+    } else {
+        same->outputs.push_back(output);
+    }
+}
+
 std::vector<Plan> plans_of(const Cell& cell, const Slowest& slowest) {
     std::vector<Plan> plans;
     for (const auto& output : cell.function.outputs) {
-        auto same = std::find_if(plans.begin(), plans.end(), [&](const Plan& p) {
-            return p.clock && p.rise == slowest.rise.at(output) && p.fall == slowest.fall.at(output);
-        });
-        if (same == plans.end()) {
-            plans.push_back({"", true, "", {output}, slowest.rise.at(output), slowest.fall.at(output)});
-        } else {
-            same->outputs.push_back(output);
-        }
+        const auto& rise = slowest.rise.at(output);
+        const auto& fall = slowest.fall.at(output);
+        add_to_plan(plans, {"", true, "", {}, rise.delay, fall.delay, clock_kinds}, output);
+    }
+    for (const auto& arc : data_arcs(cell.function))
+        add_to_plan(plans, {"", false, arc.input, {}, slowest.data.at(arc_name(arc)).delay, {}, data_kinds},
+                    arc.output);
+
+    // a clock plan of slews that times one edge holds that edge's state in both, so that one run serves
+    std::vector<Plan> slew_plans;
+    for (const auto& output : cell.function.outputs) {
+        const auto& rise = slowest.rise.at(output);
+        const auto& fall = slowest.fall.at(output);
+        Plan wanted{"", true, "", {}, rise.slew, fall.slew, {}};
+        if (rise.slew != rise.delay) wanted.kinds.push_back("slew_rise_");
+        if (fall.slew != fall.delay) wanted.kinds.push_back("slew_fall_");
+        if (wanted.kinds.empty()) continue;
+        if (!times(wanted, "slew_rise_")) wanted.rise = fall.slew;
+        if (!times(wanted, "slew_fall_")) wanted.fall = rise.slew;
+        add_to_plan(slew_plans, wanted, output);
     }
     for (const auto& arc : data_arcs(cell.function)) {
-        const State& side = slowest.data.at(arc_name(arc));
-        auto same = std::find_if(plans.begin(), plans.end(),
-                                 [&](const Plan& p) { return !p.clock && p.input == arc.input && p.rise == side; });
-        if (same == plans.end()) {
-            plans.push_back({"", false, arc.input, {arc.output}, side, {}});
-        } else {
-            same->outputs.push_back(arc.output);
-        }
+        const auto& side = slowest.data.at(arc_name(arc));
+        if (side.slew != side.delay)
+            add_to_plan(slew_plans, {"", false, arc.input, {}, side.slew, {}, {"slew_rise_"}}, arc.output);
     }
-    for (auto& plan : plans) {
-        plan.name = (plan.clock ? "clock" : "data_" + lower(plan.input)) + joined(plan.outputs);
-        plan.longest = slowest.longest;
+
+    for (auto& plan : plans) plan.name = (plan.clock ? "clock" : "data_" + lower(plan.input)) + joined(plan.outputs);
+    for (auto& plan : slew_plans) {
+        plan.name = (plan.clock ? "slew_clock" : "slew_data_" + lower(plan.input)) + joined(plan.outputs);
+        plans.push_back(plan);
     }
+    for (auto& plan : plans) plan.longest = slowest.longest;
     return plans;
 }
 
@@ -820,7 +865,8 @@ void clock_deck(const Options& options, const Corner& corner, const Cell& cell, 
                 const std::vector<Point>& points, const std::string& name, Stage& stage) {
     const double vdd = corner.vdd;
     auto w = table_windows(corner, plan.longest);
-    Deck deck(options, corner, cell, "clock to" + joined(plan.outputs));
+    const bool delays = times(plan, "delay_rise_");
+    Deck deck(options, corner, cell, (delays ? "clock to" : "slews of clock to") + joined(plan.outputs));
     deck.source(cell.function.clock, {{0, 0}});
     for (const auto& pin : data_pins(cell)) deck.source(pin, {{0, 0}});
     deck.loads(search_load_pf);
@@ -841,20 +887,25 @@ void clock_deck(const Options& options, const Corner& corner, const Cell& cell, 
             for (const auto& output : plan.outputs) {
                 std::string o = lower(output) + "_" + k;
                 if (run == 0) {
-                    deck.measure("delay_rise_" + o, "trig " + deck.crossing(cell.function.clock, vdd / 2, true, 0) +
-                                                        " targ " + deck.crossing(output, vdd / 2, true, 0));
-                    deck.measure("slew_rise_" + o, "trig " + deck.crossing(output, 0.2 * vdd, true, 0) + " targ " +
-                                                       deck.crossing(output, 0.8 * vdd, true, 0));
+                    if (delays)
+                        deck.measure("delay_rise_" + o, "trig " +
+                                                            deck.crossing(cell.function.clock, vdd / 2, true, 0) +
+                                                            " targ " + deck.crossing(output, vdd / 2, true, 0));
+                    if (times(plan, "slew_rise_"))
+                        deck.measure("slew_rise_" + o, "trig " + deck.crossing(output, 0.2 * vdd, true, 0) +
+                                                           " targ " + deck.crossing(output, 0.8 * vdd, true, 0));
                 }
                 if (run == 1 || same) {
-                    deck.measure("delay_fall_" + o,
-                                 "trig " + deck.crossing(cell.function.clock, vdd / 2, false, fall) + " targ " +
-                                     deck.crossing(output, vdd / 2, false, fall));
-                    deck.measure("slew_fall_" + o, "trig " + deck.crossing(output, 0.8 * vdd, false, fall) +
-                                                       " targ " + deck.crossing(output, 0.2 * vdd, false, fall));
+                    if (delays)
+                        deck.measure("delay_fall_" + o,
+                                     "trig " + deck.crossing(cell.function.clock, vdd / 2, false, fall) + " targ " +
+                                         deck.crossing(output, vdd / 2, false, fall));
+                    if (times(plan, "slew_fall_"))
+                        deck.measure("slew_fall_" + o, "trig " + deck.crossing(output, 0.8 * vdd, false, fall) +
+                                                           " targ " + deck.crossing(output, 0.2 * vdd, false, fall));
                 }
             }
-            if (run == 0) {
+            if (run == 0 && delays) {
                 deck.measure("charge_evaluate_" + k, "integ i(vvdd) from=" + number(start) + " to=" + number(fall));
                 deck.measure("charge_precharge_" + k, "integ i(vvdd) from=" + number(fall) + " to=" + number(stop));
                 deck.measure("current_evaluate_" + k, "find i(vvdd) at=" + number(fall));
@@ -871,7 +922,8 @@ void data_deck(const Options& options, const Corner& corner, const Cell& cell, c
                const std::vector<Point>& points, const std::string& name, Stage& stage) {
     const double vdd = corner.vdd;
     auto w = table_windows(corner, plan.longest);
-    Deck deck(options, corner, cell, plan.input + " to" + joined(plan.outputs));
+    const bool delays = times(plan, "delay_rise_");
+    Deck deck(options, corner, cell, (delays ? "" : "slews of ") + plan.input + " to" + joined(plan.outputs));
     Waveform clock(0);
     clock.to(0.1e-9, ramp_of(search_slew_ns), vdd);
     deck.source(cell.function.clock, clock.wave());
@@ -887,8 +939,9 @@ void data_deck(const Options& options, const Corner& corner, const Cell& cell, c
         deck.tran(stop, max_step);
         for (const auto& output : plan.outputs) {
             std::string o = lower(output) + "_" + key(point);
-            deck.measure("delay_rise_" + o, "trig " + deck.crossing(plan.input, vdd / 2, true, 0) + " targ " +
-                                                deck.crossing(output, vdd / 2, true, 0));
+            if (delays)
+                deck.measure("delay_rise_" + o, "trig " + deck.crossing(plan.input, vdd / 2, true, 0) + " targ " +
+                                                    deck.crossing(output, vdd / 2, true, 0));
             deck.measure("slew_rise_" + o, "trig " + deck.crossing(output, 0.2 * vdd, true, 0) + " targ " +
                                                deck.crossing(output, 0.8 * vdd, true, 0));
         }
@@ -915,16 +968,13 @@ struct Group {
 std::vector<std::string> kinds_of(const Plan& plan) {
     std::vector<std::string> kinds;
     for (const auto& output : plan.outputs)
-        for (const char* kind : {"delay_rise_", "slew_rise_", "delay_fall_", "slew_fall_"}) {
-            if (!plan.clock && std::string(kind).find("fall") != std::string::npos) continue;
-            kinds.push_back(kind + lower(output) + "_");
-        }
+        for (const auto& kind : plan.kinds) kinds.push_back(kind + lower(output) + "_");
     return kinds;
 }
 
 void read_into(Group& group, const Plan& plan, const Results& results, const std::vector<Point>& points) {
     auto kinds = kinds_of(plan);
-    if (plan.clock)
+    if (plan.clock && times(plan, "delay_rise_"))
         for (const char* kind : {"charge_evaluate_", "charge_precharge_", "current_evaluate_", "current_precharge_"})
             kinds.push_back(kind);
     for (const auto& point : points)
@@ -1087,11 +1137,21 @@ CellView cell_view(const Options& options, const Corner& corner, const Cell& cel
     auto capacitance = results_of(options, corner, cell.function.name, "capacitance");
     Slowest slowest = slowest_states(options, cell);
     auto plans = plans_of(cell, slowest);
-    auto plan_of = [&](const std::string& input, const std::string& output) {
-        return *std::find_if(plans.begin(), plans.end(), [&](const Plan& p) {
-            return (p.clock ? cell.function.clock : p.input) == input &&
-                   std::find(p.outputs.begin(), p.outputs.end(), output) != p.outputs.end();
-        });
+
+    // a slew's own plan, where it has one, before the plan of the delays
+    std::map<std::string, Group> groups;
+    auto group_of = [&](const std::string& input, const std::string& output, const std::string& kind) {
+        const Plan* found = nullptr;
+        for (const auto& plan : plans)
+            if ((plan.clock ? cell.function.clock : plan.input) == input && times(plan, kind) &&
+                std::find(plan.outputs.begin(), plan.outputs.end(), output) != plan.outputs.end() &&
+                (!found || !times(plan, "delay_rise_")))
+                found = &plan;
+        if (!found)
+            throw std::runtime_error(cell.function.name + ": no deck sweeps " + kind.substr(0, kind.size() - 1) +
+                                     " of " + input + " to " + output);
+        if (!groups.count(found->name)) groups[found->name] = full_group(options, corner, cell, *found);
+        return groups.at(found->name);
     };
 
     std::map<std::string, std::vector<TimingArc>> constraints;
@@ -1160,15 +1220,17 @@ CellView cell_view(const Options& options, const Corner& corner, const Cell& cel
         view_pin.function = cell.function.functions.at(output).text();
         view_pin.max_capacitance = loads_pf.back();
 
-        Group clock = full_group(options, corner, cell, plan_of(cell.function.clock, output));
+        const std::string& clock_pin = cell.function.clock;
+        Group clock = group_of(clock_pin, output, "delay_rise_");
         std::string o = lower(output) + "_";
-        TimingArc arc{cell.function.clock, ArcType::combinational, table_of(clock, "delay_rise_" + o, 1e9),
-                      table_of(clock, "slew_rise_" + o, 1e9), table_of(clock, "delay_fall_" + o, 1e9),
-                      table_of(clock, "slew_fall_" + o, 1e9), {}, {}};
+        TimingArc arc{clock_pin, ArcType::combinational, table_of(clock, "delay_rise_" + o, 1e9),
+                      table_of(group_of(clock_pin, output, "slew_rise_"), "slew_rise_" + o, 1e9),
+                      table_of(clock, "delay_fall_" + o, 1e9),
+                      table_of(group_of(clock_pin, output, "slew_fall_"), "slew_fall_" + o, 1e9), {}, {}};
         view_pin.timing.push_back(arc);
 
         // supply energy in pJ, less the loads that the evaluate charges and the leakage over each window
-        int charged = rising_outputs(cell, slowest.rise.at(output));
+        int charged = rising_outputs(cell, slowest.rise.at(output).delay);
         Table evaluate = table_of(clock, "charge_evaluate_", -vdd * 1e12, charged * vdd * vdd);
         Table precharge = table_of(clock, "charge_precharge_", -vdd * 1e12);
         for (std::size_t i = 0; i < clock.slews.size(); ++i)
@@ -1184,9 +1246,10 @@ CellView cell_view(const Options& options, const Corner& corner, const Cell& cel
 
         for (const auto& data : data_arcs(cell.function)) {
             if (data.output != output) continue;
-            Group group = full_group(options, corner, cell, plan_of(data.input, output));
-            TimingArc timing{data.input, ArcType::combinational_rise, table_of(group, "delay_rise_" + o, 1e9),
-                             table_of(group, "slew_rise_" + o, 1e9), {}, {}, {}, {}};
+            TimingArc timing{data.input, ArcType::combinational_rise,
+                             table_of(group_of(data.input, output, "delay_rise_"), "delay_rise_" + o, 1e9),
+                             table_of(group_of(data.input, output, "slew_rise_"), "slew_rise_" + o, 1e9), {}, {}, {},
+                             {}};
             view_pin.timing.push_back(timing);
         }
         view.pins.push_back(view_pin);
@@ -1252,20 +1315,44 @@ void write_views(const Options& options, const fs::path& liberty_folder, const f
     write_text(options.work / "precharge.txt", precharge.str());
 
     // the states as they stand before each arc's edge, in the form of sign-off's own reports
-    std::ostringstream states;
-    states << "# generated by weftpad char: cell, arc, edge, and the slowest state before the edge\n";
+    struct Line {
+        std::string cell, arc, edge, delay, slew;
+    };
+    std::vector<Line> lines;
     for (const auto& name : options.names) {
         Cell cell = load_cell(options, name);
         Slowest slowest = slowest_states(options, cell);
         for (const auto& output : cell.function.outputs) {
-            states << name << " " << cell.function.clock << "-" << output << " rise "
-                   << when_of(cell.function, slowest.rise.at(output), 0) << "\n";
-            states << name << " " << cell.function.clock << "-" << output << " fall "
-                   << when_of(cell.function, slowest.fall.at(output), 1) << "\n";
+            std::string arc = cell.function.clock + "-" + output;
+            const auto& rise = slowest.rise.at(output);
+            const auto& fall = slowest.fall.at(output);
+            lines.push_back(
+                {name, arc, "rise", when_of(cell.function, rise.delay, 0), when_of(cell.function, rise.slew, 0)});
+            lines.push_back(
+                {name, arc, "fall", when_of(cell.function, fall.delay, 1), when_of(cell.function, fall.slew, 1)});
         }
-        for (const auto& arc : data_arcs(cell.function))
-            states << name << " " << arc.input << "-" << arc.output << " rise "
-                   << when_of(cell.function, with(slowest.data.at(arc_name(arc)), arc.input, false), 1) << "\n";
+        for (const auto& arc : data_arcs(cell.function)) {
+            const auto& side = slowest.data.at(arc_name(arc));
+            lines.push_back({name, arc.input + "-" + arc.output, "rise",
+                             when_of(cell.function, with(side.delay, arc.input, false), 1),
+                             when_of(cell.function, with(side.slew, arc.input, false), 1)});
+        }
+    }
+
+    std::ostringstream states;
+    states << "# generated by weftpad char: cell, arc, edge, table kind (delay or slew), and the slowest state for "
+              "that table before the edge\n";
+    for (const auto& line : lines)
+        for (const auto& [kind, state] : {std::pair{"delay", line.delay}, std::pair{"slew", line.slew}})
+            states << line.cell << " " << line.arc << " " << line.edge << " " << kind << " " << state << "\n";
+
+    report << "\n" << std::left << std::setw(12) << "cell" << std::setw(13) << "arc" << std::setw(6) << "edge"
+           << std::setw(7) << "table" << "state before the edge, where the slew's differs from the delay's\n";
+    for (const auto& line : lines) {
+        if (line.delay == line.slew) continue;
+        for (const auto& [kind, state] : {std::pair{"delay", line.delay}, std::pair{"slew", line.slew}})
+            report << std::setw(12) << line.cell << std::setw(13) << line.arc << std::setw(6) << line.edge
+                   << std::setw(7) << kind << state << "\n";
     }
     write_text(options.work / "slowest.txt", states.str());
     fs::create_directories(verilog_folder);
@@ -1292,6 +1379,21 @@ std::vector<std::size_t> bends(const std::vector<double>& index, const std::vect
 std::size_t slowest(const std::vector<double>& delays) {
     if (delays.empty()) throw std::invalid_argument("no delays to pick the slowest from");
     return static_cast<std::size_t>(std::max_element(delays.begin(), delays.end()) - delays.begin());
+}
+
+Pick pick(const std::vector<Cycle>& cycles, double limit) {
+    std::vector<double> delays, slews;
+    for (const auto& cycle : cycles) {
+        if (!cycle.results) throw std::invalid_argument("a cycle without results");
+        const std::string& deck = cycle.results->deck();
+        delays.push_back(within(cycle.results->at(cycle.delay), limit, deck, cycle.delay));
+        slews.push_back(within(cycle.results->at(cycle.slew), limit, deck, cycle.slew));
+    }
+    Pick picked;
+    picked.delay = slowest(delays);
+    picked.slew = slowest(slews);
+    picked.longest = delays[picked.delay];
+    return picked;
 }
 
 }  // namespace weftpad::characterise

@@ -8,6 +8,7 @@
 
 #include "char/liberty.hpp"
 #include "char/logic.hpp"
+#include "char/results.hpp"
 
 namespace weftpad::characterise {
 
@@ -39,6 +40,21 @@ void write_views(const Options& options, const std::filesystem::path& liberty_fo
 
 // position of the largest delay, the first of equals
 std::size_t slowest(const std::vector<double>& delays);
+
+// one cycle of a search transient: the deck's results and the names of the output's delay and 20 to 80 % slew
+struct Cycle {
+    const Results* results = nullptr;
+    std::string delay, slew;
+};
+
+struct Pick {
+    std::size_t delay = 0, slew = 0;  // cycles of the largest delay and of the largest slew, the first of equals
+    double longest = 0;               // the largest delay, in seconds
+};
+
+// A measurement that is missing or that ngspice could not make throws ResultError, and so does a delay or slew
+// beyond limit, which would have been timed from a later cycle.
+Pick pick(const std::vector<Cycle>& cycles, double limit);
 
 // interior index points where the values bend sharply along the index: the slope changes by more than half
 // of the steeper one, and the straight line through the point and the one before it misses the next point by

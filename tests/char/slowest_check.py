@@ -114,23 +114,26 @@ def read_slowest(path):
             continue
         where = f"{path}:{number_of_line}"
         words = line.split()
-        if len(words) != 4:
-            raise CheckError(f"{where}: {len(words)} words, not CELL ARC EDGE WHEN")
-        cell, arc, edge, when = words
+        if len(words) != 5:
+            raise CheckError(f"{where}: {len(words)} words, not CELL ARC EDGE KIND WHEN")
+        cell, arc, edge, kind, when = words
         if arc.count("-") != 1 or edge not in ("rise", "fall"):
             raise CheckError(f"{where}: '{arc} {edge}' is no arc INPUT-OUTPUT with an edge rise or fall")
+        if kind not in ("delay", "slew"):
+            raise CheckError(f"{where}: '{kind}' is no table kind delay or slew")
         try:
             state = parse_when(when)
         except CheckError as error:
             raise CheckError(f"{where}: {error}")
-        if (cell, arc, edge) in states:
-            raise CheckError(f"{where}: {cell} {arc} {edge} a second time")
-        states[(cell, arc, edge)] = state
+        if (cell, arc, edge, kind) in states:
+            raise CheckError(f"{where}: {cell} {arc} {edge} {kind} a second time")
+        states[(cell, arc, edge, kind)] = state
     return states
 
 
+# a delay item is timed from the delay's state and a slew item from the slew's, which may differ
 def slowest_state(states, item, path):
-    key = (item.cell, item.arc(), item.edge)
+    key = (item.cell, item.arc(), item.edge, item.kind)
     if key not in states:
         raise CheckError(f"{item.name}: {path} has no slowest state of {' '.join(key)}")
     return states[key]

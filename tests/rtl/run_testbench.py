@@ -81,6 +81,8 @@ def main():
     parser.add_argument("--work", required=True, help="a folder of its own, emptied first")
     parser.add_argument("--patch", help="a deliberate test bug to apply to the copies of the sources")
     parser.add_argument("--expect", type=expectation, action="append", required=True, metavar="NAME=COUNT")
+    parser.add_argument("--library", action="append", default=[],
+                        help="a model file from outside the project, compiled where it stands and never patched")
     parser.add_argument("sources", nargs="+")
     arguments = parser.parse_args()
 
@@ -91,8 +93,12 @@ def main():
         if arguments.patch:
             apply_patch(arguments.patch, arguments.work)
 
+        for library in arguments.library:
+            if not os.path.isfile(library):
+                raise TestbenchError(f"{library} does not exist")
+
         compiled = os.path.join(arguments.work, arguments.top + ".vvp")
-        result = run(["iverilog", "-g2012", "-gspecify", "-s", arguments.top, "-o", compiled] + copies)
+        result = run(["iverilog", "-g2012", "-gspecify", "-s", arguments.top, "-o", compiled] + arguments.library + copies)
         if result.returncode != 0:
             raise TestbenchError(f"iverilog failed:\n{result.stderr}")
 

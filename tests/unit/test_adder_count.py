@@ -13,6 +13,13 @@ GROUPS = ["--group", "s0,s0_n", "s1,s1_n", "c2,c2_n", "g0,n0,p0", "p0,p0_n"]
 VECTOR = ["--vector", "10", "11", "0", "01", "1", "--vector-phases", "1"]
 ONE_BIT = ["--clock", "clk", "--width", "1", "--inputs", "a", "b", "c0", "--outputs", "s", "c1", "--every-combination"]
 
+# the comparison cases hold three phases of a one-bit slice beside a one-bit static adder, written by
+# tests/cases/adder/comparison_cases.py
+COMPARED = ["--clock", "clk", "--width", "1", "--inputs", "a", "b", "c0", "--outputs", "s", "c1", "--static", "static_"]
+ENERGY = ["--energy-phases", "1", "3", "--supply", "slice=vvdd", "--supply", "clock=vclock_vdd"]
+COMPARED_FIGURES = ("mismatches = 0\nstatic_mismatches = 0\nslice_carry_ps = 400\nslice_sum_ps = 500\n"
+                    "static_carry_ps = 150\nstatic_sum_ps = 200\ncarry_ratio = 2.66667\nsum_ratio = 2.5\n")
+
 
 def run(case, options, phases=2, vdd="1.2"):
     environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
@@ -99,6 +106,58 @@ class AdderCount(unittest.TestCase):
     # a1 rises 1 ns after CLK in phase 2 and falls again before the sample
     def test_operand_moves(self):
         self.assertRefused("operand_moves.txt", "in phase 2 the operands are not static while CLK is high, at 1.6e-08 s")
+
+    # the slice's worst carry is in phase 2 and its worst sum in phase 3, the static adder's worst sum in phase 3
+    def test_comparison(self):
+        self.assertFigures("comparison_clean.txt", COMPARED_FIGURES, options=COMPARED, phases=3)
+
+    # the same delays with the larger of each pair in the other phase
+    def test_comparison_swapped(self):
+        self.assertFigures("comparison_swapped.txt", COMPARED_FIGURES, options=COMPARED, phases=3)
+
+    # 1 uA from the slice's supply throughout, and 1e-11 C from the clock's at each rise of CLK, at 1.2 V
+    def test_energy(self):
+        self.assertFigures("comparison_clean.txt", COMPARED_FIGURES + "energy_slice_fj = 12\nenergy_clock_fj = 12.12\n",
+                           options=COMPARED + ENERGY, phases=3)
+
+    # static_s0 stays high in phase 3, where A=1, B=0 and carry in 1 give 0
+    def test_static_mismatch(self):
+        figures = COMPARED_FIGURES.replace("static_mismatches = 0", "static_mismatches = 1")
+        figures = figures.replace("static_sum_ps = 200", "static_sum_ps = 100").replace("sum_ratio = 2.5", "sum_ratio = 5")
+        self.assertFigures("comparison_static_wrong.txt", figures, options=COMPARED, phases=3)
+
+    def test_no_rising_rail(self):
+        self.assertRefused("comparison_no_rise.txt", "phase 2 ends with no rail of s0 high, so it has no delay",
+                           options=COMPARED, phases=3)
+
+    # static_a0 stays low while the slice's a0 rises, so static_s0 rises in phase 2 with no input moving
+    def test_static_output_alone(self):
+        self.assertRefused("comparison_static_alone.txt",
+                           "static_s0 changes in phase 2 while no input of the static adder does",
+                           options=COMPARED, phases=3)
+
+    def test_missing_static_column(self):
+        options = COMPARED[:-1] + ["kit_"]
+        self.assertRefused("comparison_clean.txt", "no column for kit_a0", options=options, phases=3)
+
+    def test_missing_current(self):
+        options = COMPARED + ["--energy-phases", "1", "3", "--supply", "slice=vnone"]
+        self.assertRefused("comparison_clean.txt", "no column for i(vnone)", options=options, phases=3)
+
+    def test_energy_phases_out_of_range(self):
+        options = COMPARED + ["--energy-phases", "2", "4", "--supply", "slice=vvdd"]
+        self.assertRefused("comparison_clean.txt", "phases 2 to 4 are not among the 3 evaluate phases",
+                           options=options, phases=3)
+
+    # the first period reads 12 ns, so the last of three periods would end after the run
+    def test_energy_past_the_run(self):
+        self.assertRefused("comparison_early_clock.txt", "before the last period of the energy ends",
+                           options=COMPARED + ENERGY, phases=3)
+
+    def test_supply_without_phases(self):
+        result = run("comparison_clean.txt", COMPARED + ["--supply", "slice=vvdd"], phases=3)
+        self.assertEqual(result.returncode, 2)
+        self.assertIn("--supply and --energy-phases go together", result.stderr)
 
     def test_missing_file(self):
         self.assertRefused("no_such_file.txt", "cannot read")

@@ -100,3 +100,64 @@ BOOST_AUTO_TEST_CASE(bend_limits_are_half_the_slope_five_percent_and_two_picosec
     BOOST_CHECK_EQUAL(bends(index, {0.001, 0.002, 0.002 + 0.0031}).size(), 1u);
     BOOST_CHECK_THROW(bends(index, {0.1, 0.2}), std::invalid_argument);
 }
+
+namespace {
+
+const std::string search_deck = "typ_1p20V_25C/wp_cla4_1/search_c0";
+
+// the two cycles of search_slews.txt in the order given
+std::vector<Cycle> cycles_of(const Results& results, const std::vector<int>& order) {
+    std::vector<Cycle> cycles;
+    for (int k : order)
+        cycles.push_back({&results, "delay_c2_" + std::to_string(k), "slew_c2_" + std::to_string(k)});
+    return cycles;
+}
+
+// what() of the ResultError that reading the file and picking from both of its cycles throws
+std::string pick_error(const std::string& name) {
+    try {
+        auto results = Results::read(cases(name), search_deck);
+        pick(cycles_of(results, {0, 1}), 1.48e-9);
+    } catch (const ResultError& e) {
+        return e.what();
+    }
+    return "";
+}
+
+}  // namespace
+
+// cycle 0 has the larger delay and cycle 1 the larger slew
+BOOST_AUTO_TEST_CASE(largest_slew_is_picked_apart_from_the_delay_in_either_order) {
+    auto results = Results::read(cases("search_slews.txt"), search_deck);
+    auto picked = pick(cycles_of(results, {0, 1}), 1.48e-9);
+    BOOST_CHECK_EQUAL(picked.delay, 0u);
+    BOOST_CHECK_EQUAL(picked.slew, 1u);
+    BOOST_CHECK_CLOSE(picked.longest, 4.1204e-10, 1e-9);
+
+    picked = pick(cycles_of(results, {1, 0}), 1.48e-9);
+    BOOST_CHECK_EQUAL(picked.delay, 1u);
+    BOOST_CHECK_EQUAL(picked.slew, 0u);
+    BOOST_CHECK_CLOSE(picked.longest, 4.1204e-10, 1e-9);
+
+    picked = pick(cycles_of(results, {1}), 1.48e-9);
+    BOOST_CHECK_EQUAL(picked.delay, 0u);
+    BOOST_CHECK_EQUAL(picked.slew, 0u);
+}
+
+BOOST_AUTO_TEST_CASE(missing_garbled_or_late_slew_stops_the_pick) {
+    for (const char* name : {"search_slew_missing.txt", "search_slew_failed.txt", "search_slew_garbled.txt",
+                             "search_slew_late.txt"}) {
+        BOOST_TEST_CONTEXT(name) {
+            BOOST_CHECK_NE(pick_error(name).find(search_deck), std::string::npos);
+        }
+    }
+    BOOST_CHECK_NE(pick_error("search_slew_missing.txt").find("slew_c2_1 is missing"), std::string::npos);
+    BOOST_CHECK_NE(pick_error("search_slew_failed.txt").find("slew_c2_1 failed"), std::string::npos);
+    BOOST_CHECK_NE(pick_error("search_slew_garbled.txt").find("line 4 cannot be read"), std::string::npos);
+    BOOST_CHECK_NE(pick_error("search_slew_late.txt").find("slew_c2_1 takes 2740.2 ps"), std::string::npos);
+
+    auto results = Results::read(cases("search_slews.txt"), search_deck);
+    BOOST_CHECK_THROW(pick({}, 1.48e-9), std::invalid_argument);
+    BOOST_CHECK_THROW(pick({{nullptr, "delay_c2_0", "slew_c2_0"}}, 1.48e-9), std::invalid_argument);
+    BOOST_CHECK_THROW(pick(cycles_of(results, {0}), 0.4e-9), ResultError);
+}

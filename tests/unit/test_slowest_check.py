@@ -121,16 +121,49 @@ class Verdict(unittest.TestCase):
 class Slowest(unittest.TestCase):
     def test_good(self):
         states = slowest_check.read_slowest(case("slowest.txt"))
-        self.assertEqual(len(states), 84)
-        state = states[(CLA4, "P1-C2", "rise")]
+        self.assertEqual(len(states), 168)
+        state = states[(CLA4, "P1-C2", "rise", "delay")]
         self.assertTrue(state["CLK"] and state["C0"] and not state["P1"])
+
+    # the largest slew of C0 to C2 comes with P4 high, the largest delay with N4 high
+    def test_slew_and_delay_from_their_own_states(self):
+        cell = cla4()
+        states = slowest_check.read_slowest(case("slowest.txt"))
+        delay = slowest_check.parse_item(f"{TYPICAL}/delay/C0-C2/rise", text(617.7, 490.1, "+26.0", 24.5))
+        slew = slowest_check.parse_item(f"{TYPICAL}/slew/C0-C2/rise", text(327.1, 188.9, "+73.2", 9.44, ending=""))
+        delay_state = slowest_check.slowest_state(states, delay, "slowest.txt")
+        slew_state = slowest_check.slowest_state(states, slew, "slowest.txt")
+        self.assertTrue(delay_state["N4"] and not delay_state["P4"])
+        self.assertTrue(slew_state["P4"] and not slew_state["N4"])
+        delay_run = slowest_check.Run(delay, slowest_check.arc_levels(cell, delay, delay_state, "the characteriser's"),
+                                      cell)
+        slew_run = slowest_check.Run(slew, slowest_check.arc_levels(cell, slew, slew_state, "the characteriser's"),
+                                     cell)
+        self.assertNotEqual(delay_run.key(), slew_run.key())
+        self.assertTrue(slew_run.levels["P4"])
+
+    def test_equal_states(self):
+        states = slowest_check.read_slowest(case("slowest.txt"))
+        self.assertEqual(states[(CLA4, "CLK-C4", "rise", "delay")], states[(CLA4, "CLK-C4", "rise", "slew")])
 
     def test_missing_state(self):
         states = slowest_check.read_slowest(case("slowest_missing_line.txt"))
         item = slowest_check.parse_item(f"{TYPICAL}/delay/CLK-C1/rise", text(318, 272.8, "+16.6", 13.6))
         with self.assertRaises(CheckError) as raised:
             slowest_check.slowest_state(states, item, "slowest_missing_line.txt")
-        self.assertIn("no slowest state of wp_cla4_1 CLK-C1 rise", str(raised.exception))
+        self.assertIn("no slowest state of wp_cla4_1 CLK-C1 rise delay", str(raised.exception))
+        item = slowest_check.parse_item(f"{TYPICAL}/slew/CLK-C1/rise", text(120.8, 114.4, "+5.6", 5.72, ending=""))
+        self.assertTrue(slowest_check.slowest_state(states, item, "slowest_missing_line.txt")["P4"])
+
+    def test_line_without_kind(self):
+        with self.assertRaises(CheckError) as raised:
+            slowest_check.read_slowest(case("slowest_without_kind.txt"))
+        self.assertIn("slowest_without_kind.txt:2: 4 words, not CELL ARC EDGE KIND WHEN", str(raised.exception))
+
+    def test_unknown_kind(self):
+        with self.assertRaises(CheckError) as raised:
+            slowest_check.read_slowest(case("slowest_unknown_kind.txt"))
+        self.assertIn("slowest_unknown_kind.txt:2: 'energy' is no table kind", str(raised.exception))
 
     def test_missing_file(self):
         with self.assertRaises(CheckError) as raised:
@@ -141,13 +174,13 @@ class Slowest(unittest.TestCase):
         cell = cla4()
         states = slowest_check.read_slowest(case("slowest.txt"))
         item = slowest_check.parse_item(f"{TYPICAL}/delay/CLK-C1/rise", text(318, 272.8, "+16.6", 13.6))
-        levels = slowest_check.arc_levels(cell, item, states[(CLA4, "CLK-C1", "rise")], "the characteriser's")
+        levels = slowest_check.arc_levels(cell, item, states[(CLA4, "CLK-C1", "rise", "delay")], "the characteriser's")
         self.assertEqual(len(levels), 14)
         with self.assertRaises(CheckError):
-            slowest_check.arc_levels(cell, item, states[(CLA4, "CLK-C1", "fall")], "the characteriser's")
+            slowest_check.arc_levels(cell, item, states[(CLA4, "CLK-C1", "fall", "delay")], "the characteriser's")
         item = slowest_check.parse_item(f"{TYPICAL}/delay/P1-C2/rise", text(318, 272.8, "+16.6", 13.6))
-        slowest_check.arc_levels(cell, item, states[(CLA4, "P1-C2", "rise")], "the characteriser's")
-        raised = dict(states[(CLA4, "P1-C2", "rise")], P1=True)
+        slowest_check.arc_levels(cell, item, states[(CLA4, "P1-C2", "rise", "delay")], "the characteriser's")
+        raised = dict(states[(CLA4, "P1-C2", "rise", "delay")], P1=True)
         with self.assertRaises(CheckError) as refused:
             slowest_check.arc_levels(cell, item, raised, "the characteriser's")
         self.assertIn("no side state in which P1 raises C2", str(refused.exception))
@@ -158,8 +191,18 @@ class Report(unittest.TestCase):
         project, failed = slowest_check.read_report(case("report_arcs.json"))
         self.assertEqual(project, "weftpad")
         self.assertEqual(len(failed), 6)
+        kinds = [slowest_check.parse_item(name, item_text).kind for name, item_text in failed]
+        self.assertEqual(kinds.count("slew"), 3)
+
+    # every failed item of the report finds its own kind's state in the file of the same characterisation
+    def test_report_against_slowest(self):
+        _, failed = slowest_check.read_report(case("report_arcs.json"))
+        states = slowest_check.read_slowest(case("slowest.txt"))
+        cell = cla4()
         for name, item_text in failed:
-            slowest_check.parse_item(name, item_text)
+            item = slowest_check.parse_item(name, item_text)
+            state = slowest_check.slowest_state(states, item, "slowest.txt")
+            slowest_check.arc_levels(cell, item, state, "the characteriser's")
 
     def test_missing_file(self):
         with self.assertRaises(CheckError) as raised:
@@ -188,16 +231,26 @@ class Report(unittest.TestCase):
         result = run("--report", case("report_arcs.json"), "--slowest", case("slowest_missing_line.txt"),
                      "--netlists", CASES, "--cells", CELLS, "--work", "unused")
         self.assertEqual(result.returncode, 1)
-        self.assertIn("no slowest state of wp_cla4_1 CLK-C1 rise", result.stderr)
+        self.assertIn("no slowest state of wp_cla4_1 CLK-C1 rise delay", result.stderr)
+        self.assertNotIn("CLK-C1 rise slew", result.stderr)
+
+    def test_script_line_without_kind(self):
+        result = run("--report", case("report_arcs.json"), "--slowest", case("slowest_without_kind.txt"),
+                     "--netlists", CASES, "--cells", CELLS, "--work", "unused")
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("4 words, not CELL ARC EDGE KIND WHEN", result.stderr)
 
 
 class Pending(unittest.TestCase):
-    FAILED = {f"{TYPICAL}/delay/CLK-C1/rise", f"{TYPICAL}/slew/CLK-C1/rise", f"{TYPICAL}/delay/C0-C2/rise",
-              f"{TYPICAL}/delay/P4-C4/rise"}
+    EXPLAINED = {f"{TYPICAL}/delay/CLK-C1/rise", f"{TYPICAL}/slew/CLK-C1/rise", f"{TYPICAL}/delay/C0-C2/rise"}
+
+    def failed(self):
+        _, failed = slowest_check.read_report(case("report_arcs.json"))
+        return {name for name, _ in failed}
 
     def mismatches(self, explained):
         rows = slowest_check.read_pending(case("pending"))
-        return slowest_check.pending_mismatches(rows, "weftpad", self.FAILED, explained)
+        return slowest_check.pending_mismatches(rows, "weftpad", self.failed(), explained)
 
     def test_rows(self):
         rows = slowest_check.read_pending(case("pending"))
@@ -207,22 +260,26 @@ class Pending(unittest.TestCase):
 
     def test_agreeing(self):
         rows = [(f"weftpad:arcs:{TYPICAL}/delay/CLK-C1/rise", "tool: sampled", "pending:1"),
-                (f"weftpad:arcs:{TYPICAL}/delay/P4-C4/rise", "the table is wrong", "pending:2")]
+                (f"weftpad:arcs:{TYPICAL}/slew/P2-C2/rise", "the table is wrong", "pending:2")]
         explained = {f"{TYPICAL}/delay/CLK-C1/rise"}
-        self.assertEqual(slowest_check.pending_mismatches(rows, "weftpad", self.FAILED, explained), [])
+        self.assertEqual(slowest_check.pending_mismatches(rows, "weftpad", self.failed(), explained), [])
 
     def test_explained_without_tool_row(self):
-        explained = {f"{TYPICAL}/delay/CLK-C1/rise", f"{TYPICAL}/slew/CLK-C1/rise", f"{TYPICAL}/delay/C0-C2/rise"}
-        found = [text for text in self.mismatches(explained) if "is explained" in text]
+        found = [text for text in self.mismatches(self.EXPLAINED) if "is explained" in text]
         self.assertEqual(len(found), 1)
         self.assertIn("C0-C2/rise is explained, but no row", found[0])
 
+    def test_explained_slew_without_row(self):
+        found = [text for text in self.mismatches(self.EXPLAINED | {f"{TYPICAL}/slew/C0-C2/rise"})
+                 if "is explained" in text]
+        self.assertEqual(len(found), 2)
+        self.assertIn("slew/C0-C2/rise is explained, but no row", found[1])
+
     def test_tool_row_without_explained_item(self):
-        explained = {f"{TYPICAL}/delay/CLK-C1/rise", f"{TYPICAL}/slew/CLK-C1/rise", f"{TYPICAL}/delay/C0-C2/rise"}
-        found = [text for text in self.mismatches(explained) if "is explained" not in text]
+        found = [text for text in self.mismatches(self.EXPLAINED) if "is explained" not in text]
         self.assertEqual(len(found), 2)
         self.assertIn("pending:5: weftpad:arcs:wp_cla4_1/typ_1p20V_25C/delay/CLK-C2/rise is no failed item", found[0])
-        self.assertIn("pending:6: weftpad:arcs:wp_cla4_1/typ_1p20V_25C/delay/P4-C4/rise failed, but is not explained",
+        self.assertIn("pending:6: weftpad:arcs:wp_cla4_1/typ_1p20V_25C/slew/P2-C2/rise failed, but is not explained",
                       found[1])
 
     def test_missing_file(self):

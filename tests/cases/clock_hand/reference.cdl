@@ -1,0 +1,4 @@
+.SUBCKT ref_inv_1 Y A VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=1.00u l=130.00n ng=1
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1000.00n l=130.00n ng=1
+.ENDS

@@ -8,9 +8,9 @@ The layouts are not drawn by hand. Each cell is described by a stick file that g
 
 | cell | purpose | state |
 |---|---|---|
-| wp_gpn_1 | generate, kill and propagate terms of one operand bit | drawn and characterised, and its drawn checks, model checks and one-rail bench pass, and it is placed and routed in the demo block |
-| wp_cla4_1 | carries C1 to C4 and their complements for four bits | drawn and characterised, and its drawn checks, logic and liberty checks, one-rail bench and mismatch bench pass, arcs passes but for items whose slowest state sign-off's sample misses, and it is placed and routed in the demo block |
-| wp_dxor2_1 | sum bit, the exclusive OR of a propagate and a carry pair | drawn and characterised, and its drawn checks, model checks and one-rail bench pass, and it is placed and routed in the demo block |
+| wp_gpn_1 | generate, kill and propagate terms of one operand bit | drawn and characterised, and its drawn checks, model checks, one-rail bench and hold bench pass, and it is placed and routed in the demo block |
+| wp_cla4_1 | carries C1 to C4 and their complements for four bits | drawn and characterised, and its drawn checks, logic and liberty checks, one-rail bench, hold bench and mismatch bench pass, arcs passes but for items whose slowest state sign-off's sample misses, and it is placed and routed in the demo block |
+| wp_dxor2_1 | sum bit, the exclusive OR of a propagate and a carry pair | drawn and characterised, and its drawn checks, model checks, one-rail bench and hold bench pass, and it is placed and routed in the demo block |
 | wp_drlatch_1 | capture latch that holds a dual-rail result through precharge | planned |
 | wp_pckbuf_4 | precharge clock buffer for one eight-bit adder | planned |
 | wp_cla4ref_1 | conventional reference carry gate with the same pins, for comparison | planned |
@@ -18,7 +18,7 @@ The layouts are not drawn by hand. Each cell is described by a stick file that g
 | wp_railbreak | pad ring spacer that cuts the core supply and carries the others through | drawn, clean in the kit's DRC alone and in the ring test strip, where the strip's LVS and the ring check pass; its own LVS is a row of the command in `signoff/pending` |
 | wp_padfill_*, wp_padcorner | pad filler and corner cells | planned |
 
-The three row cells form the four-bit slice and the eight-bit adder of doc/adder.md, whose Icarus testbenches and extracted ngspice benches pass at both corners, and the routed demo block of doc/demo.md. All signals between the row cells are pairs of wires, a true rail `X` and its complement `X_N`. Both wires are low while `CLK` is low, and exactly one rises while `CLK` is high. The supply pad, the rail-break and the ring test strip of doc/pads.md stand for the pad ring until the die is built. Whatever is not built or not met yet is listed in `signoff/pending`.
+The three row cells form the four-bit slice and the eight-bit adder of doc/adder.md, whose Icarus testbenches and extracted ngspice benches pass at both corners, and the routed demo block of doc/demo.md. doc/comparison.md sets the extracted slice beside a static four-bit adder of the kit's cells, `rtl/weftpad_static4.v`, under the same drivers, loads and operands. All signals between the row cells are pairs of wires, a true rail `X` and its complement `X_N`. Both wires are low while `CLK` is low, and exactly one rises while `CLK` is high. The supply pad, the rail-break and the ring test strip of doc/pads.md stand for the pad ring until the die is built. Whatever is not built or not met yet is listed in `signoff/pending`.
 
 ## Building and testing
 
@@ -31,11 +31,11 @@ make check
 
 `make` configures and builds the `weftpad` tool with CMake in `build/cmake`, derives the row template `build/tech/row_template.txt` from the kit's sg13g2_stdcell GDS, and draws every cell of the library into `build/gds` and `build/lef`. The pad-ring cells are drawn from the pad template `build/tech/pad_template.txt`, which it derives from the kit's sg13g2_io GDS, and the ring test strip is placed from them and the kit's pads. It extracts every cell with `signoff extract` into `build/extracted`, characterises the extracted cells at both corners, and writes the Liberty, Verilog and CDL views into `build/lib`, `build/verilog` and `build/cdl`. The characterisation takes most of the time, and is described in doc/characterisation.md. `make views` copies the built views over the committed ones in `views/`. Last, `make` places and routes the demo block `weftpad_demo` with OpenROAD-flow-scripts in `build/demo/flow`, which `make demo` does alone. It copies the flow's final database, GDS, DEF, parasitics and constraints into `build/demo`, and prints an OpenSTA report of the setup and hold checks at the operand pins of the generator gates. doc/demo.md describes the block.
 
-`make check` first does all that `make` does. It then runs the unit tests through CTest, among them the Icarus testbenches of the slice and the eight-bit adder on the committed Verilog models, reads every cell's GDS back with KLayout and compares it with the manifest that the tool wrote beside it, prints the characterisation report and compares the two figures that sign-off does not simulate again with a second simulation of its own, as doc/char_checks.md describes, and prints each cell's device counts. It prints the table of pair lengths that `weftpad pairs` measures in the routed demo block, and runs `signoff run signoff/weftpad.toml`. Beside that sign-off, and with its output held until it ends, it compares the ring check with KLayout's own net extraction on the ring test strip and on a strip whose rail-breaks leave the well strip whole, runs the ring check on the rail-break alone between each two of its supplies, runs `signoff run signoff/weftpad_io.toml`, and compares the clamp's trigger figures with their hand calculation. Then it prints the ngspice time of each run of the project's benches, which the bench's own counter wrote during sign-off, and last it builds the datasheets. Both commands print the wall time of each step.
+`make check` first does all that `make` does. It then runs the unit tests through CTest, among them the Icarus testbenches of the slice and the eight-bit adder on the committed Verilog models, reads every cell's GDS back with KLayout and compares it with the manifest that the tool wrote beside it, prints the characterisation report and compares the two figures that sign-off does not simulate again with a second simulation of its own, as doc/char_checks.md describes, and prints each cell's device counts. It prints the table of pair lengths that `weftpad pairs` measures in the routed demo block, and runs `signoff run signoff/weftpad.toml`, after which it compares the clock buffer's energy in the comparison with the C V² of everything that the buffer charges. Beside that sign-off, and with its output held until it ends, it compares the ring check with KLayout's own net extraction on the ring test strip and on a strip whose rail-breaks leave the well strip whole, runs the ring check on the rail-break alone between each two of its supplies, runs `signoff run signoff/weftpad_io.toml`, and compares the clamp's trigger figures with their hand calculation. Then it prints the ngspice time of each run of the project's benches, which the bench's own counter wrote during sign-off, and last it builds the datasheets. Both commands print the wall time of each step.
 
 The environment must provide three variables. `PDK_ROOT` names the folder that holds the kit `ihp-sg13g2`, `PYTHON_EXE` names a Python that has KLayout's `klayout` module, and `FLOW_HOME` names the flow folder of OpenROAD-flow-scripts, whose ihp-sg13g2 platform the routed block and its tests use. The Makefile stops at once if any of them is unset. `NPROC` sets the number of compile jobs and the cores of the flow, and defaults to the number of cores.
 
-`.ci/run` is the script that CI runs. It installs the Debian packages that the build needs, checks that the tools which come with the machine image are present, and calls `make check` with an empty home folder.
+`.ci/run` is the script that CI runs. It installs the Debian packages that the build needs, checks that the tools which come with the machine image are present, runs `make -j 2 all`, which places and routes the demo block beside the characterisation, and calls `make check` with an empty home folder.
 
 ## Tools
 
@@ -46,7 +46,7 @@ The environment must provide three variables. `PDK_ROOT` names the folder that h
 | KLayout's Python | row and pad templates, the supply pad's layout, GDS read-back and the ring check's second method, at `$PYTHON_EXE` | machine image |
 | Magic and Netgen | extraction and LVS, called by `signoff` | machine image |
 | ngspice | simulation, called by `signoff` and by the characteriser | machine image |
-| OpenSTA, Yosys, Icarus | reading the written Liberty and Verilog in the unit tests, and the Icarus testbenches of the slice and the eight-bit adder | machine image |
+| OpenSTA, Yosys, Icarus | reading the written Liberty and Verilog in the unit tests, and the Icarus testbenches of the slice, the eight-bit adder and the static adder, the last on the kit's Verilog models | machine image |
 | OpenROAD-flow-scripts, OpenROAD | the routed demo block and its OpenSTA report, from `$FLOW_HOME` | machine image |
 | CMake, g++ | building the `weftpad` tool | Debian packages |
 | Boost 1.83 | Polygon, Graph, PropertyTree and Test | Debian packages |
@@ -365,6 +365,7 @@ When there is no report, the page says so and the datasheet is still written. Th
 | doc/adder.md | the four-bit slice and the eight-bit adder, and their Icarus testbenches |
 | doc/demo.md | the routed demo block weftpad_demo and its flow |
 | doc/pads.md | the pad-ring cells and the ring test strip |
+| doc/comparison.md | the slice beside the kit's static adder, with the figures of a named run |
 | doc/design_review.rst | the project's review table, with the coverage of each finding |
 
 ## Repository
@@ -372,7 +373,7 @@ When there is no report, the page says so and the datasheet is still written. Th
 | folder | contents |
 |---|---|
 | src/ | C++17 sources of the `weftpad` tool |
-| rtl/ | structural Verilog of the slice, the eight-bit adder and the demo block |
+| rtl/ | structural Verilog of the slice, the eight-bit adder, the kit's static adder of the comparison and the demo block |
 | flow/demo/ | the OpenROAD-flow-scripts configuration of the demo block |
 | cells/CELL/ | stick file, pad description or layout generator, schematic and logic function of each cell |
 | strips/ | placement and schematic of the ring test strip |
@@ -382,9 +383,10 @@ When there is no report, the page says so and the datasheet is still written. Th
 | tests/unit/ | unit tests |
 | tests/readback/ | read-back of written GDS with KLayout |
 | tests/ring/ | the ring check's second method in KLayout, and the comparison of the two |
-| tests/rtl/ | Icarus testbenches of the slice and the eight-bit adder, and their runner |
+| tests/rtl/ | Icarus testbenches of the slice, the eight-bit adder and the static adder, and their runner |
 | tests/demo/ | the runner of the OpenSTA report's test cases |
 | tests/char/ | second simulations of characterised figures |
+| tests/comparison/ | the hand calculation of the comparison's clock energy |
 | tests/cases/ | test inputs written for this project |
 | tests/fixtures/ | test inputs taken from elsewhere |
 | tests/faults/ | patches of the planted faults |

@@ -45,9 +45,115 @@ Sign-off judges `violations` against the rows onerail_cells and onerail_cla4 of 
 
 The counter prints no figure and exits with status 1 when the wrdata file is missing or empty, has no header line, has a value that is not a finite number or a row with fewer or more values than the header names, lacks a named column, or shows a number of evaluate phases other than the one given. It does the same when `SIGNOFF_VDD` is unset or not a positive number, and when the runtime file is missing or holds no total analysis time. The cases in `tests/cases/onerail` cover each of these.
 
+## Hold benches
+
+Every dynamic node of the three row cells has a weak pmos keeper, gated by the node's own output inverter, so that an evaluate phase may last as long as CLK is held high. No other check notices a keeper that is missing from the schematic and the layout alike, because a node leaks far too slowly to lose its level in an evaluate phase of a few ns. The hold benches drive each gate alone, with its own supply, clock and input sources, hold CLK high after an evaluate and judge the outputs whose nodes were not discharged. `benches/hold_gpn.sp`, `benches/hold_cla4.sp` and `benches/hold_dxor2.sp` are written by `benches/hold_decks.py` and are not edited by hand. After a change of the generator, run it and commit the decks with it. CTest compares the committed decks with a fresh copy.
+
+### Codes
+
+A node is held alone when it stays undischarged and every device that joins it to another dynamic node is off. A keeper that is missing then has no other keeper to stand in for it. In a code with P1 to P4 of the carry gate high, for example, a node without its keeper is joined through the chain devices to three nodes that keep theirs, and its output stays low. Most codes also discharge, as far as the gate allows, the nodes and inner nodes behind each of these off devices, so that every leaking device has the full supply across it. A lone node leaks only some tens of pA, so this matters. In a run of hold_cla4 at the slow corner on the carry gate without the keeper of Y2, by `signoff sim signoff/weftpad.toml hold_cla4 --corner slow_1p08V_125C` in a copy with the fault's patch applied and the cell rebuilt, C2_N passed 0.1 of VDD 39.077 us into code 1, whose neighbours of Y2 are discharged. In code 3, with G1 to G4 and C0 high, every chain device beside Y2 had an undischarged node on its other side, and C2_N ended the hold of 50 us at 5.5 uV.
+
+| bench | code | inputs high | nodes discharged | nodes held alone | outputs that must stay low |
+|---|---|---|---|---|---|
+| hold_gpn | 1 | A, B | DG, DPN | DN, DP | N, P |
+| hold_gpn | 2 | A, B_N | DP | DN | G, N, P_N |
+| hold_gpn | 3 | A_N, B | DP | DG | G, N, P_N |
+| hold_gpn | 4 | B | none | DG, DN, DP, DPN | G, N, P, P_N |
+| hold_cla4 | 1 | C0, N1, G2, N3, G4 | Y1, X2, Y3, X4 | X1, Y2, X3, Y4 | C1, C2_N, C3, C4_N |
+| hold_cla4 | 2 | C0_N, G1, N2, G3, N4 | X1, Y2, X3, Y4 | Y1, X2, Y3, X4 | C1_N, C2, C3_N, C4 |
+| hold_cla4 | 3 | C0, G1, G2, G3, G4 | X1, X2, X3, X4 | Y1, Y2, Y3, Y4 | C1_N, C2_N, C3_N, C4_N |
+| hold_cla4 | 4 | C0_N, N1, N2, N3, N4 | Y1, Y2, Y3, Y4 | X1, X2, X3, X4 | C1, C2, C3, C4 |
+| hold_dxor2 | 1 | P, C | DSN | DS | S |
+| hold_dxor2 | 2 | P, C_N | DS | DSN | S_N |
+
+The inputs that a code does not list stay low. The outputs that must stay low are those of every node that the code leaves undischarged, whether it is alone or not.
+
+In the generator gate the A devices join the nodes through gmid and nmid. MA1 and MA2 join DG and DPN through gmid, MAN1 and MAN2 join DN and DPN through nmid, and MA3 and MAN3 join DP to nmid and to gmid. With A high, MAN1 cuts DN off, and DP reaches only nmid, whose other devices MAN1, MAN2 and MBN are off. With A_N high, MA1 cuts DG off in the same way, and DP reaches only gmid. B grounds gmid and B_N grounds nmid through the foot. Code 1 therefore holds DN and DP with gmid grounded behind MAN3, code 2 holds DN with nmid grounded behind MAN1, and code 3 holds DG with gmid grounded behind MA1. In codes 2 and 3 the other two undischarged nodes are joined through gmid or nmid and share their keepers. DPN is joined to DG or to DN whenever one rail of A is high, so code 4 leaves both rails of A low. That code lies outside the legal codes of the gate's `[[cell]]` entry in `signoff/weftpad.toml`, because A and A_N come from a static flip-flop and are never low together in operation, but it is the only state in which DPN stands alone. B grounds gmid there, behind MA1, MA2 and MAN3.
+
+In the carry gate, MT(i) joins X(i) to X(i-1) and MB(i) joins Y(i) to Y(i-1), where X0 and Y0 are the inner nodes that C0 and C0_N pull to the foot. All four codes keep P1 to P4 low, so every chain device is off and every node stands alone. Code 1 discharges Y1, X2, Y3 and X4 through their kill or generate devices and grounds X0 through C0. Each held node then has a discharged node or the grounded X0 behind every chain device beside it, and the grounded foot behind its own generate or kill device. Code 2 exchanges the two rails. Codes 3 and 4 are the plan's codes, G1 to G4 high with C0 high for the complement nodes and N1 to N4 high with C0 low for the true nodes. They hold every node of one tree alone as well, but each held node has an undischarged neighbour behind both of its chain devices, so it leaks through its own kill or generate device only. Those two codes alone leave the fault of Y2's keeper alive, as the run above shows, and codes 1 and 2 catch it.
+
+In the sum gate, DS reaches b through MT1 and a through MT2, DSN reaches a through MB1 and b through MB2, and a and b reach the foot through MC and MCN. In code 1, C grounds a, so DSN falls through MB1, while DS reaches only b, whose devices MB2 and MCN are off, and MT2 has the grounded a behind it. Code 2 grounds b with C_N instead, so DS falls and DSN is held, with MT2 and MC off beside a and the grounded b behind MB2.
+
+### Stimulus
+
+Each code takes one cycle of a precharge and a hold, in the order of the table. CLK is low for the precharge and high for the hold, whose length is taken between the half-VDD points of the two clock edges. The inputs of the code rise 100 ps after CLK rises and fall 100 ps after it falls. All sources are fed from `{vdd}`.
+
+| quantity | value |
+|---|---|
+| precharge before each code | 5 ns |
+| hold | 50 us |
+| clock and input edges | 50 ps |
+| input delay after each clock edge | 100 ps |
+| load on every output | 4 fF |
+| largest time step | 20 ns |
+
+A held node leaks slowly, so the transient may take steps of up to 20 ns while nothing switches. ngspice still cuts its step at every corner of a source and lets it grow again from there, so the edges keep their shape. With the hold shortened to 200 ns, the three decks were run at both corners with a largest step of 50 ps and of 20 ns. The half-VDD points of every switching output moved by at most 22 ps between the two, and the highest level of the outputs that must stay low by at most 0.15 mV. The first code of the carry gate without the keeper of Y2, run alone at the slow corner, took C2_N past 0.1 of VDD at 39.078 us with steps of at most 2 ns and at 39.077 us with steps of at most 20 ns. The shorter step takes about ten times as long.
+
+Each deck writes the clock and the outputs with `wrdata` to `BENCH.dat` in its run folder, with a header line of vector names. As in the one-rail benches, the line of `rusage time` goes to `BENCH.time`.
+
+### Counter
+
+`benches/hold_count.py` runs as the post script of all three benches. It finds every hold from the clock's own waveform, as a stretch above half of VDD with a rise and a fall inside the data, and times it between the two half-VDD points, interpolated between the written rows. It judges the rows of the hold in which the clock is at 0.9 of VDD or above. An output of the hold's code fails when any of these rows has it above 0.1 of VDD, and it counts once in that hold however often it passes the level. Each failure is reported on standard error with its hold, the time after the rise of CLK at which the output passed 0.1 of VDD, and its level in the last judged row.
+
+| argument | meaning |
+|---|---|
+| WAVES | the wrdata file, relative to `SIGNOFF_DIR` |
+| `--clock NAME` | the clock column |
+| `--hold-us T` | the least length of every hold, in us |
+| `--code OUTPUTS` | the outputs that must stay low in one hold, joined by commas, given once for each hold in their order |
+| `--runtime FILE` | the file with ngspice's total analysis time, relative to `SIGNOFF_DIR` |
+
+The supply is read from `SIGNOFF_VDD`, and column names are read as the one-rail counter reads them.
+
+| figure | meaning |
+|---|---|
+| failures | outputs above 0.1 of VDD in the hold of a code that names them, once for each output and code |
+| highest_mv | the highest level of any output in the judged rows of a hold whose code names it, in mV |
+| seconds | ngspice's total analysis time of the run |
+
+Sign-off judges `failures` against the rows hold_gpn, hold_cla4 and hold_dxor2, which `signoff/weftpad.toml` adds to the specification's rows with a maximum of 0. It records `highest_mv` and `seconds`.
+
+### Hold time
+
+The planted faults gpn_keeper_dp and cla4_keeper_y2 take the keeper MKP of DP out of the generator gate and the keeper MKY2 of Y2 out of the carry gate. Each patch removes the device from the stick file and the schematic alike, so that the kit's DRC and sign-off's LVS still pass on the faulted cell, and sign-off requires that the faults fail the rows hold_gpn and hold_cla4.
+
+The hold was set from one run of both faulted cells at the slow corner with the generator's hold at 100 us. Each ran as `signoff sim signoff/weftpad.toml BENCH --corner slow_1p08V_125C -j 1` in a copy of the project with the fault's patch applied and the cell rebuilt by the fault's build line. P passed 0.1 of VDD 7.64 us after CLK rose, in the first code of hold_gpn, and C2_N 39.08 us after it, in the first code of hold_cla4. The hold is the later time with a quarter added, rounded up to a whole 10 us. At the typical corner the devices leak less, and neither output reaches 0.1 of VDD within the hold, so both faults fail their rows at the slow corner only.
+
+The carry gate's fault takes longer because the rise of CLK couples Y2 above the supply, to 1.38 V at the slow corner. Without its keeper nothing pulls Y2 back, so the node has to leak away that step before its inverter sees a falling input.
+
+### Results
+
+The figures below come from runs of `signoff sim signoff/weftpad.toml BENCH -j 1` on the cells as drawn when the benches were added, and for the faults in copies of the project with each patch applied as above. The time is ngspice's total analysis time as the counter printed it. The machine was shared, and repeated runs of the faulted carry gate at the slow corner took between 6.6 s and 9.2 s.
+
+| bench | corner | failures | highest_mv | ngspice time |
+|---|---|---|---|---|
+| hold_gpn | typ_1p20V_25C | 0 | 9.13 | 7.3 s |
+| hold_gpn | slow_1p08V_125C | 0 | 12.48 | 6.0 s |
+| hold_cla4 | typ_1p20V_25C | 0 | 20.49 | 8.8 s |
+| hold_cla4 | slow_1p08V_125C | 0 | 27.39 | 8.9 s |
+| hold_dxor2 | typ_1p20V_25C | 0 | 44.72 | 1.9 s |
+| hold_dxor2 | slow_1p08V_125C | 0 | 58.13 | 2.0 s |
+
+In every run of the good cells the highest level falls on the first judged row of a hold, where the rise of CLK couples into the outputs. More than 10 ns into a hold, no output that must stay low is further than 0.5 mV from ground.
+
+| fault | corner | failures | output | level at the end of the hold | ngspice time |
+|---|---|---|---|---|---|
+| gpn_keeper_dp | typ_1p20V_25C | 0 | P | 72.2 mV | 5.5 s |
+| gpn_keeper_dp | slow_1p08V_125C | 1 | P | 1.075 V | 6.2 s |
+| cla4_keeper_y2 | typ_1p20V_25C | 0 | C2_N | 4.0 uV | 6.2 s |
+| cla4_keeper_y2 | slow_1p08V_125C | 1 | C2_N | 0.834 V | 6.6 s |
+
+At the slow corner the faulted outputs passed 0.1 of VDD at the same times after the rise of CLK as in the runs that set the hold.
+
+The six runs of the good cells took 35 s of ngspice and the four faulted runs 25 s, about one of the 4 core-minutes that the section Budgets of "weftpad architecture" gives the hold benches with their two faults.
+
+### Failures
+
+The counter prints no figure and exits with status 1 in every case in which the one-rail counter does so for its input files and supply. It does the same when the clock shows another number of holds than `--code` gives, and when a hold is shorter than `--hold-us`, as in a run that stopped early or a deck written for a shorter hold. The cases in `tests/cases/hold` cover each of these.
+
 ## Slice and eight-bit benches
 
-The slice and eight-bit benches run the extracted cells together, as the structural Verilog of the four-bit slice and of the eight-bit adder connects them. `benches/slice512.sp` holds one slice and meets all 512 combinations of A[3:0], B[3:0] and C0, one in each clock cycle, and sign-off judges its sum and its pairs. `benches/vector8.sp` holds two slices as the eight-bit adder and applies the vector of the specification, A=10111111, B=01111111 with carry in 0, which must give S=00111110 and carry out 1. Sign-off runs both decks at the typical and the slow corner without mismatch samples. Both decks are written by `benches/adder_decks.py` and are not edited by hand. After a change of the generator, run it and commit the decks with it. CTest compares the committed decks with a fresh copy.
+The slice and eight-bit benches run the extracted cells together, as the structural Verilog of the four-bit slice and of the eight-bit adder connects them. `benches/slice512.sp` holds one slice and meets all 512 combinations of A[3:0], B[3:0] and C0, one in each clock cycle, and sign-off judges its sum and its pairs. The same deck holds the kit's static four-bit adder beside the slice, fed the same operands, and is the project's comparison of the slice with the kit, which doc/comparison.md describes. `benches/letter.sp` holds the same circuit under the letter's operands. `benches/vector8.sp` holds two slices as the eight-bit adder and applies the vector of the specification, A=10111111, B=01111111 with carry in 0, which must give S=00111110 and carry out 1. Sign-off runs the slice and eight-bit decks at the typical and the slow corner without mismatch samples, and the letter's deck at the typical corner. All decks are written by `benches/adder_decks.py` and are not edited by hand. After a change of the generator, run it and commit the decks with it. CTest compares the committed decks with a fresh copy. The generator reads the static adder from `rtl/weftpad_static4.v` and the pin order of the kit's cells from the kit's CDL, so it needs `PDK_ROOT`.
 
 ### Circuit
 
@@ -61,22 +167,34 @@ The instances and their connections follow the Verilog modules weftpad_slice4 an
 
 Every dual-rail net has its complement beside it with `_n` added, as in a0_n, c4_n and s3_n. The slice bench places the nine instances at the top level, so that the counter reads the inner nets by name. The eight-bit bench holds them in a subcircuit weftpad_slice4 with the ports of the Verilog module, instantiated as xlower and xupper. The lower slice takes carry in ci and gives c4 and c4_n, which are the carry in of the upper slice, and the upper slice gives carry out co. The eight-bit nets are a0 ... a7, b0 ... b7 and s0 ... s7 with their complements.
 
+The slice and letter decks drive the slice as a block of the die would be driven, and place the static adder beside it. Each adder and each group of its drivers has a supply source of its own, so that the energy of each is read on its own current.
+
+| instance | cell | supply source | drives |
+|---|---|---|---|
+| xclock | sg13g2_buf_8 | vclock_vdd | clk, the CLK pins of the nine cells, from the pulse source on clk_in |
+| xdrive_a0 ... xdrive_c0_n | sg13g2_buf_1 | vdrive_vdd | each of the 18 operand and carry-in rails of the slice, from its source on NET_in |
+| the slice's nine cells | | vvdd | |
+| xdrive_static_a0 ... xdrive_static_c0 | sg13g2_buf_1 | vstatic_drive_vdd | static_a0 ... static_a3, static_b0 ... static_b3 and static_c0, from the true rails' sources |
+| xstatic | weftpad_static4 | vstatic_vdd | sums static_s0 ... static_s3 and carry out static_c4 |
+
+The subcircuit weftpad_static4 is the module of `rtl/weftpad_static4.v`, instance for instance, with the kit's pin order. Sign-off supplies the extracted netlists of the kit's cells as it does those of the library, so both adders carry the parasitics of their own layouts. Every output of both adders carries 5 fF, and the inner nets carry only the cells that they drive.
+
 ### Stimulus
 
-The clock is the one of the one-rail benches, low first, so that each cycle is a precharge half followed by an evaluate half. The operands and the carry in behave as the outputs of static flip-flops. The true and complement rails of each hold complementary levels, and they are not returned to zero. They change only 1 ns after CLK falls, with 50 ps edges, so they are settled almost 4 ns before CLK rises again.
+The clock is the one of the one-rail benches, low first, so that each cycle is a precharge half followed by an evaluate half. The operands and the carry in behave as the outputs of static flip-flops. The true and complement rails of each hold complementary levels, and they are not returned to zero. They change only 1 ns after CLK falls, with 50 ps edges at their sources, so they are settled almost 4 ns before CLK rises again.
 
-| quantity | slice512 | vector8 |
-|---|---|---|
-| cycles | 512 | 4 |
-| clock period | 10 ns, 50% duty | 10 ns, 50% duty |
-| clock and operand edges | 50 ps | 50 ps |
-| operand change after CLK falls | 1 ns | 1 ns |
-| load on every output of the adder | 4 fF | 4 fF |
-| largest time step | 50 ps | 50 ps |
+| quantity | slice512 | letter | vector8 |
+|---|---|---|---|
+| cycles | 520 | 10 | 4 |
+| clock period | 10 ns, 50% duty | 10 ns, 50% duty | 10 ns, 50% duty |
+| clock and operand edges at the sources | 50 ps | 50 ps | 50 ps |
+| operand change after CLK falls | 1 ns | 1 ns | 1 ns |
+| load on every output of the adders | 5 fF | 5 fF | 4 fF |
+| largest time step | 100 ps | 100 ps | 50 ps |
 
-In the slice bench, cycle n holds the combination whose number is n minus 1, counted in binary with C0 as its lowest bit, B[3:0] above it and A[3:0] on top. C0 therefore changes in every cycle and A[3] once, after cycle 256. The eight-bit bench applies the complement of the vector, A=01000000, B=10000000 with carry in 1, in cycles 1 and 3 and the vector in cycles 2 and 4. Every operand rail therefore changes before each evaluate of the vector, and the complement gives S=11000001 with carry out 0, so every output and every carry of both slices ends the cycle before the vector on the other rail. The outputs loaded are S, S_N, C4 and C4_N of the slice bench and S, S_N, CO and CO_N of the eight-bit bench. Inner nets carry only the cells that they drive.
+In the slice bench, cycle n of the first 512 holds the combination whose number is n minus 1, counted in binary with C0 as its lowest bit, B[3:0] above it and A[3:0] on top. C0 therefore changes in every cycle and A[3] once, after cycle 256. The counting order holds C0 rising with A=1111, B=0000, but not its fall, nor a ripple that A0 or B0 starts alone, so eight cycles follow it. They hold A=1111, B=0000 with C0 at 1 and then 0, then B0 rising and falling with A=1111, then A0 rising and falling with B=1111, and last C0 rising with A=0000, B=1111. The letter's deck holds A=1111, B=0000 throughout, with C0 at 0, 1, 0, 1 and so on in its ten cycles. The eight-bit bench applies the complement of the vector, A=01000000, B=10000000 with carry in 1, in cycles 1 and 3 and the vector in cycles 2 and 4. Every operand rail therefore changes before each evaluate of the vector, and the complement gives S=11000001 with carry out 0, so every output and every carry of both slices ends the cycle before the vector on the other rail. The outputs loaded are S, S_N, C4 and C4_N of the slice and the static adder's outputs in the slice and letter decks, and S, S_N, CO and CO_N of the eight-bit bench. Inner nets carry only the cells that they drive.
 
-Each deck writes the clock, the operand rails and the outputs with `wrdata` to `BENCH.dat`, and the slice bench adds the carries and the terms g, n, p and p_n of every bit. As in the one-rail benches, the line of `rusage time` goes to `BENCH.time`.
+Each deck writes the clock, the operand rails and the outputs with `wrdata` to `BENCH.dat`. The slice and letter decks add the carries and the terms g, n, p and p_n of every bit, the static adder's inputs and outputs, and the current of every supply source. As in the one-rail benches, the line of `rusage time` goes to `BENCH.time`.
 
 ### Counter
 
@@ -94,21 +212,37 @@ Each output bit of a judged phase counts as one mismatch unless the rail of its 
 | `--width W` | bits of each operand |
 | `--inputs A B CARRY_IN` | operand columns A0 ... and B0 ..., and the carry in, each with its `_n` complement |
 | `--outputs SUM CARRY_OUT` | sum columns SUM0 ... and the carry out, each with its `_n` complement |
-| `--every-combination` | the phases must show each combination of the operands and the carry in once |
+| `--every-combination` | the first phases must show each combination of the operands and the carry in once |
 | `--vector A B CARRY_IN SUM CARRY_OUT` | judge only the phases with these operands, against this sum and carry out, in binary with the highest bit first |
 | `--vector-phases N` | the phases that must show the vector's operands |
 | `--group RAILS ...` | pairs and one-hot groups for the violation count, each as its rails joined by commas |
+| `--static PREFIX` | the static adder's nets, named as the slice's single rails with PREFIX before them, whose delays and sums are compared |
+| `--supply NAME=SOURCE` | a supply whose energy is reported as `energy_NAME_fj`, from the current of the voltage source SOURCE |
+| `--energy-phases FIRST LAST` | the phases over which each supply's energy is averaged |
 | `--runtime FILE` | the file with ngspice's total analysis time, relative to `SIGNOFF_DIR` |
 
-The slice bench gives `--every-combination`, so that its 512 phases must hold 512 different combinations, and 16 groups: the pairs s0 ... s3 and c1 ... c4 with their complements, the one-hot group g, n, p of each bit and the pair p, p_n of each bit. The eight-bit bench gives `--vector 10111111 01111111 0 00111110 1` and `--vector-phases 2`.
+The slice bench gives `--phases 520` and `--every-combination`, so that its first 512 phases must hold 512 different combinations, and 16 groups: the pairs s0 ... s3 and c1 ... c4 with their complements, the one-hot group g, n, p of each bit and the pair p, p_n of each bit. Every one of its 520 phases is judged. It gives `--static static_`, its five supplies under the names slice, slice_drivers, clock, static and static_drivers, and `--energy-phases 1 512`. The letter's deck gives the same without the groups and with `--energy-phases 3 10`, so that its first two cycles are left out. The eight-bit bench gives `--vector 10111111 01111111 0 00111110 1` and `--vector-phases 2`.
+
+The comparison measures every delay from one 50 % crossing to another, between rows of the waveform by straight lines. A phase runs from the row after the previous phase's judged row to its own judged row.
+
+- The slice's delay of an output pair in a phase runs from the rise of clk, the CLK pins of its cells behind the clock buffer, to the first rise of the rail that ends the phase high. A pair that ends with no rail high, or whose high rail does not rise after the clock, stops the counter.
+- The static adder's delay of an output in a phase runs from the earliest crossing of any of its nine inputs in the phase to the output's last crossing in it, for each output whose level at the judged row differs from the one before. An output that changes in a phase where no input crosses stops the counter, as does an input or output that is neither high nor low at a judged row.
+- The worst carry is the largest delay of the carry-out over all phases, and the worst sum the largest of the four sum outputs. Each pick is reported on standard error with its output, phase and operands. A bench in which an output never moves has no worst and stops the counter.
+- The static adder's outputs are judged at the slice's judged rows against the sum of its own inputs there, which must equal the slice's operands.
+- A supply's energy per phase is the integral of its source's current, with the sign turned so that delivered current counts positive, times VDD, over whole clock periods centred on the clock's rises of the phases given, divided by their number. The period is the time between the clock's first two rises.
 
 | figure | bench | meaning |
 |---|---|---|
-| mismatches | slice512, vector8 | output bits of the judged phases that do not show the expected value |
+| mismatches | slice512, letter, vector8 | output bits of the judged phases that do not show the expected value |
 | violations | slice512 | groups not left with exactly one rail high, over all phases |
-| seconds | slice512, vector8 | ngspice's total analysis time of the run |
+| static_mismatches | slice512, letter | output bits of the static adder that differ from the sum of its inputs |
+| slice_carry_ps, slice_sum_ps | slice512, letter | the slice's worst carry-out and sum delay from CLK |
+| static_carry_ps, static_sum_ps | slice512, letter | the static adder's worst carry-out and sum delay from its inputs |
+| carry_ratio, sum_ratio | slice512, letter | the slice's worst delay over the static adder's |
+| energy_NAME_fj | slice512, letter | energy per addition from each supply, in fJ |
+| seconds | every bench | ngspice's total analysis time of the run |
 
-Sign-off judges slice512.mismatches against the row slice512_sum, slice512.violations against slice512_rails and vector8.mismatches against vector8. Each mismatch is reported on standard error with its phase, time, operands and rail voltages, and each violation as in the one-rail counter.
+Sign-off judges slice512.mismatches against the row slice512_sum, slice512.violations against slice512_rails and vector8.mismatches against vector8. The comparison's rows are given in doc/comparison.md. Each mismatch is reported on standard error with its phase, time, operands and rail voltages, and each violation as in the one-rail counter.
 
 ### Carry through all eight bits
 
@@ -135,7 +269,7 @@ The two slice runs took 16.8 core-minutes of ngspice together, and each writes a
 
 ### Failures
 
-The counter prints no figure and exits with status 1 in every case in which the one-rail counter does so. It does the same when an operand pair is not at a static level while CLK is high, when `--every-combination` is given and the phases do not hold each combination once, and when the number of phases that show the vector's operands differs from `--vector-phases`. The cases in `tests/cases/adder` cover each of these.
+The counter prints no figure and exits with status 1 in every case in which the one-rail counter does so. It does the same when an operand pair is not at a static level while CLK is high, when `--every-combination` is given and the first phases do not hold each combination once, and when the number of phases that show the vector's operands differs from `--vector-phases`. With the comparison's options it also stops when a column of the static adder or of a supply's current is missing, when a delay cannot be measured as the list above says, and when the phases given for the energy are not among the run's phases or the run ends before their last period. The cases in `tests/cases/adder` cover each of these, and `tests/unit/test_adder_count.py` runs them.
 
 ## Ring bench
 

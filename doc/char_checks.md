@@ -62,7 +62,7 @@ Both scripts exit with 1 and give the reason on standard error when a file is mi
 
 Sign-off's arcs check compares each delay and slew table at some grid points with a run of its own, from the slowest of a sample of the legal states. For wp_cla4_1 the sample can miss the state that the characteriser found slowest over all of them, and the item fails with the table slower than sign-off's figure. Such an item stays in `signoff/pending` with a reason that begins `tool:`, and `slowest_check.py` shows in `make check` that the miss explains it.
 
-The script takes every failed item of the arcs check from the sign-off report. From the item's text it reads the table figure, the slew and load of the point, sign-off's ngspice figure, the difference that is allowed and sign-off's state. From `build/char/slowest.txt` it takes the characteriser's state for the same cell, arc and edge. It simulates the arc at the item's slew and load twice, once from each state. The runs follow the conventions of the section Simulation, except that every output carries the item's load and that the switching edge has the item's slew.
+The script takes every failed item of the arcs check from the sign-off report. From the item's text it reads the table figure, the slew and load of the point, sign-off's ngspice figure, the difference that is allowed and sign-off's state. From `build/char/slowest.txt` it takes the characteriser's state for the same cell, arc, edge and table kind. That file gives each edge of an arc a line for its delay and a line for its slew, because the characteriser sweeps each slew table at the state of the largest slew, which can differ from that of the largest delay. A slew item is therefore timed from the slew's state and a delay item from the delay's. The script simulates the arc at the item's slew and load twice, once from sign-off's state and once from the characteriser's. The runs follow the conventions of the section Simulation, except that every output carries the item's load and that the switching edge has the item's slew.
 
 | arc | stimulus | delay measured from |
 |---|---|---|
@@ -102,4 +102,4 @@ Runs that share a cell, corner, arc, point and state are made once, in `WORK/CEL
 
 With `--pending`, every explained item needs a row `weftpad:arcs:ITEM` whose reason begins `tool:`, and every such row of the arcs check must name an item that failed and is explained. Each mismatch is given on standard error.
 
-The script exits with 0 only when every failed item is explained and the pending rows agree. It exits with 1 and gives the reason on standard error when the report or the slowest file is missing or cannot be read, when a failed item is not a delay or slew item or its text cannot be read, when an arc has no slowest state or a state does not fit its arc, or when a run fails.
+The script exits with 0 only when every failed item is explained and the pending rows agree. It exits with 1 and gives the reason on standard error when the report or the slowest file is missing or cannot be read, when a failed item is not a delay or slew item or its text cannot be read, when an arc has no slowest state of the item's kind or a state does not fit its arc, or when a run fails.

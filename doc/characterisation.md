@@ -37,7 +37,7 @@ The extraction holds capacitors only, so the kit's resistor and capacitor corner
 
 `scripts/run_deck` runs one deck. A deck that fails, a line of the log that begins with `Error`, and a deck that writes no results stop the run with the deck's name. The reader of the results then refuses a line that it cannot parse, a measurement that ngspice could not make and a measurement that is missing, again naming the deck. A measurement of the search whose edge ends after its cycle's window is refused too, as it would be timed from the wrong cycle.
 
-The views stage prints the report `build/char/report.txt`, one line per cell and corner with the number of decks, the number of analyses, the ngspice seconds summed over the decks, and the least precharge time. `make check` prints it again.
+The views stage prints the report `build/char/report.txt`, one line per cell and corner with the number of decks, the number of analyses, the ngspice seconds summed over the decks, and the least precharge time. A second table follows, which gives both slowest states of every arc whose slew's state differs from its delay's, as the section Slowest states describes. `make check` prints the report again.
 
 ## Arcs
 
@@ -45,8 +45,8 @@ All arcs are positive unate. Liberty's functions include CLK, as in `C1 = CLK & 
 
 | arc | timing_type | tables | measured at |
 |---|---|---|---|
-| CLK to each output | combinational | cell_rise, rise_transition for evaluate, cell_fall, fall_transition for precharge | the slowest legal state of each edge |
-| each input to each output that it can raise | combinational_rise | cell_rise, rise_transition | the slowest side state |
+| CLK to each output | combinational | cell_rise, rise_transition for evaluate, cell_fall, fall_transition for precharge | the delay's and the slew's slowest legal state of each edge |
+| each input to each output that it can raise | combinational_rise | cell_rise, rise_transition | the delay's and the slew's slowest side state |
 | operand pins of wp_gpn_1 | setup_rising and hold_falling to CLK | rise_constraint, fall_constraint | the larger over the side states |
 
 An input can raise an output when, with CLK high and the other inputs held, the output is low with the input low and high with the input high, and both states are legal. The legal inputs of the carry and sum gates allow a pair or group with no rail high, which is how it stands in precharge and until it arrives, so their inputs can rise one at a time. The generator gate's operands always form complementary pairs, as a flip-flop's Q and Q_N do, so none of its inputs can rise alone, and it has constraints instead of data arcs.
@@ -57,7 +57,11 @@ A group is a set of inputs of which no legal state raises two, such as a pair or
 
 The clock arcs are searched over every legal state, 768 for the carry gate, not only over the 162 complete ones. A precharge is slowest when few other nodes share the foot's charge. With a single group arrived, the node of that output is the only one that charges the foot through the device that is still on, so the precharge of a carry after its own generate input alone, with the other bits not arrived, can be slower than after any complete state.
 
-The search runs at the typical corner only, with slew 0.07 ns and 8 fF on every output. One long transient steps through the states, one clock cycle each, and times every output that rises. The inputs change 0.3 ns before CLK rises, late in the precharge, so that they do not disturb the nodes that are still being restored. The data arcs of one input share a transient, and each cycle times every output that the input raises in that side state. The slowest state of each arc is used at both corners. Where several outputs share their slowest states, one deck sweeps all their tables.
+The search runs at the typical corner only, with slew 0.07 ns and 8 fF on every output. One long transient steps through the states, one clock cycle each, and times the delay and the 20 to 80 % slew of every output that rises, and of the same output as it falls in the next precharge. The inputs change 0.3 ns before CLK rises, late in the precharge, so that they do not disturb the nodes that are still being restored. The data arcs of one input share a transient, and each cycle times every output that the input raises in that side state.
+
+Each edge of an arc has two slowest states. The delay's state is the one with the largest delay, and the cell_rise or cell_fall table is swept there. The slew's state is the one with the largest slew, and the rise_transition or fall_transition table of the same edge is swept there. The two need not be the same state. Of equal figures the first state is taken. A slew is read with the same care as a delay, so a slew measurement that is missing, that ngspice could not make or whose edge ends after its cycle's window stops the run. Both states of each arc are used at both corners, and `build/char/slowest.txt` gives them one line per table kind, as in `wp_cla4_1 C0-C2 rise slew CLK&!C0&!C0_N&...`, with each state as it stands before the edge.
+
+Where several outputs share their slowest states, one deck sweeps all their tables. The deck of the delays also times every slew at the delay's state, and where the slew's state is the same, the slew table is taken from there. Where it differs, a deck of the slews alone sweeps the table at the slew's state, and outputs whose slews share their states share such a deck. Its name is that of a deck of the delays with `slew_` in front, as in `slew_data_c0_c1_c2`.
 
 ### Tables
 
@@ -71,6 +75,8 @@ The index points are the same for every table before bends add any.
 Delays run from 50 % to 50 % of VDD, and slews from 20 % to 80 %, with slew_derate_from_library 1. Inputs are straight ramps that last slew / 0.6 from rail to rail. Every output carries the same load, as in sign-off's own runs. Each point waits one and a half times the cell's longest delay in the search, twice that at the slow corner, plus the ramp and 40 ns per pF of load, before the next edge.
 
 A table bends sharply at an index point when its slope changes there by more than half of the steeper of the two slopes, and the straight line through that point and the one before it misses the next point by more than 5 % and 2 ps. The middles of both intervals beside a bend are added to that index for the whole timing group, and the bends stage sweeps the new rows and columns. The usual bend is that of a fall slew, flat over fast clock edges and rising once the clock's own ramp is the slower one. A gentle curve, such as the delay of C1 over load, is left to the five points.
+
+A slew table from a deck of the slews alone takes the bends of that deck, so its index points can differ from those of the delay tables beside it. The deck of the delays counts the bends of every slew that it times, whether or not the Liberty takes that slew from there, so the delay tables do not depend on where the slews are swept.
 
 ### Constraints
 
@@ -104,7 +110,7 @@ Each model assigns every output its Liberty function and carries a specify block
 
 ## Sign-off's search for the slowest state
 
-Sign-off's arcs check times each table at one grid point and at its bends from what it takes for the slowest side state. For the carry gate it tries a sample of the legal states rather than all of them, and for some arcs the sample misses the state that the characteriser found slowest. The table then lies above sign-off's figure by more than its 5 % or 2 ps, and the item fails although the table is within 5 % of the slowest state. Each such item is a row of `signoff/pending` whose reason begins with `tool:`. `tests/char/slowest_check.py` stands in for them in `make check`. It simulates every failed arcs item again from sign-off's state and from the characteriser's, and passes only when the first agrees with sign-off's figure, the second is more than 1 % slower than it, and the second agrees with the table. A table that lies below sign-off's figure is never explained this way and fails the check.
+Sign-off's arcs check times each table at one grid point and at its bends from what it takes for the slowest side state. For the carry gate it tries a sample of the legal states rather than all of them, and for some arcs the sample misses the state that the characteriser found slowest. The table then lies above sign-off's figure by more than its 5 % or 2 ps, and the item fails although the table is within 5 % of the slowest state. Each such item is a row of `signoff/pending` whose reason begins with `tool:`. `tests/char/slowest_check.py` stands in for them in `make check`. It simulates every failed arcs item again from sign-off's state and from the characteriser's, and passes only when the first agrees with sign-off's figure, the second is more than 1 % slower than it, and the second agrees with the table. The characteriser's state is that of the item's own table, so a slew item is timed again from the slew's state and a delay item from the delay's, as `build/char/slowest.txt` gives them. A table that lies below sign-off's figure is never explained this way and fails the check.
 
 ## What is checked where
 

@@ -15,6 +15,14 @@ The files are in the form that ngspice's `wrdata` gives with `wr_vecnames` and `
 | vector_other_phase_wrong.txt | s0 and s0_n high at the end of phase 1, which is not the vector's | 0 with the vector, 1 without | |
 | runtime.txt | the line that ngspice's `rusage time` writes | | |
 
+The comparison cases hold three phases of a one-bit slice, with operands a0, b0, carry in c0, sum s0 and carry out c1 and their complements, beside a one-bit static adder on the nets static_a0, static_b0, static_c0, static_s0 and static_c1, and the currents of the sources vvdd and vclock_vdd. The operands are A=0, B=0, carry in 0, then A=1, B=0, carry in 0, then A=1, B=0, carry in 1. `comparison_cases.py` writes them, and is run again after a change. Each slice rail rises a set time after CLK's 50 % crossing and each static output crosses 50 % a set time after the operands do. The slice's supply draws 1 uA throughout and the clock's 0.1 mA for 0.1 ns at each rise of CLK, which gives 12 fJ and 12.12 fJ per phase at 1.2 V.
+
+| file | slice delays, ps | static delays, ps | worst carry and sum, slice and static |
+|---|---|---|---|
+| comparison_clean.txt | sum 350, 300, 500; carry 200, 400, 250 | sum 100, 200; carry 150 | 400 and 500; 150 and 200 |
+| comparison_swapped.txt | sum 350, 500, 300; carry 200, 250, 400 | sum 200, 100; carry 150 | the same, from the other phases |
+| comparison_static_wrong.txt | as clean | static_s0 stays high in phase 3, one static mismatch | 400 and 500; 150 and 100 |
+
 The counter must refuse the following files, and a missing file, with a message, exit status 1 and no figure.
 
 | file | fault |
@@ -24,3 +32,6 @@ The counter must refuse the following files, and a missing file, with a message,
 | truncated.txt | the data stops while CLK is high in the second phase |
 | operand_moves.txt | a1 rises 1 ns after CLK in phase 2 and falls before the sample |
 | repeated_combination.txt | phase 8 repeats the operands of phase 4 |
+| comparison_no_rise.txt | neither rail of s0 rises in phase 2, so it has no delay |
+| comparison_static_alone.txt | static_a0 stays low while the slice's a0 rises, so static_s0 moves with no input moving |
+| comparison_early_clock.txt | CLK rises 2 ns early in the first phase, so the period reads 12 ns and the energy's last period ends after the run |

@@ -1,3 +1,13 @@
 # Result files
 
 Each file is in the form that a characterisation deck echoes, one `name value` line per measurement. `good.txt` reads cleanly. The others each hold one fault that the reader must refuse: a number with a letter O in place of a zero, a measurement that ngspice could not make (an empty value), a measurement left out, an error line of ngspice's own, and a name given twice.
+
+The files whose names begin with `search_slew` hold two cycles of a search transient, each with the delay and the 20 to 80 % slew of C2. In `search_slews.txt` the first cycle has the larger delay and the second the larger slew. Each of the others differs from it in the second cycle's slew only.
+
+| file | the second cycle's slew |
+|---|---|
+| search_slews.txt | 187.45 ps |
+| search_slew_missing.txt | left out |
+| search_slew_failed.txt | an empty value, as ngspice writes for a measurement that it could not make |
+| search_slew_garbled.txt | a letter A among the digits |
+| search_slew_late.txt | 2740.2 ps, longer than the window of a search cycle at the typical corner |
