@@ -214,11 +214,12 @@ demo: $(DEMO_FINAL) $(DEMO)/sta.txt
 all: demo
 
 # The flow's own make does not see a change of the cells, so every run starts afresh. abc hangs
-# where TMPDIR is long.
+# where TMPDIR is long. The flow's Makefile cannot build its stages side by side, so it runs one job
+# even under make -j.
 $(DEMO_FINAL) &: $(CELL_GDS) $(CELL_LEF) $(LIBERTY) $(DEMO_SOURCES)
 	rm -rf $(DEMO_FLOW)
 	@mkdir -p $(DEMO_FLOW)
-	$(TIMED) flow env TMPDIR=/tmp $(MAKE) --no-print-directory -C $(DEMO_FLOW) -f $(FLOW_HOME)/Makefile \
+	$(TIMED) flow env TMPDIR=/tmp $(MAKE) -j 1 --no-print-directory -C $(DEMO_FLOW) -f $(FLOW_HOME)/Makefile \
 		DESIGN_CONFIG=$(CURDIR)/$(DEMO_CONFIG) WORK_HOME=. NUM_CORES=$(NPROC)
 	cp $(foreach file,$(DEMO_FINAL),$(DEMO_RESULTS)/$(notdir $(file))) $(DEMO)/
 

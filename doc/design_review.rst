@@ -64,7 +64,7 @@ A second reading of the plan and the specification raised two more cases. Each c
 Review of the comparison and sizing steps
 -----------------------------------------
 
-The plan's comparison, hold bench and re-sizing were reviewed once more after the row cells, their views, the slice and the routed demo block were in place. The review accepted five findings, numbered 11 to 15 after the first ten.
+The design review of the plan gives five more findings, numbered 11 to 15 after the first ten, on the comparison, the hold bench and the re-sizing that the plan gained once the row cells, their views, the slice and the routed demo block were in place.
 
 .. list-table::
    :header-rows: 1

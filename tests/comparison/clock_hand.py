@@ -1,6 +1,5 @@
 import argparse
 import csv
-import os
 import re
 import sys
 
@@ -108,6 +107,8 @@ def junction_capacitance(path):
 
 def pin_capacitance(path, cell, pin):
     text = read(path)
+    if not re.search(r"capacitive_load_unit\s*\(\s*1\s*,\s*pf\s*\)", text):
+        raise HandError(f"{path} does not give its capacitance in pF")
     start = re.search(rf"cell\s*\(\s*\"?{cell}\"?\s*\)", text)
     if not start:
         raise HandError(f"{path} has no cell {cell}")

@@ -8,10 +8,10 @@ SCRIPT = os.path.join(HERE, "..", "comparison", "clock_hand.py")
 CASES = os.path.join(HERE, "..", "cases", "clock_hand")
 
 
-def run(values="values_pass.csv", cells="cells.spice", models="models.lib"):
+def run(values="values_pass.csv", cells="cells.spice", models="models.lib", liberty="cells.lib"):
     command = [sys.executable, SCRIPT, "--values", os.path.join(CASES, values),
                "--cells", os.path.join(CASES, cells), "--deck", os.path.join(CASES, "deck.sp"),
-               "--liberty", os.path.join(CASES, "cells.lib"), "--kit-liberty", os.path.join(CASES, "reference.lib"),
+               "--liberty", os.path.join(CASES, liberty), "--kit-liberty", os.path.join(CASES, "reference.lib"),
                "--kit-cdl", os.path.join(CASES, "reference.cdl"), "--models", os.path.join(CASES, models),
                "--driver", "case_driver", "--reference", "ref_inv_1"]
     return subprocess.run(command, capture_output=True, text=True)
@@ -59,6 +59,12 @@ class ClockHand(unittest.TestCase):
         result = run(cells="cells_no_driver.spice")
         self.assertEqual(result.returncode, 1)
         self.assertIn("holds no subcircuit case_driver", result.stderr)
+
+    # the same capacitances in fF, a unit that the check does not read
+    def test_liberty_unit(self):
+        result = run(liberty="cells_in_ff.lib")
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("does not give its capacitance in pF", result.stderr)
 
     def test_missing_junction(self):
         result = run(models="models_no_pmos_sti.lib")

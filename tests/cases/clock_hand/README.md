@@ -6,6 +6,7 @@
 |---|---|
 | deck.sp | the driver on the net clk with wp_first_1 and wp_second_1, and a third instance off the clock |
 | cells.lib | CLK capacitance of 10 fF for wp_first_1 and 20 fF for wp_second_1 |
+| cells_in_ff.lib | the same in a library whose capacitive_load_unit is 1 fF, which the check refuses |
 | cells.spice | a two-stage driver with 4 um of gates on its inner net, 3 fF of wiring on its output and inner net, and 0.66 fF of junction at 1 fF per um2 and 0.01 fF per um of edge |
 | cells_no_driver.spice | the same under another name, so that the driver is missing |
 | reference.lib, reference.cdl | an inverter with 2 um of devices and 4 fF on its input, which gives 2 fF per um of gate |
