@@ -78,7 +78,7 @@ The design review of the plan gives five more findings, numbered 11 to 15 after 
      - Covered. The rows hold_gpn, hold_cla4 and hold_dxor2 hold CLK high for 50 us after an evaluate at both corners, over codes in which every dynamic node stays undischarged with every device that joins it to another dynamic node off. The carry gate's codes are the plan's two, G1 to G4 high with C0 and N1 to N4 high with C0_N, and two more that also discharge the neighbours of each held node. The hold time comes from runs of the two faulted cells at the slow corner, where P passed 0.1 of VDD after 7.64 us and C2_N after 39.08 us. The planted faults gpn_keeper_dp and cla4_keeper_y2 must fail hold_gpn and hold_cla4, and both fail at the slow corner only. The plan's codes alone leave the keeper of Y2 unseen, at 5.5 uV on C2_N after 50 us. The Benches manual gives the codes and the runs under Hold benches.
    * - 12
      - The comparison and the hold bench would overrun the CI time limit.
-     - Partly covered, and the comparison's line of the budget is not met. The slice bench itself drives the slice through the kit's buffers and holds the static adder beside it, so one run at each corner gives the slice's checks and the comparison, and the letter's case is a short deck of ten cycles at the typical corner. The hold bench is one row per cell, with steps of up to 20 ns while nothing switches. ``make check`` prints the ngspice time of every bench run. The hold benches and their two faults take about 1.4 core-minutes against their 4. The comparison adds about 29 core-minutes against its 6, because each time step of the kit's buffers and static cells costs as much as one of the slice's own, and the slice bench was given steps of up to 100 ps and an hour's time-out to keep the CI inside its limit. doc/comparison.md gives the figures and what the longer step costs in accuracy.
+     - Partly covered, and the comparison's line of the budget is not met. The slice bench itself drives the slice through the kit's buffers and holds the static adder beside it, so one run at each corner gives the slice's checks and the comparison, and the letter's case is a short deck of ten cycles at the typical corner. The hold bench is one row per cell, with steps of up to 20 ns while nothing switches. ``make check`` prints the ngspice time of every bench run. The hold benches and their two faults took 1.7 core-minutes against their 4 in the CI run of commit 4482cc1. The comparison added about 29 core-minutes against its 6 in the same run, because each time step of the kit's buffers and static cells costs as much as one of the slice's own, and the slice bench was given steps of up to 100 ps and an hour's time-out to keep the CI inside its limit. doc/comparison.md gives the figures and what the longer step costs in accuracy.
    * - 13
      - Slew tables timed at their own slowest state would break the stand-in for the rows of the command, which timed every item from the delay's state.
      - Covered. The characteriser sweeps each slew table at the state of the largest slew, found in the same search as the largest delay, and writes both states in its report and in ``build/char/slowest.txt``. ``tests/char/slowest_check.py`` times a slew item from the slew's state, and its CTest cases hold C0 to C2 of the carry gate, whose two states differ. The C0 to C2 rise_transition at 0.135 ns and 18 fF now reads 327.1 ps at the typical corner, where it read 292.4 ps at the delay's state. ``make check`` runs the stand-in on a clean clone.

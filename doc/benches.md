@@ -123,29 +123,25 @@ The carry gate's fault takes longer because the rise of CLK couples Y2 above the
 
 ### Results
 
-The figures below come from runs of `signoff sim signoff/weftpad.toml BENCH -j 1` on the cells as drawn when the benches were added, and for the faults in copies of the project with each patch applied as above. The time is ngspice's total analysis time as the counter printed it. The machine was shared, and repeated runs of the faulted carry gate at the slow corner took between 6.6 s and 9.2 s.
+The figures below come from the sign-off run of `.ci/run` on a clean clone of commit 4482cc1, the good cells in its spec check and the faulted ones in its faults check, which plants each patch in a copy of the project. The time is ngspice's total analysis time as the counter printed it.
 
 | bench | corner | failures | highest_mv | ngspice time |
 |---|---|---|---|---|
-| hold_gpn | typ_1p20V_25C | 0 | 9.13 | 7.3 s |
-| hold_gpn | slow_1p08V_125C | 0 | 12.48 | 6.0 s |
-| hold_cla4 | typ_1p20V_25C | 0 | 20.49 | 8.8 s |
-| hold_cla4 | slow_1p08V_125C | 0 | 27.39 | 8.9 s |
-| hold_dxor2 | typ_1p20V_25C | 0 | 44.72 | 1.9 s |
-| hold_dxor2 | slow_1p08V_125C | 0 | 58.13 | 2.0 s |
+| hold_gpn | typ_1p20V_25C | 0 | 9.13 | 6.9 s |
+| hold_gpn | slow_1p08V_125C | 0 | 12.48 | 6.9 s |
+| hold_cla4 | typ_1p20V_25C | 0 | 20.57 | 11.5 s |
+| hold_cla4 | slow_1p08V_125C | 0 | 27.43 | 11.0 s |
+| hold_dxor2 | typ_1p20V_25C | 0 | 44.72 | 1.5 s |
+| hold_dxor2 | slow_1p08V_125C | 0 | 58.13 | 2.2 s |
 
-In every run of the good cells the highest level falls on the first judged row of a hold, where the rise of CLK couples into the outputs. More than 10 ns into a hold, no output that must stay low is further than 0.5 mV from ground.
-
-| fault | corner | failures | output | level at the end of the hold | ngspice time |
+| fault | corner | failures | highest_mv | output past 0.1 of VDD | ngspice time |
 |---|---|---|---|---|---|
-| gpn_keeper_dp | typ_1p20V_25C | 0 | P | 72.2 mV | 5.5 s |
-| gpn_keeper_dp | slow_1p08V_125C | 1 | P | 1.075 V | 6.2 s |
-| cla4_keeper_y2 | typ_1p20V_25C | 0 | C2_N | 4.0 uV | 6.2 s |
-| cla4_keeper_y2 | slow_1p08V_125C | 1 | C2_N | 0.834 V | 6.6 s |
+| gpn_keeper_dp | typ_1p20V_25C | 0 | 72.21 | none | 9.1 s |
+| gpn_keeper_dp | slow_1p08V_125C | 1 | 1075 | P, 7.636 us after CLK rose | 8.6 s |
+| cla4_keeper_y2 | typ_1p20V_25C | 0 | 20.53 | none | 21.1 s |
+| cla4_keeper_y2 | slow_1p08V_125C | 1 | 834.1 | C2_N, 39.077 us after CLK rose | 21.2 s |
 
-At the slow corner the faulted outputs passed 0.1 of VDD at the same times after the rise of CLK as in the runs that set the hold.
-
-The six runs of the good cells took 35 s of ngspice and the four faulted runs 25 s, about one of the 4 core-minutes that the section Budgets of "weftpad architecture" gives the hold benches with their two faults.
+At the slow corner the faulted outputs passed 0.1 of VDD at the same times after the rise of CLK as in the runs that set the hold. The six runs of the good cells took 41 s of ngspice and the four faulted runs 60 s, about 1.7 of the 4 core-minutes that the section Budgets of "weftpad architecture" gives the hold benches with their two faults.
 
 ### Failures
 
@@ -252,20 +248,21 @@ Sign-off runs the deck twice, as the benches carry8_in0 and carry8_in1, whose co
 
 ### Results
 
-The figures below come from the sign-off run of `.ci/run` on a clean clone of commit 73dbf09, with the generator and carry gates as redrawn for a router's access to their pins. The time is ngspice's total analysis time as the counter printed it.
+The figures below come from the sign-off run of `.ci/run` on a clean clone of commit 4482cc1, the first with the static adder and the kit's buffers in the slice bench. The time is ngspice's total analysis time as the counter printed it. doc/comparison.md gives the comparison's figures of the same run.
 
 | bench | corner | mismatches | violations | ngspice time |
 |---|---|---|---|---|
-| slice512 | typ_1p20V_25C | 0 | 0 | 500 s |
-| slice512 | slow_1p08V_125C | 0 | 0 | 506 s |
-| vector8 | typ_1p20V_25C | 0 | | 9.7 s |
-| vector8 | slow_1p08V_125C | 0 | | 6.0 s |
-| carry8_in0 | typ_1p20V_25C | 0 | | 10.3 s |
-| carry8_in0 | slow_1p08V_125C | 0 | | 9.7 s |
-| carry8_in1 | typ_1p20V_25C | 0 | | 10.5 s |
-| carry8_in1 | slow_1p08V_125C | 0 | | 10.3 s |
+| slice512 | typ_1p20V_25C | 0 | 0 | 1391 s |
+| slice512 | slow_1p08V_125C | 0 | 0 | 1371 s |
+| letter | typ_1p20V_25C | 0 | | 23 s |
+| vector8 | typ_1p20V_25C | 0 | | 11 s |
+| vector8 | slow_1p08V_125C | 0 | | 16 s |
+| carry8_in0 | typ_1p20V_25C | 0 | | 11 s |
+| carry8_in0 | slow_1p08V_125C | 0 | | 15 s |
+| carry8_in1 | typ_1p20V_25C | 0 | | 14 s |
+| carry8_in1 | slow_1p08V_125C | 0 | | 13 s |
 
-The two slice runs took 16.8 core-minutes of ngspice together, and each writes a waveform file of about 105 MB. Before the gates were redrawn, the same benches gave the same figures in runs of `signoff sim signoff/weftpad.toml BENCH --corner CORNER -j 1`, with 524 s and 530 s for the slice.
+The two slice runs took 46 core-minutes of ngspice together, and each writes a waveform file of about 84 MB. Without the static adder and the drivers, in the CI run of commit 73dbf09, they took 500 s and 506 s, 16.8 core-minutes.
 
 ### Failures
 

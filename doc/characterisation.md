@@ -118,18 +118,18 @@ Sign-off's logic, liberty and arcs checks simulate the cells again and compare t
 
 ## Figures
 
-The figures below are those of `.ci/run` on a clean clone of commit 73dbf09, the first with the generator and carry gates redrawn for a router's access to their pins. The characteriser's report gave these decks, analyses and ngspice seconds. The 2,244 seconds of all three cells at both corners are 37 core-minutes against the 60 that the architecture's budget allows, and the four stages took 300 s of wall time on 8 cores. The cells as drawn before took 3,379 and 3,602 s in two CI runs, 56 and 60 core-minutes, most of it in the carry gate's decks.
+The figures below are those of `.ci/run` on a clean clone of commit 4482cc1, the first in which each slew table is swept at the state of its largest slew. The characteriser's report gave these decks, analyses and ngspice seconds. The 5,031 seconds of all three cells at both corners are 84 core-minutes, over the 60 that the architecture's budget allows, and the four stages took 659 s of wall time on 8 cores, beside the demo block's flow. The carry gate's decks of slews alone account for the growth. In the CI run of commit 73dbf09, where every slew table was swept at its delay's state, the three cells took 2,244 s, 37 core-minutes, and the stages 300 s.
 
 | cell | corner | decks | analyses | ngspice s | least precharge ps |
 |---|---|---|---|---|---|
-| wp_gpn_1 | typ_1p20V_25C | 19 | 900 | 131 | 228.9 |
-| wp_cla4_1 | typ_1p20V_25C | 82 | 1600 | 1231 | 521.9 |
-| wp_dxor2_1 | typ_1p20V_25C | 23 | 365 | 34 | 183.1 |
-| wp_gpn_1 | slow_1p08V_125C | 19 | 890 | 138 | 335.1 |
-| wp_cla4_1 | slow_1p08V_125C | 55 | 1261 | 672 | 815.4 |
-| wp_dxor2_1 | slow_1p08V_125C | 18 | 346 | 38 | 263.4 |
+| wp_gpn_1 | typ_1p20V_25C | 19 | 900 | 219 | 228.9 |
+| wp_cla4_1 | typ_1p20V_25C | 131 | 2650 | 2627 | 521.9 |
+| wp_dxor2_1 | typ_1p20V_25C | 24 | 390 | 54 | 183.1 |
+| wp_gpn_1 | slow_1p08V_125C | 19 | 890 | 240 | 335.1 |
+| wp_cla4_1 | slow_1p08V_125C | 95 | 2156 | 1833 | 815.4 |
+| wp_dxor2_1 | slow_1p08V_125C | 19 | 371 | 58 | 263.4 |
 
-The clock arcs of the committed Liberty, which sign-off's rebuilt check in the same run held equal to the Liberty built there, at slew 0.07 ns and load 0.008 pF, the point of the Verilog delays, give the evaluate (rise) and precharge (fall) delays below, in ps.
+The clock arcs of the committed Liberty of commit 73dbf09, which sign-off's rebuilt check in that run held equal to the Liberty built there, at slew 0.07 ns and load 0.008 pF, the point of the Verilog delays, give the evaluate (rise) and precharge (fall) delays below, in ps.
 
 | cell | output | typical rise | typical fall | slow rise | slow fall |
 |---|---|---|---|---|---|

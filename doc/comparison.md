@@ -53,7 +53,7 @@ The two ratios are rows of `signoff/weftpad.toml` beside the specification's row
 
 ## Results
 
-The figures below come from `signoff sim signoff/weftpad.toml slice512` and `signoff sim signoff/weftpad.toml letter` on the row cells as first drawn, with the decks as committed.
+The figures below come from the sign-off run of `.ci/run` on a clean clone of commit 4482cc1, with the row cells as first drawn. `signoff sim signoff/weftpad.toml slice512` and `signoff sim signoff/weftpad.toml letter` on the same commit gave the same figures.
 
 | figure | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
@@ -79,4 +79,4 @@ The goal letter_energy_fj, the slice's cells and clock buffer in the letter's ca
 
 ## Cost
 
-The slice bench took 1410 s of ngspice at the typical corner and 1346 s at the slow one, where without the static adder and the drivers it took 500 s and 506 s in the CI run that the Benches manual names. The letter's deck took 30 s. The comparison therefore adds about 29 core-minutes to a sign-off run, against the 6 core-minutes of its line in the plan's budget, which assumed that the static adder and the kit's buffers would cost little beside the slice. Each time step of the kit's transistor models costs about the same for a buffer as for a gate of the slice, and the 27 buffers, the clock buffer and the 16 cells of the static adder more than double the slice's 230 extracted transistors.
+In that CI run the slice bench took 1391 s of ngspice at the typical corner and 1371 s at the slow one, where without the static adder and the drivers it took 500 s and 506 s in the CI run of commit 73dbf09. The letter's deck took 23 s. The cells' sign-off took 2272 s and the whole CI run 3141 s, inside the hour with nine minutes to spare on this machine of 8 cores. The comparison therefore adds about 29 core-minutes to a sign-off run, against the 6 core-minutes of its line in the plan's budget, which assumed that the static adder and the kit's buffers would cost little beside the slice. Each time step of the kit's transistor models costs about the same for a buffer as for a gate of the slice, and the 27 buffers, the clock buffer and the 16 cells of the static adder more than double the slice's 230 extracted transistors.
