@@ -148,7 +148,7 @@ check: all $(WELL_WHOLE)/ring_strip.gds
 	$(TIMED) count $(WEFTPAD) count \
 		$(foreach cell,$(CELLS),--schematic cells/$(cell)/$(cell).cdl --extracted build/extracted/$(cell).spice)
 	$(TIMED) pairs $(WEFTPAD) pairs --def $(DEMO)/6_final.def $(PLATFORM_LEF:%=--lef %) $(CELL_LEF:%=--lef %)
-	$(MAKE) --no-print-directory -j 2 --output-sync=target check-cells check-pads
+	$(MAKE) --no-print-directory -j 3 --output-sync=target check-cells check-pads check-bounds
 	$(TIMED) slowest_check $(PYTHON_EXE) tests/char/slowest_check.py --report $(SIGNOFF_REPORT) \
 		--slowest $(CHAR)/slowest.txt $(SECOND_ARGS) --work build/second/slowest --pending signoff/pending
 	$(TIMED) bench_times scripts/bench_times build/signoff/weftpad/spec
@@ -157,8 +157,10 @@ check: all $(WELL_WHOLE)/ring_strip.gds
 FORCE:
 
 # The two sign-offs run side by side, because the cells' spec check keeps only a few cores busy for most of its
-# run. Each prints its output when it ends. Both are parts of check and expect all to be built.
-.PHONY: check-cells check-pads
+# run, and the check of the tables against every legal state takes the cores that they leave idle, at the lowest
+# priority so that it does not slow them. Each prints its output when it ends. All are parts of check and expect
+# all to be built.
+.PHONY: check-cells check-pads check-bounds
 
 check-cells:
 	$(TIMED) signoff scripts/signed_off signoff/weftpad.toml
@@ -180,6 +182,12 @@ check-pads:
 		--values build/signoff/weftpad_io/spec/values.csv
 
 LIBERTY := views/lib/weftpad_typ_1p20V_25C.lib views/lib/weftpad_slow_1p08V_125C.lib
+BOUND_POINTS := --point 0.5 0.04 --point 0.2 0.018
+
+check-bounds:
+	$(TIMED) bound_check nice -n 19 $(PYTHON_EXE) tests/char/bound_check.py $(LIBERTY:%=--liberty %) $(BOUND_POINTS) \
+		--netlists build/extracted --cells cells --work build/second/bound --jobs 5 --pending signoff/pending $(CELLS)
+
 SIGNOFF_REPORT := build/signoff/weftpad/report.json
 KIT_LAYERS := $(KIT)/libs.tech/klayout/tech/sg13g2.lyp
 SYSTEM_PYTHON := /usr/bin/python3

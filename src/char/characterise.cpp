@@ -5,8 +5,10 @@
 #include <cstdio>
 #include <fstream>
 #include <iomanip>
+#include <limits>
 #include <set>
 #include <sstream>
+#include <tuple>
 #include <stdexcept>
 
 #include "char/results.hpp"
@@ -23,6 +25,26 @@ double ramp_of(double slew_ns) { return slew_ns * 1e-9 / 0.6; }
 
 constexpr double search_slew_ns = 0.07;
 constexpr double search_load_pf = 0.008;
+
+// The order of the states changes across a table. With a slow edge and a large load, a state that discharges
+// many nodes through the shared foot is the slowest, and at the search point it is not, so the states are
+// searched at the table's far corner as well. Edges there last a nanosecond or more, so the transients take
+// steps of up to 50 ps.
+struct SearchPoint {
+    std::string prefix;  // of the decks' names
+    double slew_ns, load_pf, max_step;
+};
+
+// A state found slowest at the far corner is swept only where the search point's states fall short of it there
+// by more than this share, as most differ by under 1 %.
+constexpr double far_margin = 0.01;
+
+const std::vector<SearchPoint>& search_points() {
+    static const std::vector<SearchPoint> points = {{"", search_slew_ns, search_load_pf, 20e-12},
+                                                    {"far_", slews_ns.back(), loads_pf.back(), 50e-12}};
+    return points;
+}
+
 constexpr double pin_ramp = 50e-12;
 constexpr double input_edge = 20e-12;
 constexpr double max_step = 20e-12;
@@ -47,6 +69,18 @@ Windows windows_of(const Corner& corner) {
 }
 
 double window(const Windows& w, double ramp, double load_pf) { return ramp + w.base + w.per_pf * load_pf; }
+
+// A search away from the search point waits for the ramp and 40 ns per pF of load as well, and its side states
+// evaluate into the larger load.
+Windows search_windows(const Corner& corner, const SearchPoint& point) {
+    Windows w = windows_of(corner);
+    if (point.prefix.empty()) return w;
+    double load = w.per_pf * point.load_pf;
+    w.precharge += ramp_of(point.slew_ns) + load;
+    w.evaluate += ramp_of(point.slew_ns) + load;
+    w.settle += load;
+    return w;
+}
 
 // A table point waits for one and a half times the cell's longest delay in the search, at the slow corner
 // twice that.
@@ -351,9 +385,10 @@ std::vector<DataArc> searched_arcs(const Cell& cell) {
 // legal state, not only the complete ones, because a precharge is slowest where few other nodes share the
 // foot's charge: with one group arrived, its node alone charges the foot through the device that is still on.
 void states_decks(const Options& options, const Corner& corner, const Cell& cell, const std::vector<State>& states,
-                  const std::string& prefix, Stage& stage) {
-    auto w = windows_of(corner);
-    const double period = w.precharge + w.evaluate, ramp = ramp_of(search_slew_ns), vdd = corner.vdd;
+                  const std::string& prefix, const SearchPoint& point, Stage& stage) {
+    auto w = search_windows(corner, point);
+    const double period = w.precharge + w.evaluate, ramp = ramp_of(point.slew_ns), vdd = corner.vdd;
+    const bool restores = point.prefix.empty();
     const std::size_t chunk = 128;
     for (std::size_t first = 0, part = 0; first < states.size(); first += chunk, ++part) {
         std::size_t last = std::min(states.size(), first + chunk);
@@ -370,8 +405,8 @@ void states_decks(const Options& options, const Corner& corner, const Cell& cell
         }
         deck.source(cell.function.clock, clock.wave());
         for (const auto& [pin, wave] : inputs) deck.source(pin, wave.wave());
-        deck.loads(search_load_pf);
-        deck.tran((last - first) * period + w.precharge, max_step);
+        deck.loads(point.load_pf);
+        deck.tran((last - first) * period + w.precharge, point.max_step);
         for (std::size_t k = first; k < last; ++k) {
             double start = (k - first) * period, rise = start + w.precharge, fall = start + period;
             for (const auto& output : cell.function.outputs) {
@@ -385,10 +420,11 @@ void states_decks(const Options& options, const Corner& corner, const Cell& cell
                                                         " targ " + deck.crossing(output, 0.8 * vdd, true, rise));
                 deck.measure("slew_fall_" + suffix, "trig " + deck.crossing(output, 0.8 * vdd, false, fall) +
                                                         " targ " + deck.crossing(output, 0.2 * vdd, false, fall));
-                deck.measure("restore_" + suffix,
-                             "trig " + deck.crossing(cell.function.clock, vdd / 2, false, fall) + " targ " +
-                                 deck.crossing(deck.node(cell.node_of_output.at(output)), restored_share * vdd, true,
-                                               fall));
+                if (restores)
+                    deck.measure("restore_" + suffix,
+                                 "trig " + deck.crossing(cell.function.clock, vdd / 2, false, fall) + " targ " +
+                                     deck.crossing(deck.node(cell.node_of_output.at(output)), restored_share * vdd,
+                                                   true, fall));
             }
         }
         deck.finish_run();
@@ -418,10 +454,12 @@ std::vector<Search> searches_of(const Cell& cell) {
     return searches;
 }
 
-// at the typical corner
-void search_deck(const Options& options, const Corner& corner, const Cell& cell, const Search& search, Stage& stage) {
-    auto w = windows_of(corner);
-    const double period = w.precharge + w.settle + w.evaluate, ramp = ramp_of(search_slew_ns), vdd = corner.vdd;
+// at the typical corner, with CLK's edge at the search slew and the input's at the point's
+void search_deck(const Options& options, const Corner& corner, const Cell& cell, const Search& search,
+                 const SearchPoint& point, Stage& stage) {
+    auto w = search_windows(corner, point);
+    const double period = w.precharge + w.settle + w.evaluate, ramp = ramp_of(point.slew_ns), vdd = corner.vdd;
+    const double clock_ramp = ramp_of(search_slew_ns);
     Deck deck(options, corner, cell, "side states of " + search.input);
     Waveform clock(0);
     std::map<std::string, Waveform> inputs;
@@ -430,15 +468,15 @@ void search_deck(const Options& options, const Corner& corner, const Cell& cell,
         double start = k * period;
         for (auto& [pin, wave] : inputs)
             if (pin != search.input) wave.to(start + w.precharge - input_lead, input_edge, level(search.sides[k], pin) ? vdd : 0);
-        clock.to(start + w.precharge, ramp, vdd);
+        clock.to(start + w.precharge, clock_ramp, vdd);
         inputs.at(search.input).to(start + w.precharge + w.settle, ramp, vdd);
-        clock.to(start + period, ramp, 0);
+        clock.to(start + period, clock_ramp, 0);
         inputs.at(search.input).to(start + period + 0.1e-9, input_edge, 0);
     }
     deck.source(cell.function.clock, clock.wave());
     for (const auto& [pin, wave] : inputs) deck.source(pin, wave.wave());
-    deck.loads(search_load_pf);
-    deck.tran(search.sides.size() * period + w.precharge, max_step);
+    deck.loads(point.load_pf);
+    deck.tran(search.sides.size() * period + w.precharge, point.max_step);
     for (std::size_t k = 0; k < search.sides.size(); ++k) {
         double after = k * period + w.precharge;
         for (const auto& output : cell.function.outputs) {
@@ -453,7 +491,7 @@ void search_deck(const Options& options, const Corner& corner, const Cell& cell,
         }
     }
     deck.finish_run();
-    auto name = "search_" + lower(search.input);
+    auto name = point.prefix + "search_" + lower(search.input);
     add_deck(stage, folder_of(options, corner, cell.function.name, name), deck_name(corner, cell.function.name, name),
              deck);
 }
@@ -662,10 +700,11 @@ struct States {
     State delay, slew;
 };
 
+// one States for each search point, in the order of search_points()
 struct Slowest {
-    std::map<std::string, States> rise, fall;  // clock arcs, by output
-    std::map<std::string, States> data;        // data arcs, by arc name
-    double longest = 0;                        // the longest delay of the search, which sizes the tables' windows
+    std::map<std::string, std::vector<States>> rise, fall;  // clock arcs, by output
+    std::map<std::string, std::vector<States>> data;        // data arcs, by arc name
+    double longest = 0;  // the longest delay at the search point, which sizes the tables' windows
 };
 
 // Every measurement that a deck echoes is needed, so one that ngspice could not make stops the run here,
@@ -719,42 +758,51 @@ double within(double delay, double limit, const std::string& deck, const std::st
 
 Slowest slowest_states(const Options& options, const Cell& cell) {
     const Corner& typical = corners().front();
-    const auto w = windows_of(typical);
-    const double ramp = ramp_of(search_slew_ns);
     Slowest picked;
     auto states = legal_states(cell.function);
-    auto chunks = chunk_results(options, typical, cell, "states", states.size());
-    for (const auto& output : cell.function.outputs) {
-        std::vector<Cycle> rises, falls;
-        std::vector<std::size_t> which;
-        for (std::size_t k = 0; k < states.size(); ++k) {
-            if (!output_of(cell, output, states[k], true)) continue;
-            std::string suffix = lower(output) + "_" + std::to_string(k);
-            const Results* chunk = &chunks[k / 128];
-            rises.push_back({chunk, "rise_" + suffix, "slew_rise_" + suffix});
-            falls.push_back({chunk, "fall_" + suffix, "slew_fall_" + suffix});
-            which.push_back(k);
-        }
-        if (which.empty()) throw std::runtime_error(cell.function.name + ": no state raises " + output);
-        auto rise = pick(rises, w.evaluate - ramp), fall = pick(falls, w.precharge - ramp);
-        picked.rise[output] = {states[which[rise.delay]], states[which[rise.slew]]};
-        picked.fall[output] = {states[which[fall.delay]], states[which[fall.slew]]};
-        picked.longest = std::max({picked.longest, rise.longest, fall.longest});
-    }
     auto searches = searches_of(cell);
-    for (const auto& arc : searched_arcs(cell)) {
-        const auto& search = *std::find_if(searches.begin(), searches.end(),
-                                           [&](const Search& s) { return s.input == arc.input; });
-        auto results = results_of(options, typical, cell.function.name, "search_" + lower(arc.input));
-        std::vector<Cycle> cycles;
-        for (const auto& side : arc.side_states) {
-            auto k = std::find(search.sides.begin(), search.sides.end(), side) - search.sides.begin();
-            std::string suffix = lower(arc.output) + "_" + std::to_string(k);
-            cycles.push_back({&results, "delay_" + suffix, "slew_" + suffix});
+    std::map<std::string, Pick> near;  // the search point's picks, by output and edge or by arc
+    for (const auto& point : search_points()) {
+        const auto w = search_windows(typical, point);
+        const double ramp = ramp_of(point.slew_ns);
+        const bool first = point.prefix.empty();
+        auto against = [&](const std::vector<Cycle>& cycles, const Pick& found, const std::string& name) {
+            if (first) return near[name] = found;
+            return beyond(cycles, found, near.at(name), far_margin);
+        };
+        auto chunks = chunk_results(options, typical, cell, point.prefix + "states", states.size());
+        for (const auto& output : cell.function.outputs) {
+            std::vector<Cycle> rises, falls;
+            std::vector<std::size_t> which;
+            for (std::size_t k = 0; k < states.size(); ++k) {
+                if (!output_of(cell, output, states[k], true)) continue;
+                std::string suffix = lower(output) + "_" + std::to_string(k);
+                const Results* chunk = &chunks[k / 128];
+                rises.push_back({chunk, "rise_" + suffix, "slew_rise_" + suffix});
+                falls.push_back({chunk, "fall_" + suffix, "slew_fall_" + suffix});
+                which.push_back(k);
+            }
+            if (which.empty()) throw std::runtime_error(cell.function.name + ": no state raises " + output);
+            auto rise = against(rises, pick(rises, w.evaluate - ramp), "rise " + output);
+            auto fall = against(falls, pick(falls, w.precharge - ramp), "fall " + output);
+            picked.rise[output].push_back({states[which[rise.delay]], states[which[rise.slew]]});
+            picked.fall[output].push_back({states[which[fall.delay]], states[which[fall.slew]]});
+            if (first) picked.longest = std::max({picked.longest, rise.longest, fall.longest});
         }
-        auto found = pick(cycles, w.evaluate - ramp);
-        picked.data[arc_name(arc)] = {arc.side_states[found.delay], arc.side_states[found.slew]};
-        picked.longest = std::max(picked.longest, found.longest);
+        for (const auto& arc : searched_arcs(cell)) {
+            const auto& search = *std::find_if(searches.begin(), searches.end(),
+                                               [&](const Search& s) { return s.input == arc.input; });
+            auto results = results_of(options, typical, cell.function.name, point.prefix + "search_" + lower(arc.input));
+            std::vector<Cycle> cycles;
+            for (const auto& side : arc.side_states) {
+                auto k = std::find(search.sides.begin(), search.sides.end(), side) - search.sides.begin();
+                std::string suffix = lower(arc.output) + "_" + std::to_string(k);
+                cycles.push_back({&results, "delay_" + suffix, "slew_" + suffix});
+            }
+            auto found = against(cycles, pick(cycles, w.evaluate - ramp), arc_name(arc));
+            picked.data[arc_name(arc)].push_back({arc.side_states[found.delay], arc.side_states[found.slew]});
+            if (first) picked.longest = std::max(picked.longest, found.longest);
+        }
     }
     return picked;
 }
@@ -783,9 +831,10 @@ int rising_outputs(const Cell& cell, const State& state) {
     return count;
 }
 
-// Outputs whose slowest states are the same share a deck, and every transient times them all. A plan of the
-// delays times the slews at the delays' states too. Where a slew is largest at another state, a plan of slews
-// alone sweeps it there.
+// Outputs whose slowest states are the same share a deck, and every transient times them all. The plan of each
+// output's or arc's delay at the search point times its slews and its energy too. Each other state that is slowest
+// for a delay or a slew at some search point has a plan of its own, which times only the tables that it is
+// slowest for, and a table is the largest of all plans that time it.
 struct Plan {
     std::string name;
     bool clock = false;
@@ -793,6 +842,7 @@ struct Plan {
     std::vector<std::string> outputs;
     State rise, fall;  // clock arcs: the states of each edge; data arcs: the side state in rise
     std::vector<std::string> kinds;  // what it times of each output: delay_rise_, slew_rise_ and so on
+    bool energy = false;
     double longest = 0;
 };
 
@@ -812,7 +862,7 @@ std::string joined(const std::vector<std::string>& names) {
 void add_to_plan(std::vector<Plan>& plans, const Plan& wanted, const std::string& output) {
     auto same = std::find_if(plans.begin(), plans.end(), [&](const Plan& p) {
         return p.clock == wanted.clock && p.input == wanted.input && p.rise == wanted.rise && p.fall == wanted.fall &&
-               p.kinds == wanted.kinds;
+               p.kinds == wanted.kinds && p.energy == wanted.energy;
     });
     if (same == plans.end()) {
         plans.push_back(wanted);
@@ -822,39 +872,72 @@ void add_to_plan(std::vector<Plan>& plans, const Plan& wanted, const std::string
     }
 }
 
+// the states of one output's or arc's tables other than the first plan's, each with the kinds it is slowest for
+using Others = std::vector<std::pair<State, std::vector<std::string>>>;
+
+void add_other(Others& others, const State& state, const std::string& kind) {
+    auto found = std::find_if(others.begin(), others.end(), [&](const auto& other) { return other.first == state; });
+    if (found == others.end()) found = others.insert(others.end(), {state, {}});
+    if (std::find(found->second.begin(), found->second.end(), kind) == found->second.end())
+        found->second.push_back(kind);
+}
+
+// kinds in the order of the list they come from
+std::vector<std::string> ordered(const std::vector<std::string>& kinds, const std::vector<std::string>& order) {
+    std::vector<std::string> sorted;
+    for (const auto& kind : order)
+        if (std::find(kinds.begin(), kinds.end(), kind) != kinds.end()) sorted.push_back(kind);
+    return sorted;
+}
+
 std::vector<Plan> plans_of(const Cell& cell, const Slowest& slowest) {
     std::vector<Plan> plans;
     for (const auto& output : cell.function.outputs) {
-        const auto& rise = slowest.rise.at(output);
-        const auto& fall = slowest.fall.at(output);
-        add_to_plan(plans, {"", true, "", {}, rise.delay, fall.delay, clock_kinds}, output);
+        const auto& rise = slowest.rise.at(output).front();
+        const auto& fall = slowest.fall.at(output).front();
+        add_to_plan(plans, {"", true, "", {}, rise.delay, fall.delay, clock_kinds, true}, output);
     }
     for (const auto& arc : data_arcs(cell.function))
-        add_to_plan(plans, {"", false, arc.input, {}, slowest.data.at(arc_name(arc)).delay, {}, data_kinds},
+        add_to_plan(plans, {"", false, arc.input, {}, slowest.data.at(arc_name(arc)).front().delay, {}, data_kinds},
                     arc.output);
 
-    // a clock plan of slews that times one edge holds that edge's state in both, so that one run serves
-    std::vector<Plan> slew_plans;
+    // A plan of other states holds one state for both edges, so that one transient times both.
+    std::vector<Plan> others;
     for (const auto& output : cell.function.outputs) {
-        const auto& rise = slowest.rise.at(output);
-        const auto& fall = slowest.fall.at(output);
-        Plan wanted{"", true, "", {}, rise.slew, fall.slew, {}};
-        if (rise.slew != rise.delay) wanted.kinds.push_back("slew_rise_");
-        if (fall.slew != fall.delay) wanted.kinds.push_back("slew_fall_");
-        if (wanted.kinds.empty()) continue;
-        if (!times(wanted, "slew_rise_")) wanted.rise = fall.slew;
-        if (!times(wanted, "slew_fall_")) wanted.fall = rise.slew;
-        add_to_plan(slew_plans, wanted, output);
+        const auto& rises = slowest.rise.at(output);
+        const auto& falls = slowest.fall.at(output);
+        Others states;
+        for (const auto& [edge, found] : {std::pair{"rise_", &rises}, std::pair{"fall_", &falls}})
+            for (const auto& picked : *found) {
+                const State& first = found->front().delay;
+                if (picked.delay != first) add_other(states, picked.delay, std::string("delay_") + edge);
+                if (picked.slew != first) add_other(states, picked.slew, std::string("slew_") + edge);
+            }
+        for (const auto& [state, kinds] : states)
+            add_to_plan(others, {"", true, "", {}, state, state, ordered(kinds, clock_kinds)}, output);
     }
     for (const auto& arc : data_arcs(cell.function)) {
-        const auto& side = slowest.data.at(arc_name(arc));
-        if (side.slew != side.delay)
-            add_to_plan(slew_plans, {"", false, arc.input, {}, side.slew, {}, {"slew_rise_"}}, arc.output);
+        const auto& found = slowest.data.at(arc_name(arc));
+        Others states;
+        for (const auto& picked : found) {
+            if (picked.delay != found.front().delay) add_other(states, picked.delay, "delay_rise_");
+            if (picked.slew != found.front().delay) add_other(states, picked.slew, "slew_rise_");
+        }
+        for (const auto& [state, kinds] : states)
+            add_to_plan(others, {"", false, arc.input, {}, state, {}, ordered(kinds, data_kinds)}, arc.output);
     }
 
+    // A plan that times slews alone is named for them, and a second plan of the same outputs takes a number.
     for (auto& plan : plans) plan.name = (plan.clock ? "clock" : "data_" + lower(plan.input)) + joined(plan.outputs);
-    for (auto& plan : slew_plans) {
-        plan.name = (plan.clock ? "slew_clock" : "slew_data_" + lower(plan.input)) + joined(plan.outputs);
+    std::set<std::string> names;
+    for (auto& plan : others) {
+        bool slews = std::none_of(plan.kinds.begin(), plan.kinds.end(),
+                                  [](const std::string& kind) { return kind.rfind("delay_", 0) == 0; });
+        std::string name = std::string(slews ? "slew_" : "state_") + (plan.clock ? "clock" : "data_" + lower(plan.input)) +
+                           joined(plan.outputs);
+        plan.name = name;
+        for (int count = 2; names.count(plan.name); ++count) plan.name = name + "_" + std::to_string(count);
+        names.insert(plan.name);
         plans.push_back(plan);
     }
     for (auto& plan : plans) plan.longest = slowest.longest;
@@ -865,8 +948,7 @@ void clock_deck(const Options& options, const Corner& corner, const Cell& cell, 
                 const std::vector<Point>& points, const std::string& name, Stage& stage) {
     const double vdd = corner.vdd;
     auto w = table_windows(corner, plan.longest);
-    const bool delays = times(plan, "delay_rise_");
-    Deck deck(options, corner, cell, (delays ? "clock to" : "slews of clock to") + joined(plan.outputs));
+    Deck deck(options, corner, cell, (plan.energy ? "clock to" : "other state of clock to") + joined(plan.outputs));
     deck.source(cell.function.clock, {{0, 0}});
     for (const auto& pin : data_pins(cell)) deck.source(pin, {{0, 0}});
     deck.loads(search_load_pf);
@@ -887,7 +969,7 @@ void clock_deck(const Options& options, const Corner& corner, const Cell& cell, 
             for (const auto& output : plan.outputs) {
                 std::string o = lower(output) + "_" + k;
                 if (run == 0) {
-                    if (delays)
+                    if (times(plan, "delay_rise_"))
                         deck.measure("delay_rise_" + o, "trig " +
                                                             deck.crossing(cell.function.clock, vdd / 2, true, 0) +
                                                             " targ " + deck.crossing(output, vdd / 2, true, 0));
@@ -896,7 +978,7 @@ void clock_deck(const Options& options, const Corner& corner, const Cell& cell, 
                                                            " targ " + deck.crossing(output, 0.8 * vdd, true, 0));
                 }
                 if (run == 1 || same) {
-                    if (delays)
+                    if (times(plan, "delay_fall_"))
                         deck.measure("delay_fall_" + o,
                                      "trig " + deck.crossing(cell.function.clock, vdd / 2, false, fall) + " targ " +
                                          deck.crossing(output, vdd / 2, false, fall));
@@ -905,7 +987,7 @@ void clock_deck(const Options& options, const Corner& corner, const Cell& cell, 
                                                            " targ " + deck.crossing(output, 0.2 * vdd, false, fall));
                 }
             }
-            if (run == 0 && delays) {
+            if (run == 0 && plan.energy) {
                 deck.measure("charge_evaluate_" + k, "integ i(vvdd) from=" + number(start) + " to=" + number(fall));
                 deck.measure("charge_precharge_" + k, "integ i(vvdd) from=" + number(fall) + " to=" + number(stop));
                 deck.measure("current_evaluate_" + k, "find i(vvdd) at=" + number(fall));
@@ -974,7 +1056,7 @@ std::vector<std::string> kinds_of(const Plan& plan) {
 
 void read_into(Group& group, const Plan& plan, const Results& results, const std::vector<Point>& points) {
     auto kinds = kinds_of(plan);
-    if (plan.clock && times(plan, "delay_rise_"))
+    if (plan.clock && plan.energy)
         for (const char* kind : {"charge_evaluate_", "charge_precharge_", "current_evaluate_", "current_precharge_"})
             kinds.push_back(kind);
     for (const auto& point : points)
@@ -1022,7 +1104,8 @@ void tables_stage(const Options& options, Stage& stage) {
         Cell cell = load_cell(options, name);
         for (const auto& corner : corners())
             if (corner.name != corners().front().name)
-                states_decks(options, corner, cell, restore_candidates(options, cell), "restore", stage);
+                states_decks(options, corner, cell, restore_candidates(options, cell), "restore",
+                             search_points().front(), stage);
         auto plans = plans_of(cell, slowest_states(options, cell));
         for (const auto& corner : corners())
             for (const auto& plan : plans) plan_deck(options, corner, cell, plan, grid(slews_ns, loads_pf), plan.name, stage);
@@ -1035,23 +1118,68 @@ Group base_group(const Options& options, const Corner& corner, const Cell& cell,
     return group;
 }
 
+using Added = std::pair<std::vector<double>, std::vector<double>>;  // slews and loads
+
+// a timing table of one input and output, such as "CLK C1 slew_rise_"
+std::vector<std::string> tables_of(const Cell& cell, const Plan& plan) {
+    std::vector<std::string> names;
+    for (const auto& output : plan.outputs)
+        for (const auto& kind : plan.kinds)
+            names.push_back((plan.clock ? cell.function.clock : plan.input) + " " + output + " " + kind);
+    return names;
+}
+
+// A table takes the bends of every plan that times it, and a plan sweeps the added points of every table that
+// it times, so that each table has the values of all its plans at all its points.
+struct Bends {
+    std::map<std::string, Added> tables, plans;
+};
+
+Bends bends_of(const Options& options, const Corner& corner, const Cell& cell, const std::vector<Plan>& plans) {
+    std::map<std::string, std::pair<std::set<double>, std::set<double>>> found;
+    for (const auto& plan : plans) {
+        auto [slews, loads] = added_points(plan, base_group(options, corner, cell, plan));
+        for (const auto& table : tables_of(cell, plan)) {
+            found[table].first.insert(slews.begin(), slews.end());
+            found[table].second.insert(loads.begin(), loads.end());
+        }
+    }
+    Bends bends;
+    for (const auto& [table, added] : found)
+        bends.tables[table] = {{added.first.begin(), added.first.end()}, {added.second.begin(), added.second.end()}};
+    for (const auto& plan : plans) {
+        std::set<double> slews, loads;
+        for (const auto& table : tables_of(cell, plan)) {
+            const auto& added = bends.tables.at(table);
+            slews.insert(added.first.begin(), added.first.end());
+            loads.insert(added.second.begin(), added.second.end());
+        }
+        bends.plans[plan.name] = {{slews.begin(), slews.end()}, {loads.begin(), loads.end()}};
+    }
+    return bends;
+}
+
 void bends_stage(const Options& options, Stage& stage) {
     for (const auto& name : options.names) {
         Cell cell = load_cell(options, name);
         auto plans = plans_of(cell, slowest_states(options, cell));
-        for (const auto& corner : corners())
+        for (const auto& corner : corners()) {
+            auto bends = bends_of(options, corner, cell, plans);
             for (const auto& plan : plans) {
-                auto [slews, loads] = added_points(plan, base_group(options, corner, cell, plan));
+                const auto& [slews, loads] = bends.plans.at(plan.name);
                 if (slews.empty() && loads.empty()) continue;
                 plan_deck(options, corner, cell, plan, bend_points(slews, loads), "bend_" + plan.name, stage);
             }
+        }
     }
 }
 
 void search_stage(const Options& options, Stage& stage) {
     for (const auto& name : options.names) {
         Cell cell = load_cell(options, name);
-        states_decks(options, corners().front(), cell, legal_states(cell.function), "states", stage);
+        for (const auto& point : search_points())
+            states_decks(options, corners().front(), cell, legal_states(cell.function), point.prefix + "states", point,
+                         stage);
         for (const auto& corner : corners()) {
             leakage_deck(options, corner, cell, stage);
             capacitance_deck(options, corner, cell, stage);
@@ -1060,15 +1188,18 @@ void search_stage(const Options& options, Stage& stage) {
                     for (const char* kind : {"setup", "hold"})
                         for (bool rising : {true, false}) constraint_deck(options, corner, cell, pair, kind, rising, stage);
         }
-        for (const auto& search : searches_of(cell)) search_deck(options, corners().front(), cell, search, stage);
+        for (const auto& point : search_points())
+            for (const auto& search : searches_of(cell))
+                search_deck(options, corners().front(), cell, search, point, stage);
     }
 }
 
 // views
 
-Group full_group(const Options& options, const Corner& corner, const Cell& cell, const Plan& plan) {
+Group full_group(const Options& options, const Corner& corner, const Cell& cell, const Plan& plan,
+                 const Added& added) {
     Group group = base_group(options, corner, cell, plan);
-    auto [slews, loads] = added_points(plan, group);
+    const auto& [slews, loads] = added;
     if (slews.empty() && loads.empty()) return group;
     read_into(group, plan, results_of(options, corner, cell.function.name, "bend_" + plan.name),
               bend_points(slews, loads));
@@ -1138,20 +1269,30 @@ CellView cell_view(const Options& options, const Corner& corner, const Cell& cel
     Slowest slowest = slowest_states(options, cell);
     auto plans = plans_of(cell, slowest);
 
-    // a slew's own plan, where it has one, before the plan of the delays
+    auto bends = bends_of(options, corner, cell, plans);
     std::map<std::string, Group> groups;
-    auto group_of = [&](const std::string& input, const std::string& output, const std::string& kind) {
-        const Plan* found = nullptr;
-        for (const auto& plan : plans)
-            if ((plan.clock ? cell.function.clock : plan.input) == input && times(plan, kind) &&
-                std::find(plan.outputs.begin(), plan.outputs.end(), output) != plan.outputs.end() &&
-                (!found || !times(plan, "delay_rise_")))
-                found = &plan;
-        if (!found)
+    for (const auto& plan : plans) groups[plan.name] = full_group(options, corner, cell, plan, bends.plans.at(plan.name));
+
+    // each entry the largest of all plans that time the table
+    auto table = [&](const std::string& input, const std::string& output, const std::string& kind) {
+        std::string name = input + " " + output + " " + kind;
+        std::vector<const std::map<std::string, double>*> sweeps;
+        for (const auto& plan : plans) {
+            auto names = tables_of(cell, plan);
+            if (std::find(names.begin(), names.end(), name) != names.end())
+                sweeps.push_back(&groups.at(plan.name).values);
+        }
+        if (sweeps.empty())
             throw std::runtime_error(cell.function.name + ": no deck sweeps " + kind.substr(0, kind.size() - 1) +
                                      " of " + input + " to " + output);
-        if (!groups.count(found->name)) groups[found->name] = full_group(options, corner, cell, *found);
-        return groups.at(found->name);
+        const auto& [slews, loads] = bends.tables.at(name);
+        Group merged_group{merged(slews_ns, slews), merged(loads_pf, loads), {}};
+        std::vector<std::string> entries;
+        for (const auto& point : grid(merged_group.slews, merged_group.loads))
+            entries.push_back(kind + lower(output) + "_" + key(point));
+        auto values = largest(sweeps, entries);
+        for (std::size_t k = 0; k < entries.size(); ++k) merged_group.values[entries[k]] = values[k];
+        return table_of(merged_group, kind + lower(output) + "_", 1e9);
     };
 
     std::map<std::string, std::vector<TimingArc>> constraints;
@@ -1221,16 +1362,20 @@ CellView cell_view(const Options& options, const Corner& corner, const Cell& cel
         view_pin.max_capacitance = loads_pf.back();
 
         const std::string& clock_pin = cell.function.clock;
-        Group clock = group_of(clock_pin, output, "delay_rise_");
-        std::string o = lower(output) + "_";
-        TimingArc arc{clock_pin, ArcType::combinational, table_of(clock, "delay_rise_" + o, 1e9),
-                      table_of(group_of(clock_pin, output, "slew_rise_"), "slew_rise_" + o, 1e9),
-                      table_of(clock, "delay_fall_" + o, 1e9),
-                      table_of(group_of(clock_pin, output, "slew_fall_"), "slew_fall_" + o, 1e9), {}, {}};
+        TimingArc arc{clock_pin, ArcType::combinational, table(clock_pin, output, "delay_rise_"),
+                      table(clock_pin, output, "slew_rise_"), table(clock_pin, output, "delay_fall_"),
+                      table(clock_pin, output, "slew_fall_"), {}, {}};
         view_pin.timing.push_back(arc);
 
+        // energy from the plan of the output's delays at the search point
+        auto primary = std::find_if(plans.begin(), plans.end(), [&](const Plan& plan) {
+            return plan.energy && std::find(plan.outputs.begin(), plan.outputs.end(), output) != plan.outputs.end();
+        });
+        if (primary == plans.end()) throw std::runtime_error(cell.function.name + ": no deck times the energy of " + output);
+        const Group& clock = groups.at(primary->name);
+
         // supply energy in pJ, less the loads that the evaluate charges and the leakage over each window
-        int charged = rising_outputs(cell, slowest.rise.at(output).delay);
+        int charged = rising_outputs(cell, primary->rise);
         Table evaluate = table_of(clock, "charge_evaluate_", -vdd * 1e12, charged * vdd * vdd);
         Table precharge = table_of(clock, "charge_precharge_", -vdd * 1e12);
         for (std::size_t i = 0; i < clock.slews.size(); ++i)
@@ -1246,10 +1391,8 @@ CellView cell_view(const Options& options, const Corner& corner, const Cell& cel
 
         for (const auto& data : data_arcs(cell.function)) {
             if (data.output != output) continue;
-            TimingArc timing{data.input, ArcType::combinational_rise,
-                             table_of(group_of(data.input, output, "delay_rise_"), "delay_rise_" + o, 1e9),
-                             table_of(group_of(data.input, output, "slew_rise_"), "slew_rise_" + o, 1e9), {}, {}, {},
-                             {}};
+            TimingArc timing{data.input, ArcType::combinational_rise, table(data.input, output, "delay_rise_"),
+                             table(data.input, output, "slew_rise_"), {}, {}, {}, {}};
             view_pin.timing.push_back(timing);
         }
         view.pins.push_back(view_pin);
@@ -1316,43 +1459,63 @@ void write_views(const Options& options, const fs::path& liberty_folder, const f
 
     // the states as they stand before each arc's edge, in the form of sign-off's own reports
     struct Line {
-        std::string cell, arc, edge, delay, slew;
+        std::string cell, arc, edge, point, delay, slew;
     };
     std::vector<Line> lines;
+    auto point_name = [](const SearchPoint& point) {
+        return number(point.slew_ns) + "ns_" + number(point.load_pf) + "pF";
+    };
     for (const auto& name : options.names) {
         Cell cell = load_cell(options, name);
         Slowest slowest = slowest_states(options, cell);
-        for (const auto& output : cell.function.outputs) {
-            std::string arc = cell.function.clock + "-" + output;
-            const auto& rise = slowest.rise.at(output);
-            const auto& fall = slowest.fall.at(output);
-            lines.push_back(
-                {name, arc, "rise", when_of(cell.function, rise.delay, 0), when_of(cell.function, rise.slew, 0)});
-            lines.push_back(
-                {name, arc, "fall", when_of(cell.function, fall.delay, 1), when_of(cell.function, fall.slew, 1)});
-        }
-        for (const auto& arc : data_arcs(cell.function)) {
-            const auto& side = slowest.data.at(arc_name(arc));
-            lines.push_back({name, arc.input + "-" + arc.output, "rise",
-                             when_of(cell.function, with(side.delay, arc.input, false), 1),
-                             when_of(cell.function, with(side.slew, arc.input, false), 1)});
+        for (std::size_t p = 0; p < search_points().size(); ++p) {
+            std::string at = point_name(search_points()[p]);
+            for (const auto& output : cell.function.outputs) {
+                std::string arc = cell.function.clock + "-" + output;
+                const auto& rise = slowest.rise.at(output)[p];
+                const auto& fall = slowest.fall.at(output)[p];
+                lines.push_back({name, arc, "rise", at, when_of(cell.function, rise.delay, 0),
+                                 when_of(cell.function, rise.slew, 0)});
+                lines.push_back({name, arc, "fall", at, when_of(cell.function, fall.delay, 1),
+                                 when_of(cell.function, fall.slew, 1)});
+            }
+            for (const auto& arc : data_arcs(cell.function)) {
+                const auto& side = slowest.data.at(arc_name(arc))[p];
+                lines.push_back({name, arc.input + "-" + arc.output, "rise", at,
+                                 when_of(cell.function, with(side.delay, arc.input, false), 1),
+                                 when_of(cell.function, with(side.slew, arc.input, false), 1)});
+            }
         }
     }
+    std::stable_sort(lines.begin(), lines.end(), [](const Line& a, const Line& b) {
+        return std::tie(a.cell, a.arc, a.edge) < std::tie(b.cell, b.arc, b.edge);
+    });
 
     std::ostringstream states;
-    states << "# generated by weftpad char: cell, arc, edge, table kind (delay or slew), and the slowest state for "
-              "that table before the edge\n";
+    states << "# generated by weftpad char: cell, arc, edge, table kind (delay or slew), search point, and the "
+              "slowest state there before the edge\n";
     for (const auto& line : lines)
         for (const auto& [kind, state] : {std::pair{"delay", line.delay}, std::pair{"slew", line.slew}})
-            states << line.cell << " " << line.arc << " " << line.edge << " " << kind << " " << state << "\n";
+            states << line.cell << " " << line.arc << " " << line.edge << " " << kind << " " << line.point << " "
+                   << state << "\n";
 
+    // edges whose tables are swept at more than one state
     report << "\n" << std::left << std::setw(12) << "cell" << std::setw(13) << "arc" << std::setw(6) << "edge"
-           << std::setw(7) << "table" << "state before the edge, where the slew's differs from the delay's\n";
-    for (const auto& line : lines) {
-        if (line.delay == line.slew) continue;
-        for (const auto& [kind, state] : {std::pair{"delay", line.delay}, std::pair{"slew", line.slew}})
-            report << std::setw(12) << line.cell << std::setw(13) << line.arc << std::setw(6) << line.edge
-                   << std::setw(7) << kind << state << "\n";
+           << std::setw(7) << "table" << std::setw(16) << "search point"
+           << "state before the edge, where an edge's tables are swept at more than one state\n";
+    for (std::size_t first = 0; first < lines.size();) {
+        std::size_t last = first;
+        bool one = true;
+        while (last < lines.size() && std::tie(lines[last].cell, lines[last].arc, lines[last].edge) ==
+                                          std::tie(lines[first].cell, lines[first].arc, lines[first].edge)) {
+            one = one && lines[last].delay == lines[first].delay && lines[last].slew == lines[first].delay;
+            ++last;
+        }
+        for (std::size_t k = first; k < last && !one; ++k)
+            for (const auto& [kind, state] : {std::pair{"delay", lines[k].delay}, std::pair{"slew", lines[k].slew}})
+                report << std::setw(12) << lines[k].cell << std::setw(13) << lines[k].arc << std::setw(6)
+                       << lines[k].edge << std::setw(7) << kind << std::setw(16) << lines[k].point << state << "\n";
+        first = last;
     }
     write_text(options.work / "slowest.txt", states.str());
     fs::create_directories(verilog_folder);
@@ -1374,6 +1537,39 @@ std::vector<std::size_t> bends(const std::vector<double>& index, const std::vect
         if (sharp && miss > 0.05 * std::abs(values[k + 1]) && miss > 0.002) found.push_back(k);
     }
     return found;
+}
+
+Pick beyond(const std::vector<Cycle>& cycles, const Pick& far, const Pick& near, double margin) {
+    auto kept = [&](std::size_t found, const std::vector<std::size_t>& swept, bool slew) {
+        auto value = [&](std::size_t k) {
+            if (k >= cycles.size() || !cycles[k].results) throw std::invalid_argument("a pick outside its cycles");
+            return cycles[k].results->at(slew ? cycles[k].slew : cycles[k].delay);
+        };
+        std::size_t best = swept.front();
+        for (auto k : swept)
+            if (value(k) > value(best)) best = k;
+        return value(found) > (1 + margin) * value(best) ? found : best;
+    };
+    Pick picked = far;
+    picked.delay = kept(far.delay, {near.delay}, false);
+    picked.slew = kept(far.slew, {near.delay, near.slew}, true);
+    return picked;
+}
+
+std::vector<double> largest(const std::vector<const std::map<std::string, double>*>& sweeps,
+                            const std::vector<std::string>& entries) {
+    if (sweeps.empty()) throw std::invalid_argument("no sweeps to take the largest of");
+    std::vector<double> values;
+    for (const auto& entry : entries) {
+        double value = -std::numeric_limits<double>::infinity();
+        for (const auto* sweep : sweeps) {
+            auto found = sweep->find(entry);
+            if (found == sweep->end()) throw ResultError("a sweep has no " + entry);
+            value = std::max(value, found->second);
+        }
+        values.push_back(value);
+    }
+    return values;
 }
 
 std::size_t slowest(const std::vector<double>& delays) {

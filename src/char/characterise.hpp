@@ -38,6 +38,10 @@ void write_stage(const Options& options, const std::string& stage);
 void write_views(const Options& options, const std::filesystem::path& liberty_folder,
                  const std::filesystem::path& verilog_folder, std::ostream& report);
 
+// the largest value of each entry over several sweeps of one table; a sweep without an entry throws ResultError
+std::vector<double> largest(const std::vector<const std::map<std::string, double>*>& sweeps,
+                            const std::vector<std::string>& entries);
+
 // position of the largest delay, the first of equals
 std::size_t slowest(const std::vector<double>& delays);
 
@@ -55,6 +59,11 @@ struct Pick {
 // A measurement that is missing or that ngspice could not make throws ResultError, and so does a delay or slew
 // beyond limit, which would have been timed from a later cycle.
 Pick pick(const std::vector<Cycle>& cycles, double limit);
+
+// The far corner's pick, kept where it is slower there by more than margin than every state that the search
+// point chose for the same table, and otherwise the slowest of those. A delay table is swept at the search
+// point's delay state, a slew table at its delay and slew states.
+Pick beyond(const std::vector<Cycle>& cycles, const Pick& far, const Pick& near, double margin);
 
 // interior index points where the values bend sharply along the index: the slope changes by more than half
 // of the steeper one, and the straight line through the point and the one before it misses the next point by

@@ -1,11 +1,10 @@
 import argparse
 import itertools
 import os
-import re
 import sys
 
-from simulation import CORNERS, RAMP, SLEW_NS, CheckError, deck_text, number, ramps, read_cell, read_text, \
-    run_all, run_deck
+from simulation import CORNERS, RAMP, SLEW_NS, CheckError, corner_of, deck_text, number, numbers, ramps, \
+    read_cell, read_liberty, run_all, run_deck
 
 MARGIN_PS = 10.0
 REFERENCE_PS = 500.0
@@ -17,110 +16,6 @@ HOLD_RISE = 0.2e-9
 HOLD_FALL = 2.5e-9
 WINDOW = 2.0e-9
 KINDS = {"setup_rising": "setup", "hold_falling": "hold"}
-
-
-# Liberty groups, attributes and complex attributes, as far as the tables need them
-
-class Group:
-    def __init__(self, kind, arguments):
-        self.kind = kind
-        self.arguments = arguments
-        self.attributes = {}
-        self.complex = {}
-        self.groups = []
-
-    def children(self, kind, argument=None):
-        return [group for group in self.groups
-                if group.kind == kind and (argument is None or group.arguments == [argument])]
-
-
-LIBERTY_TOKEN = re.compile(r'\s+|\\\n|/\*.*?\*/|"((?:[^"\\]|\\.)*)"|([(){}:;,])|([^\s(){}:;,"\\]+)', re.S)
-
-
-def liberty_tokens(text, path):
-    tokens = []
-    at = 0
-    while at < len(text):
-        match = LIBERTY_TOKEN.match(text, at)
-        if not match:
-            line = text.count("\n", 0, at) + 1
-            raise CheckError(f"{path}:{line}: stray character '{text[at]}'")
-        at = match.end()
-        if match.group(1) is not None:
-            tokens.append(("string", match.group(1).replace("\\\n", "")))
-        elif match.group(2):
-            tokens.append(("mark", match.group(2)))
-        elif match.group(3):
-            tokens.append(("word", match.group(3)))
-    return tokens
-
-
-def read_liberty(path):
-    tokens = liberty_tokens(read_text(path), path)
-    position = 0
-
-    def peek():
-        if position >= len(tokens):
-            raise CheckError(f"{path}: the file ends inside a group")
-        return tokens[position]
-
-    def take(kind, text=None):
-        nonlocal position
-        token = peek()
-        if token[0] != kind or (text and token[1] != text):
-            raise CheckError(f"{path}: '{token[1]}' where {text or kind} was expected")
-        position += 1
-        return token[1]
-
-    def value():
-        nonlocal position
-        token = peek()
-        if token[0] == "mark":
-            raise CheckError(f"{path}: '{token[1]}' where a value was expected")
-        position += 1
-        return token[1]
-
-    def body(group, closed):
-        while closed or position < len(tokens):
-            if peek() == ("mark", "}"):
-                if not closed:
-                    raise CheckError(f"{path}: a '}}' closes no group")
-                take("mark")
-                return
-            name = take("word")
-            if peek() == ("mark", ":"):
-                take("mark")
-                group.attributes[name] = value()
-                take("mark", ";")
-                continue
-            take("mark", "(")
-            arguments = []
-            while peek() != ("mark", ")"):
-                arguments.append(value())
-                if peek() == ("mark", ","):
-                    take("mark")
-            take("mark", ")")
-            if peek() == ("mark", "{"):
-                take("mark")
-                child = Group(name, arguments)
-                body(child, True)
-                group.groups.append(child)
-            else:
-                take("mark", ";")
-                group.complex.setdefault(name, []).append(arguments)
-
-    top = Group("file", [])
-    body(top, False)
-    if len(top.groups) != 1 or top.groups[0].kind != "library" or top.attributes or top.complex:
-        raise CheckError(f"{path}: not one library group")
-    return top.groups[0]
-
-
-def numbers(text, where):
-    try:
-        return [float(word) for word in text.split(",")]
-    except ValueError:
-        raise CheckError(f"{where}: '{text}' is not a list of numbers")
 
 
 def entry(table, where):
@@ -140,17 +35,6 @@ def entry(table, where):
     if len(values) != rows or any(len(line) != columns for line in values):
         raise CheckError(f"{where}: the values are not {rows} by {columns}")
     return values[row][column]
-
-
-def corner_of(library, path):
-    name = library.arguments[0] if library.arguments else ""
-    found = [corner for corner in CORNERS.values() if name.endswith("_" + corner.name)]
-    if len(found) != 1:
-        raise CheckError(f"{path}: library {name} names no corner")
-    corner = found[0]
-    if abs(float(library.attributes.get("nom_voltage", "nan")) - corner.vdd) > 1e-6:
-        raise CheckError(f"{path}: nom_voltage is not {corner.vdd} V")
-    return corner
 
 
 # Liberty constraint figures in ps, by (pin, kind, edge), with kind setup or hold and edge rise or fall

@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 SLEW_NS = 0.07
@@ -236,6 +237,132 @@ def read_cell(cells, netlists, name):
     return cell
 
 
+# Liberty groups, attributes and complex attributes, as far as the tables need them
+
+class Group:
+    def __init__(self, kind, arguments):
+        self.kind = kind
+        self.arguments = arguments
+        self.attributes = {}
+        self.complex = {}
+        self.groups = []
+
+    def children(self, kind, argument=None):
+        return [group for group in self.groups
+                if group.kind == kind and (argument is None or group.arguments == [argument])]
+
+
+LIBERTY_TOKEN = re.compile(r'\s+|\\\n|/\*.*?\*/|"((?:[^"\\]|\\.)*)"|([(){}:;,])|([^\s(){}:;,"\\]+)', re.S)
+
+
+def liberty_tokens(text, path):
+    tokens = []
+    at = 0
+    while at < len(text):
+        match = LIBERTY_TOKEN.match(text, at)
+        if not match:
+            line = text.count("\n", 0, at) + 1
+            raise CheckError(f"{path}:{line}: stray character '{text[at]}'")
+        at = match.end()
+        if match.group(1) is not None:
+            tokens.append(("string", match.group(1).replace("\\\n", "")))
+        elif match.group(2):
+            tokens.append(("mark", match.group(2)))
+        elif match.group(3):
+            tokens.append(("word", match.group(3)))
+    return tokens
+
+
+def read_liberty(path):
+    tokens = liberty_tokens(read_text(path), path)
+    position = 0
+
+    def peek():
+        if position >= len(tokens):
+            raise CheckError(f"{path}: the file ends inside a group")
+        return tokens[position]
+
+    def take(kind, text=None):
+        nonlocal position
+        token = peek()
+        if token[0] != kind or (text and token[1] != text):
+            raise CheckError(f"{path}: '{token[1]}' where {text or kind} was expected")
+        position += 1
+        return token[1]
+
+    def value():
+        nonlocal position
+        token = peek()
+        if token[0] == "mark":
+            raise CheckError(f"{path}: '{token[1]}' where a value was expected")
+        position += 1
+        return token[1]
+
+    def body(group, closed):
+        while closed or position < len(tokens):
+            if peek() == ("mark", "}"):
+                if not closed:
+                    raise CheckError(f"{path}: a '}}' closes no group")
+                take("mark")
+                return
+            name = take("word")
+            if peek() == ("mark", ":"):
+                take("mark")
+                group.attributes[name] = value()
+                take("mark", ";")
+                continue
+            take("mark", "(")
+            arguments = []
+            while peek() != ("mark", ")"):
+                arguments.append(value())
+                if peek() == ("mark", ","):
+                    take("mark")
+            take("mark", ")")
+            if peek() == ("mark", "{"):
+                take("mark")
+                child = Group(name, arguments)
+                body(child, True)
+                group.groups.append(child)
+            else:
+                take("mark", ";")
+                group.complex.setdefault(name, []).append(arguments)
+
+    top = Group("file", [])
+    body(top, False)
+    if len(top.groups) != 1 or top.groups[0].kind != "library" or top.attributes or top.complex:
+        raise CheckError(f"{path}: not one library group")
+    return top.groups[0]
+
+
+def numbers(text, where):
+    try:
+        return [float(word) for word in text.split(",")]
+    except ValueError:
+        raise CheckError(f"{where}: '{text}' is not a list of numbers")
+
+
+def corner_of(library, path):
+    name = library.arguments[0] if library.arguments else ""
+    found = [corner for corner in CORNERS.values() if name.endswith("_" + corner.name)]
+    if len(found) != 1:
+        raise CheckError(f"{path}: library {name} names no corner")
+    corner = found[0]
+    if abs(float(library.attributes.get("nom_voltage", "nan")) - corner.vdd) > 1e-6:
+        raise CheckError(f"{path}: nom_voltage is not {corner.vdd} V")
+    return corner
+
+
+# rows of signoff/pending, each a key and its reason
+def read_pending(path):
+    rows = []
+    for number_of_line, line in enumerate(read_text(path).splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        words = line.split(None, 1)
+        rows.append((words[0], words[1].strip() if len(words) > 1 else "", f"{path}:{number_of_line}"))
+    return rows
+
+
 # decks and runs
 
 def number(value):
@@ -253,7 +380,7 @@ def ramps(start_level, edges, ramp=RAMP):
     return "pwl(" + " ".join(f"{number(t)} {number(v)}" for t, v in points) + ")"
 
 
-def deck_text(cell, corner, title, sources, stop, measures, load=LOAD):
+def deck_text(cell, corner, title, sources, stop, measures, load=LOAD, step=MAX_STEP):
     kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "models")
     lines = [
         f"* {cell.name} {title} at {corner.name}",
@@ -269,7 +396,7 @@ def deck_text(cell, corner, title, sources, stop, measures, load=LOAD):
         lines.append(f"v{pin.lower()} {pin.lower()} 0 {sources[pin]}")
     for output in cell.outputs:
         lines.append(f"cload_{output.lower()} {output.lower()} 0 {number(load)}")
-    lines += [".control", "set num_threads=1", f"tran 1e-12 {number(stop)} 0 {number(MAX_STEP)}"]
+    lines += [".control", "set num_threads=1", f"tran 1e-12 {number(stop)} 0 {number(step)}"]
     for name, measure in measures:
         lines.append(f"meas tran {name} {measure}")
     for name, _ in measures:
@@ -278,7 +405,8 @@ def deck_text(cell, corner, title, sources, stop, measures, load=LOAD):
     return "\n".join(lines)
 
 
-def run_deck(folder, text, names):
+# the ngspice seconds of one deck, which must end cleanly
+def run_ngspice(folder, text):
     os.makedirs(folder, exist_ok=True)
     for stale in ("result.txt", "deck.log"):
         if os.path.exists(os.path.join(folder, stale)):
@@ -288,9 +416,14 @@ def run_deck(folder, text, names):
     kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
     shutil.copy(os.path.join(kit, "libs.tech", "ngspice", ".spiceinit"), folder)
     environment = dict(os.environ, PDK="ihp-sg13g2")
+    started = time.monotonic()
     with open(os.path.join(folder, "deck.log"), "w") as log:
-        status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                                stdout=log, stderr=subprocess.STDOUT).returncode
+        try:
+            status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                                    stdout=log, stderr=subprocess.STDOUT).returncode
+        except OSError as error:
+            raise CheckError(f"{folder}: cannot run ngspice ({error.strerror})")
+    seconds = time.monotonic() - started
     log_text = read_text(os.path.join(folder, "deck.log"))
     if status != 0:
         raise CheckError(f"{folder}: ngspice exited with {status}")
@@ -298,7 +431,11 @@ def run_deck(folder, text, names):
     for line in log_text.splitlines():
         if line.startswith("Error") or "failed!" in line:
             raise CheckError(f"{folder}: {line.strip()}")
+    return seconds
 
+
+def run_deck(folder, text, names):
+    run_ngspice(folder, text)
     values = {}
     result = os.path.join(folder, "result.txt")
     text = read_text(result) if os.path.exists(result) else ""

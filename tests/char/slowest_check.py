@@ -6,7 +6,7 @@ import re
 import sys
 
 from simulation import CORNERS, CheckError, corner_named, deck_text, number, parse_when, ramps, read_cell, \
-    read_text, run_all, run_deck
+    read_pending, read_text, run_all, run_deck
 
 RELATIVE = 0.05
 ABSOLUTE_PS = 2.0
@@ -33,6 +33,7 @@ ITEM_TEXT = re.compile(
     rf"the table gives {NUMBER} ps at slew {NUMBER} ps \(a straight ramp\), load {NUMBER} fF; "
     rf"ngspice {NUMBER} ps \(([+-]){NUMBER}%, allowed {NUMBER} ps\) from (.+?)(?:, the slowest side state)?")
 LEVEL = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)=([01])")
+SEARCH_POINT = re.compile(rf"{NUMBER}ns_{NUMBER}pF")
 
 
 class Item:
@@ -104,39 +105,54 @@ def read_report(path):
     return project, failed
 
 
+# The characteriser lists the slowest state of each table at each of its search points, and a table is the
+# largest over those states, so each key holds every different state once.
 def read_slowest(path):
     lines = read_text(path).splitlines()
     if not lines or not lines[0].startswith("#"):
         raise CheckError(f"{path}: the first line is not a comment")
-    states = {}
+    states, points = {}, set()
     for number_of_line, line in enumerate(lines[1:], 2):
         if not line.strip():
             continue
         where = f"{path}:{number_of_line}"
         words = line.split()
-        if len(words) != 5:
-            raise CheckError(f"{where}: {len(words)} words, not CELL ARC EDGE KIND WHEN")
-        cell, arc, edge, kind, when = words
+        if len(words) != 6:
+            raise CheckError(f"{where}: {len(words)} words, not CELL ARC EDGE KIND POINT WHEN")
+        cell, arc, edge, kind, point, when = words
         if arc.count("-") != 1 or edge not in ("rise", "fall"):
             raise CheckError(f"{where}: '{arc} {edge}' is no arc INPUT-OUTPUT with an edge rise or fall")
         if kind not in ("delay", "slew"):
             raise CheckError(f"{where}: '{kind}' is no table kind delay or slew")
+        if not SEARCH_POINT.fullmatch(point):
+            raise CheckError(f"{where}: '{point}' is no search point SLEWns_LOADpF")
         try:
             state = parse_when(when)
         except CheckError as error:
             raise CheckError(f"{where}: {error}")
-        if (cell, arc, edge, kind) in states:
-            raise CheckError(f"{where}: {cell} {arc} {edge} {kind} a second time")
-        states[(cell, arc, edge, kind)] = state
+        if (cell, arc, edge, kind, point) in points:
+            raise CheckError(f"{where}: {cell} {arc} {edge} {kind} at {point} a second time")
+        points.add((cell, arc, edge, kind, point))
+        found = states.setdefault((cell, arc, edge, kind), [])
+        if state not in found:
+            found.append(state)
     return states
 
 
-# a delay item is timed from the delay's state and a slew item from the slew's, which may differ
-def slowest_state(states, item, path):
+# a delay item is timed from the delay's states and a slew item from the slew's, which may differ
+def slowest_states(states, item, path):
     key = (item.cell, item.arc(), item.edge, item.kind)
     if key not in states:
         raise CheckError(f"{item.name}: {path} has no slowest state of {' '.join(key)}")
     return states[key]
+
+
+# the characteriser's figure, the largest over its states, or the first failure
+def largest(results, kind):
+    for result in results:
+        if isinstance(result, CheckError):
+            return result
+    return max(result[kind] for result in results)
 
 
 # the data inputs' levels of a state that stands before the arc's edge and lets the arc switch its output
@@ -238,16 +254,6 @@ def unmet(item, again, slowest):
     return reasons
 
 
-def read_pending(path):
-    rows = []
-    for number_of_line, line in enumerate(read_text(path).splitlines(), 1):
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
-        words = line.split(None, 1)
-        rows.append((words[0], words[1].strip() if len(words) > 1 else "", f"{path}:{number_of_line}"))
-    return rows
-
-
 def pending_mismatches(rows, project, failed, explained):
     prefix = f"{project}:arcs:"
     reasons = {}
@@ -293,7 +299,7 @@ def main(arguments):
     for name, text in failed:
         try:
             item = parse_item(name, text)
-            item.slowest = slowest_state(states, item, options.slowest)
+            item.slowest = slowest_states(states, item, options.slowest)
             items.append(item)
         except CheckError as error:
             errors.append(error)
@@ -307,7 +313,8 @@ def main(arguments):
         cell = cells[item.cell]
         try:
             pairs.append((Run(item, arc_levels(cell, item, item.state, "sign-off's"), cell),
-                          Run(item, arc_levels(cell, item, item.slowest, "the characteriser's"), cell)))
+                          [Run(item, arc_levels(cell, item, state, "the characteriser's"), cell)
+                           for state in item.slowest]))
         except CheckError as error:
             errors.append(error)
     for error in errors:
@@ -316,8 +323,8 @@ def main(arguments):
         return 1
 
     runs = {}
-    for pair in pairs:
-        for run in pair:
+    for again_run, slowest_runs in pairs:
+        for run in [again_run, *slowest_runs]:
             runs.setdefault(run.key(), run)
     keys = sorted(runs)
     results, failure = run_all(options.jobs, lambda key: arc_times(runs[key], os.path.join(options.work, key)),
@@ -327,17 +334,18 @@ def main(arguments):
     width = max([len(item.name) for item in items] + [4]) + 2
     print(f"{'item':<{width}}{'table ps':>10}{'sign-off ps':>13}{'again ps':>10}{'characteriser ps':>18}  verdict")
     explained = []
-    for item, (again_run, slowest_run) in zip(items, pairs):
+    for item, (again_run, slowest_runs) in zip(items, pairs):
         row = f"{item.name:<{width}}{item.table:>10.1f}{item.signoff:>13.1f}"
-        again, slowest = times[again_run.key()], times[slowest_run.key()]
+        again = times[again_run.key()]
+        slowest = largest([times[run.key()] for run in slowest_runs], item.kind)
         if isinstance(again, CheckError) or isinstance(slowest, CheckError):
             print(f"{row}{'-':>10}{'-':>18}  run failed")
             continue
-        reasons = unmet(item, again[item.kind], slowest[item.kind])
+        reasons = unmet(item, again[item.kind], slowest)
         if not reasons:
             explained.append(item.name)
         verdict = "explained" if not reasons else "UNEXPLAINED: " + ", ".join(reasons)
-        print(f"{row}{again[item.kind]:>10.1f}{slowest[item.kind]:>18.1f}  {verdict}")
+        print(f"{row}{again[item.kind]:>10.1f}{slowest:>18.1f}  {verdict}")
 
     status = 0 if len(explained) == len(items) else 1
     if failure:

@@ -1,6 +1,7 @@
 #define BOOST_TEST_MODULE char_results
 #include <boost/test/unit_test.hpp>
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -55,6 +56,30 @@ BOOST_AUTO_TEST_CASE(slowest_side_state_in_either_order) {
     BOOST_CHECK_EQUAL(slowest({2.9e-10, 3.1e-10, 3.4e-10}), 2u);
     BOOST_CHECK_EQUAL(slowest({3.1e-10, 3.1e-10}), 0u);
     BOOST_CHECK_THROW(slowest({}), std::invalid_argument);
+}
+
+// a rise slew of C1 at two points from the search point's state and the far corner's, each larger at one of them
+BOOST_AUTO_TEST_CASE(largest_sweep_at_each_point_in_either_order) {
+    std::map<std::string, double> near = {{"slew_rise_c1_700_8000", 1.73e-10}, {"slew_rise_c1_5000_40000", 6.16e-10}};
+    std::map<std::string, double> far = {{"slew_rise_c1_700_8000", 1.63e-10}, {"slew_rise_c1_5000_40000", 7.98e-10}};
+    std::vector<std::string> entries = {"slew_rise_c1_700_8000", "slew_rise_c1_5000_40000"};
+    for (const auto& sweeps : {std::vector<const std::map<std::string, double>*>{&near, &far},
+                               std::vector<const std::map<std::string, double>*>{&far, &near}}) {
+        auto values = largest(sweeps, entries);
+        BOOST_REQUIRE_EQUAL(values.size(), 2u);
+        BOOST_CHECK_EQUAL(values[0], 1.73e-10);
+        BOOST_CHECK_EQUAL(values[1], 7.98e-10);
+    }
+    BOOST_CHECK_EQUAL(largest({&near}, entries)[1], 6.16e-10);
+}
+
+BOOST_AUTO_TEST_CASE(largest_refuses_a_missing_point_and_no_sweeps) {
+    std::map<std::string, double> near = {{"slew_rise_c1_700_8000", 1.73e-10}};
+    std::map<std::string, double> far = {{"slew_rise_c1_700_8000", 1.63e-10}, {"slew_rise_c1_5000_40000", 7.98e-10}};
+    std::vector<std::string> entries = {"slew_rise_c1_700_8000", "slew_rise_c1_5000_40000"};
+    BOOST_CHECK_THROW(largest({&far, &near}, entries), ResultError);
+    BOOST_CHECK_THROW(largest({&near, &far}, entries), ResultError);
+    BOOST_CHECK_THROW(largest({}, entries), std::invalid_argument);
 }
 
 BOOST_AUTO_TEST_CASE(straight_tables_have_no_bend) {
@@ -161,3 +186,42 @@ BOOST_AUTO_TEST_CASE(missing_garbled_or_late_slew_stops_the_pick) {
     BOOST_CHECK_THROW(pick({{nullptr, "delay_c2_0", "slew_c2_0"}}, 1.48e-9), std::invalid_argument);
     BOOST_CHECK_THROW(pick(cycles_of(results, {0}), 0.4e-9), ResultError);
 }
+
+namespace {
+
+std::vector<Cycle> far_cycles(const Results& results) {
+    std::vector<Cycle> cycles;
+    for (int k = 0; k < 4; ++k)
+        cycles.push_back({&results, "delay_c1_" + std::to_string(k), "slew_c1_" + std::to_string(k)});
+    return cycles;
+}
+
+}  // namespace
+
+// cycle 0 is the search point's delay state and cycle 1 its slew state
+BOOST_AUTO_TEST_CASE(far_corner_state_kept_just_past_the_margin) {
+    auto results = Results::read(cases("far_corner.txt"), "typ_1p20V_25C/wp_cla4_1/far_states_0");
+    auto cycles = far_cycles(results);
+    Pick near{0, 1, 1e-9};
+
+    auto kept = beyond(cycles, {2, 2, 1.0101e-9}, near, 0.01);
+    BOOST_CHECK_EQUAL(kept.delay, 2u);
+    BOOST_CHECK_EQUAL(kept.slew, 2u);
+
+    auto dropped = beyond(cycles, {3, 3, 1.0099e-9}, near, 0.01);
+    BOOST_CHECK_EQUAL(dropped.delay, 0u);
+    BOOST_CHECK_EQUAL(dropped.slew, 1u);
+}
+
+// the slower of the search point's two states stands in for a slew, whichever of them it is, and a delay
+// is held to the delay's state alone
+BOOST_AUTO_TEST_CASE(far_corner_falls_back_to_the_slower_search_state_in_either_order) {
+    auto results = Results::read(cases("far_corner.txt"), "typ_1p20V_25C/wp_cla4_1/far_states_0");
+    auto cycles = far_cycles(results);
+    BOOST_CHECK_EQUAL(beyond(cycles, {3, 3, 0}, Pick{0, 1, 0}, 0.01).slew, 1u);
+    BOOST_CHECK_EQUAL(beyond(cycles, {3, 3, 0}, Pick{1, 0, 0}, 0.01).slew, 1u);
+    BOOST_CHECK_EQUAL(beyond(cycles, {3, 3, 0}, Pick{1, 0, 0}, 0.01).delay, 3u);
+    BOOST_CHECK_EQUAL(beyond(cycles, {3, 3, 0}, Pick{1, 0, 0}, 0.03).delay, 1u);
+    BOOST_CHECK_THROW(beyond(cycles, {4, 3, 0}, Pick{1, 0, 0}, 0.01), std::invalid_argument);
+}
+

@@ -122,7 +122,7 @@ class Slowest(unittest.TestCase):
     def test_good(self):
         states = slowest_check.read_slowest(case("slowest.txt"))
         self.assertEqual(len(states), 168)
-        state = states[(CLA4, "P1-C2", "rise", "delay")]
+        [state] = states[(CLA4, "P1-C2", "rise", "delay")]
         self.assertTrue(state["CLK"] and state["C0"] and not state["P1"])
 
     # the largest slew of C0 to C2 comes with P4 high, the largest delay with N4 high
@@ -131,8 +131,8 @@ class Slowest(unittest.TestCase):
         states = slowest_check.read_slowest(case("slowest.txt"))
         delay = slowest_check.parse_item(f"{TYPICAL}/delay/C0-C2/rise", text(617.7, 490.1, "+26.0", 24.5))
         slew = slowest_check.parse_item(f"{TYPICAL}/slew/C0-C2/rise", text(327.1, 188.9, "+73.2", 9.44, ending=""))
-        delay_state = slowest_check.slowest_state(states, delay, "slowest.txt")
-        slew_state = slowest_check.slowest_state(states, slew, "slowest.txt")
+        [delay_state] = slowest_check.slowest_states(states, delay, "slowest.txt")
+        [slew_state] = slowest_check.slowest_states(states, slew, "slowest.txt")
         self.assertTrue(delay_state["N4"] and not delay_state["P4"])
         self.assertTrue(slew_state["P4"] and not slew_state["N4"])
         delay_run = slowest_check.Run(delay, slowest_check.arc_levels(cell, delay, delay_state, "the characteriser's"),
@@ -145,20 +145,48 @@ class Slowest(unittest.TestCase):
     def test_equal_states(self):
         states = slowest_check.read_slowest(case("slowest.txt"))
         self.assertEqual(states[(CLA4, "CLK-C4", "rise", "delay")], states[(CLA4, "CLK-C4", "rise", "slew")])
+        self.assertEqual(len(states[(CLA4, "CLK-C4", "rise", "slew")]), 1)
 
     def test_missing_state(self):
         states = slowest_check.read_slowest(case("slowest_missing_line.txt"))
         item = slowest_check.parse_item(f"{TYPICAL}/delay/CLK-C1/rise", text(318, 272.8, "+16.6", 13.6))
         with self.assertRaises(CheckError) as raised:
-            slowest_check.slowest_state(states, item, "slowest_missing_line.txt")
+            slowest_check.slowest_states(states, item, "slowest_missing_line.txt")
         self.assertIn("no slowest state of wp_cla4_1 CLK-C1 rise delay", str(raised.exception))
         item = slowest_check.parse_item(f"{TYPICAL}/slew/CLK-C1/rise", text(120.8, 114.4, "+5.6", 5.72, ending=""))
-        self.assertTrue(slowest_check.slowest_state(states, item, "slowest_missing_line.txt")["P4"])
+        self.assertTrue(slowest_check.slowest_states(states, item, "slowest_missing_line.txt")[0]["P4"])
 
     def test_line_without_kind(self):
         with self.assertRaises(CheckError) as raised:
             slowest_check.read_slowest(case("slowest_without_kind.txt"))
-        self.assertIn("slowest_without_kind.txt:2: 4 words, not CELL ARC EDGE KIND WHEN", str(raised.exception))
+        self.assertIn("slowest_without_kind.txt:2: 4 words, not CELL ARC EDGE KIND POINT WHEN", str(raised.exception))
+
+    def test_line_without_point(self):
+        with self.assertRaises(CheckError) as raised:
+            slowest_check.read_slowest(case("slowest_without_point.txt"))
+        self.assertIn("slowest_without_point.txt:2: 5 words, not CELL ARC EDGE KIND POINT WHEN", str(raised.exception))
+
+    # the far corner's slew state differs from the search point's, and its delay state is the same
+    def test_states_of_two_points(self):
+        states = slowest_check.read_slowest(case("slowest_two_points.txt"))
+        delays = states[(CLA4, "CLK-C1", "rise", "delay")]
+        slews = states[(CLA4, "CLK-C1", "rise", "slew")]
+        self.assertEqual(len(delays), 1)
+        self.assertEqual(len(slews), 2)
+        self.assertTrue(slews[0]["N3"] and slews[1]["P3"])
+
+    def test_point_twice(self):
+        with self.assertRaises(CheckError) as raised:
+            slowest_check.read_slowest(case("slowest_point_twice.txt"))
+        self.assertIn("slowest_point_twice.txt:3: wp_cla4_1 CLK-C1 rise slew at 1.2ns_0.04pF a second time",
+                      str(raised.exception))
+
+    def test_largest_in_either_order(self):
+        self.assertEqual(slowest_check.largest([{"slew": 163.0}, {"slew": 173.0}], "slew"), 173.0)
+        self.assertEqual(slowest_check.largest([{"slew": 173.0}, {"slew": 163.0}], "slew"), 173.0)
+        failure = CheckError("run failed")
+        self.assertIs(slowest_check.largest([{"slew": 173.0}, failure], "slew"), failure)
+        self.assertIs(slowest_check.largest([failure, {"slew": 173.0}], "slew"), failure)
 
     def test_unknown_kind(self):
         with self.assertRaises(CheckError) as raised:
@@ -174,13 +202,14 @@ class Slowest(unittest.TestCase):
         cell = cla4()
         states = slowest_check.read_slowest(case("slowest.txt"))
         item = slowest_check.parse_item(f"{TYPICAL}/delay/CLK-C1/rise", text(318, 272.8, "+16.6", 13.6))
-        levels = slowest_check.arc_levels(cell, item, states[(CLA4, "CLK-C1", "rise", "delay")], "the characteriser's")
+        levels = slowest_check.arc_levels(cell, item, states[(CLA4, "CLK-C1", "rise", "delay")][0],
+                                          "the characteriser's")
         self.assertEqual(len(levels), 14)
         with self.assertRaises(CheckError):
-            slowest_check.arc_levels(cell, item, states[(CLA4, "CLK-C1", "fall", "delay")], "the characteriser's")
+            slowest_check.arc_levels(cell, item, states[(CLA4, "CLK-C1", "fall", "delay")][0], "the characteriser's")
         item = slowest_check.parse_item(f"{TYPICAL}/delay/P1-C2/rise", text(318, 272.8, "+16.6", 13.6))
-        slowest_check.arc_levels(cell, item, states[(CLA4, "P1-C2", "rise", "delay")], "the characteriser's")
-        raised = dict(states[(CLA4, "P1-C2", "rise", "delay")], P1=True)
+        slowest_check.arc_levels(cell, item, states[(CLA4, "P1-C2", "rise", "delay")][0], "the characteriser's")
+        raised = dict(states[(CLA4, "P1-C2", "rise", "delay")][0], P1=True)
         with self.assertRaises(CheckError) as refused:
             slowest_check.arc_levels(cell, item, raised, "the characteriser's")
         self.assertIn("no side state in which P1 raises C2", str(refused.exception))
@@ -201,8 +230,8 @@ class Report(unittest.TestCase):
         cell = cla4()
         for name, item_text in failed:
             item = slowest_check.parse_item(name, item_text)
-            state = slowest_check.slowest_state(states, item, "slowest.txt")
-            slowest_check.arc_levels(cell, item, state, "the characteriser's")
+            for state in slowest_check.slowest_states(states, item, "slowest.txt"):
+                slowest_check.arc_levels(cell, item, state, "the characteriser's")
 
     def test_missing_file(self):
         with self.assertRaises(CheckError) as raised:
@@ -238,7 +267,7 @@ class Report(unittest.TestCase):
         result = run("--report", case("report_arcs.json"), "--slowest", case("slowest_without_kind.txt"),
                      "--netlists", CASES, "--cells", CELLS, "--work", "unused")
         self.assertEqual(result.returncode, 1)
-        self.assertIn("4 words, not CELL ARC EDGE KIND WHEN", result.stderr)
+        self.assertIn("4 words, not CELL ARC EDGE KIND POINT WHEN", result.stderr)
 
 
 class Pending(unittest.TestCase):

@@ -1,6 +1,6 @@
 # Checks of the characterisation
 
-Sign-off does not simulate two of the characteriser's figures again. These are the least precharge time of each cell in `build/char/precharge.txt` and the setup and hold constraints of the operand pins of wp_gpn_1 in the Liberty files. `make check` compares each of them once with a second simulation by the scripts in `tests/char/`. The scripts measure the same property in a different way, and they share no code with the characteriser. The comparison is tight enough to catch a figure that is off by a factor of 2 or that belongs to the other edge. The scripts need only Python's standard library, ngspice and the kit. A third script, described under Slowest states, accounts for the arcs items that sign-off fails because its own search for the slowest state misses one.
+Sign-off does not simulate two of the characteriser's figures again. These are the least precharge time of each cell in `build/char/precharge.txt` and the setup and hold constraints of the operand pins of wp_gpn_1 in the Liberty files. `make check` compares each of them once with a second simulation by the scripts in `tests/char/`. The scripts measure the same property in a different way, and they share no code with the characteriser. The comparison is tight enough to catch a figure that is off by a factor of 2 or that belongs to the other edge. The scripts need only Python's standard library, ngspice and the kit. A third script, described under Slowest states, accounts for the arcs items that sign-off fails because its own search for the slowest state misses one. A fourth, described under Bounds over the legal states, holds each timing table to the slowest of every legal state at two points of the table.
 
 ## Simulation
 
@@ -62,7 +62,7 @@ Both scripts exit with 1 and give the reason on standard error when a file is mi
 
 Sign-off's arcs check compares each delay and slew table at some grid points with a run of its own, from the slowest of a sample of the legal states. For wp_cla4_1 the sample can miss the state that the characteriser found slowest over all of them, and the item fails with the table slower than sign-off's figure. Such an item stays in `signoff/pending` with a reason that begins `tool:`, and `slowest_check.py` shows in `make check` that the miss explains it.
 
-The script takes every failed item of the arcs check from the sign-off report. From the item's text it reads the table figure, the slew and load of the point, sign-off's ngspice figure, the difference that is allowed and sign-off's state. From `build/char/slowest.txt` it takes the characteriser's state for the same cell, arc, edge and table kind. That file gives each edge of an arc a line for its delay and a line for its slew, because the characteriser sweeps each slew table at the state of the largest slew, which can differ from that of the largest delay. A slew item is therefore timed from the slew's state and a delay item from the delay's. The script simulates the arc at the item's slew and load twice, once from sign-off's state and once from the characteriser's. The runs follow the conventions of the section Simulation, except that every output carries the item's load and that the switching edge has the item's slew.
+The script takes every failed item of the arcs check from the sign-off report. From the item's text it reads the table figure, the slew and load of the point, sign-off's ngspice figure, the difference that is allowed and sign-off's state. From `build/char/slowest.txt` it takes the characteriser's states for the same cell, arc, edge and table kind. That file gives each edge of an arc a line for its delay and a line for its slew at each of the characteriser's two search points, because the characteriser sweeps each table at every state that is slowest for it at either point and takes the largest. A slew item is therefore timed from the slew's states and a delay item from the delay's. The script simulates the arc at the item's slew and load once from sign-off's state and once from each different state of the characteriser's, and the largest of the latter is the characteriser's figure. The runs follow the conventions of the section Simulation, except that every output carries the item's load and that the switching edge has the item's slew.
 
 | arc | stimulus | delay measured from |
 |---|---|---|
@@ -79,8 +79,8 @@ A run agrees with a figure when the two differ by no more than 5 % of the figure
 | condition | holds when |
 |---|---|
 | same measurement | the run from sign-off's state agrees with sign-off's figure |
-| slower state | the run from the characteriser's state exceeds sign-off's figure by more than 1 % |
-| same table | the run from the characteriser's state agrees with the table figure |
+| slower state | the characteriser's figure exceeds sign-off's figure by more than 1 % |
+| same table | the characteriser's figure agrees with the table figure |
 
 An item whose table is faster than sign-off's figure is never explained, as it is a miss of the characteriser's own search.
 
@@ -97,9 +97,42 @@ Runs that share a cell, corner, arc, point and state are made once, in `WORK/CEL
 | table ps | the table figure that the item states |
 | sign-off ps | sign-off's ngspice figure |
 | again ps | the run from sign-off's state |
-| characteriser ps | the run from the characteriser's state |
+| characteriser ps | the characteriser's figure, the largest of the runs from its states |
 | verdict | explained, run failed, or UNEXPLAINED followed by the conditions that fail, which are table faster, runs differ, not slower and table differs |
 
 With `--pending`, every explained item needs a row `weftpad:arcs:ITEM` whose reason begins `tool:`, and every such row of the arcs check must name an item that failed and is explained. Each mismatch is given on standard error.
 
 The script exits with 0 only when every failed item is explained and the pending rows agree. It exits with 1 and gives the reason on standard error when the report or the slowest file is missing or cannot be read, when a failed item is not a delay or slew item or its text cannot be read, when an arc has no slowest state of the item's kind or a state does not fit its arc, or when a run fails.
+
+## Bounds over the legal states
+
+No timing arc of the Liberty has a `when` condition, so timing analysis reads each table as a bound over every legal state of the other inputs. At each index point and corner, no legal state may be slower than the table by more than 5 % of it and more than 2 ps. The characteriser finds its slowest states at two points of each table, and sign-off times one grid point and the bends from a sample of the states. `bound_check.py` times every legal state of each cell at the points that it is given, at both corners, and compares the slowest of them with the table's entry at that point.
+
+| arc | states timed | wp_cla4_1 |
+|---|---|---|
+| CLK to each output | every legal state that raises the output in evaluate, for the rise in evaluate and the fall in the precharge that follows | 736 of the 768 legal states |
+| each data input to each output that it raises | every legal side state in which the input, rising with CLK high, raises the output | 2,674 side states in 2,176 cycles, 932 of them with every other group arrived as the characteriser takes them |
+
+Each deck is one long transient of up to 64 cycles. In each cycle the data inputs take the state 0.3 ns before CLK starts to rise, with edges of 20 ps. For a clock arc CLK rises and falls with the point's slew. For a data arc CLK rises with a slew of 0.07 ns, the side state evaluates, and then the input rises with the point's slew. Every output carries the point's load. Each phase lasts its ramp, a wait of the corner and a time per pF of load.
+
+| phase | typ_1p20V_25C | slow_1p08V_125C | per pF |
+|---|---|---|---|
+| precharge | 0.6 ns | 1.0 ns | 25 ns |
+| settle of the side state, data arcs only | 1.1 ns | 1.8 ns | 20 ns |
+| evaluate | 1.2 ns | 2.0 ns | 40 ns |
+
+The transient takes steps of up to 20 ps instead of the 2 ps of the other scripts, as 736 and 2,176 cycles at 2 ps would not fit the time that `make check` has. Against steps of 5 ps the 20 ps steps moved a delay or slew by at most 0.63 ps. A run fails when a rise, a fall or the settle of the side state ends after its window, as the edge would be timed from the wrong cycle, and when a measurement is missing, cannot be read or could not be made.
+
+An item is one table at one point and corner, named `CELL/CORNER/KIND/INPUT-OUTPUT/EDGE/POINT`, as in `wp_cla4_1/slow_1p08V_125C/slew/CLK-C1/rise/0.5ns_0.04pF`. Its worst state is the slowest, the first of equals. The table's entry must be at an index point of that table, which bends may have added, and a point that is none fails the run. An item fails when its worst state exceeds the table by more than 5 % and more than 2 ps. With `--pending`, a failing item that has a row `bound:ITEM` is printed as a listed miss and does not fail the run, and a `bound:` row whose item passes or that names no item fails it.
+
+```
+tests/char/bound_check.py --liberty views/lib/weftpad_typ_1p20V_25C.lib \
+    --liberty views/lib/weftpad_slow_1p08V_125C.lib --point 0.5 0.04 --point 0.2 0.018 \
+    --netlists build/extracted --cells cells --work build/second/bound --jobs 4 --pending signoff/pending \
+    wp_gpn_1 wp_cla4_1 wp_dxor2_1
+```
+
+`make check` runs it at these two points, which are those at which the tables of CLK to C1 were first found to lie below the cell, beside both sign-offs and at the lowest priority, so that it takes only the cores that they leave idle. The script prints one line per item with the table's entry, the worst state's figure, the difference in % of the entry, the worst state as its high inputs, and the verdict ok, FAIL, listed miss or run failed. A table of the decks, cycles and ngspice seconds of each cell, corner and point follows.
+
+A run of the command above on this machine, against the views committed with the characteriser's search at the far corner, passed every item. The largest excess was 1.4 %, the rise_transition of CLK to C1_N at 0.2 ns and 0.018 pF at the typical corner, in the state C0_N P1 P2 P3 N4. The rise_transition of CLK to C1 at 0.5 ns and 0.04 pF at the slow corner read 798.4 ps in the state C0 P1 P2 P3 P4, against the 798.0 ps that the characteriser swept from the same state, so the two simulations agree within 0.1 %. A run at these two points and at 1.2 ns and 0.04 pF against the views before that change failed 14 items, all of wp_cla4_1 and 10 of them at these two points, the largest that entry at 29.6 % over. The run took 9,228 ngspice seconds in 196 decks, 22 minutes of wall time on 7 jobs.
+

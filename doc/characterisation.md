@@ -30,14 +30,14 @@ The extraction holds capacitors only, so the kit's resistor and capacitor corner
 
 | stage | decks |
 |---|---|
-| search | the legal states and side states at the typical corner, leakage, pin capacitance, and the constraints of wp_gpn_1 |
-| tables | the 5 by 5 tables of every arc at both corners, at the slowest states that the search found, and the restore times at the slow corner |
+| search | the legal states and side states at the typical corner at both search points, leakage, pin capacitance, and the constraints of wp_gpn_1 |
+| tables | the 5 by 5 tables of every arc at both corners, at each slowest state that the search found, and the restore times at the slow corner |
 | bends | the rows and columns added where a table bends sharply |
 | views | no decks: reads every result and writes the views and the report |
 
 `scripts/run_deck` runs one deck. A deck that fails, a line of the log that begins with `Error`, and a deck that writes no results stop the run with the deck's name. The reader of the results then refuses a line that it cannot parse, a measurement that ngspice could not make and a measurement that is missing, again naming the deck. A measurement of the search whose edge ends after its cycle's window is refused too, as it would be timed from the wrong cycle.
 
-The views stage prints the report `build/char/report.txt`, one line per cell and corner with the number of decks, the number of analyses, the ngspice seconds summed over the decks, and the least precharge time. A second table follows, which gives both slowest states of every arc whose slew's state differs from its delay's, as the section Slowest states describes. `make check` prints the report again.
+The views stage prints the report `build/char/report.txt`, one line per cell and corner with the number of decks, the number of analyses, the ngspice seconds summed over the decks, and the least precharge time. A second table follows, which gives the slowest states of every edge whose tables are swept at more than one state, as the section Slowest states describes. `make check` prints the report again.
 
 ## Arcs
 
@@ -45,8 +45,8 @@ All arcs are positive unate. Liberty's functions include CLK, as in `C1 = CLK & 
 
 | arc | timing_type | tables | measured at |
 |---|---|---|---|
-| CLK to each output | combinational | cell_rise, rise_transition for evaluate, cell_fall, fall_transition for precharge | the delay's and the slew's slowest legal state of each edge |
-| each input to each output that it can raise | combinational_rise | cell_rise, rise_transition | the delay's and the slew's slowest side state |
+| CLK to each output | combinational | cell_rise, rise_transition for evaluate, cell_fall, fall_transition for precharge | the slowest legal states of each table, the largest at each point |
+| each input to each output that it can raise | combinational_rise | cell_rise, rise_transition | the slowest side states of each table, the largest at each point |
 | operand pins of wp_gpn_1 | setup_rising and hold_falling to CLK | rise_constraint, fall_constraint | the larger over the side states |
 
 An input can raise an output when, with CLK high and the other inputs held, the output is low with the input low and high with the input high, and both states are legal. The legal inputs of the carry and sum gates allow a pair or group with no rail high, which is how it stands in precharge and until it arrives, so their inputs can rise one at a time. The generator gate's operands always form complementary pairs, as a flip-flop's Q and Q_N do, so none of its inputs can rise alone, and it has constraints instead of data arcs.
@@ -57,11 +57,15 @@ A group is a set of inputs of which no legal state raises two, such as a pair or
 
 The clock arcs are searched over every legal state, 768 for the carry gate, not only over the 162 complete ones. A precharge is slowest when few other nodes share the foot's charge. With a single group arrived, the node of that output is the only one that charges the foot through the device that is still on, so the precharge of a carry after its own generate input alone, with the other bits not arrived, can be slower than after any complete state.
 
-The search runs at the typical corner only, with slew 0.07 ns and 8 fF on every output. One long transient steps through the states, one clock cycle each, and times the delay and the 20 to 80 % slew of every output that rises, and of the same output as it falls in the next precharge. The inputs change 0.3 ns before CLK rises, late in the precharge, so that they do not disturb the nodes that are still being restored. The data arcs of one input share a transient, and each cycle times every output that the input raises in that side state.
+The search runs at the typical corner only, at two points of the tables. At the search point the slew is 0.07 ns and every output carries 8 fF. At the far corner of the tables the slew is 1.2 ns and every output carries 0.04 pF. One long transient steps through the states, one clock cycle each, and times the delay and the 20 to 80 % slew of every output that rises, and of the same output as it falls in the next precharge. The inputs change 0.3 ns before CLK rises, late in the precharge, so that they do not disturb the nodes that are still being restored. The data arcs of one input share a transient, and each cycle times every output that the input raises in that side state. In the data arcs' search at the far corner the input rises with the slew of 1.2 ns and CLK keeps the search slew.
 
-Each edge of an arc has two slowest states. The delay's state is the one with the largest delay, and the cell_rise or cell_fall table is swept there. The slew's state is the one with the largest slew, and the rise_transition or fall_transition table of the same edge is swept there. The two need not be the same state. Of equal figures the first state is taken. A slew is read with the same care as a delay, so a slew measurement that is missing, that ngspice could not make or whose edge ends after its cycle's window stops the run. Both states of each arc are used at both corners, and `build/char/slowest.txt` gives them one line per table kind, as in `wp_cla4_1 C0-C2 rise slew CLK&!C0&!C0_N&...`, with each state as it stands before the edge.
+The far corner is searched as well because the order of the states changes across a table. With P2 to P4 high, the node under C1 discharges together with the nodes of bits 2 to 4 through the shared foot, and with a slow CLK and a large load this makes C1's edge slower than in any state that is slowest at the search point. The cycles at the far corner wait the ramp and 40 ns per pF of load longer than those at the search point, and the side states are given the load's share of that to evaluate. Edges there last a nanosecond or more, so that transient takes steps of up to 50 ps instead of 20 ps.
 
-Where several outputs share their slowest states, one deck sweeps all their tables. The deck of the delays also times every slew at the delay's state, and where the slew's state is the same, the slew table is taken from there. Where it differs, a deck of the slews alone sweeps the table at the slew's state, and outputs whose slews share their states share such a deck. Its name is that of a deck of the delays with `slew_` in front, as in `slew_data_c0_c1_c2`.
+A state found slowest at the far corner is swept only where it is more than 1 % slower there than every state that the search point chose for the same table, which for a delay table is the delay's state and for a slew table the delay's and the slew's. Otherwise the slower of those stands in for it, so that a state that differs by less adds no deck. Of the 168 tables of the three cells, three gain a state of their own at the far corner, the rise_transition of CLK to C1 and to C1_N and the cell_rise of C0 to C2, each in a state with P1 to P4 high.
+
+Each table has a slowest state at each search point, the far corner's standing in as above. A delay table's state is the one with the largest delay, and a slew table's the one with the largest slew, so the states of a delay and of a slew of the same edge need not be the same. Of equal figures the first state is taken. A slew is read with the same care as a delay, so a slew measurement that is missing, that ngspice could not make or whose edge ends after its cycle's window stops the run. Every state is used at both corners, and `build/char/slowest.txt` gives them one line per table kind and search point, as in `wp_cla4_1 C0-C2 rise slew 1.2ns_0.04pF CLK&!C0&!C0_N&...`, with each state as it stands before the edge.
+
+The tables are swept in plans, each one deck at each corner. The first plan of every output or data arc holds the state of its largest delay at the search point, for the rising and the falling edge, and times every table of the output or arc and the energies. Each other slowest state has a plan that times only the tables that it is slowest for, holds that state through both edges of a clock arc, and is named for what it times, as in `slew_clock_c1` for slews alone and `state_clock_c1_c2` where a delay is among them. A second such plan of the same outputs takes a number, as in `slew_clock_c1_2`. Outputs whose plans hold the same states and time the same tables share one deck. Each entry of a Liberty table is the largest over every plan that times that table, at that point.
 
 ### Tables
 
@@ -76,7 +80,7 @@ Delays run from 50 % to 50 % of VDD, and slews from 20 % to 80 %, with slew_dera
 
 A table bends sharply at an index point when its slope changes there by more than half of the steeper of the two slopes, and the straight line through that point and the one before it misses the next point by more than 5 % and 2 ps. The middles of both intervals beside a bend are added to that index for the whole timing group, and the bends stage sweeps the new rows and columns. The usual bend is that of a fall slew, flat over fast clock edges and rising once the clock's own ramp is the slower one. A gentle curve, such as the delay of C1 over load, is left to the five points.
 
-A slew table from a deck of the slews alone takes the bends of that deck, so its index points can differ from those of the delay tables beside it. The deck of the delays counts the bends of every slew that it times, whether or not the Liberty takes that slew from there, so the delay tables do not depend on where the slews are swept.
+A table takes the bends that any of its plans finds in any table that the plan times, and every plan sweeps the added rows and columns of each table that it times. So all plans of a table hold values at all of its points, and the largest can be taken at each. The index points of a table can differ from those of the other tables beside it, and the energies take those of their plan.
 
 ### Constraints
 
@@ -110,11 +114,11 @@ Each model assigns every output its Liberty function and carries a specify block
 
 ## Sign-off's search for the slowest state
 
-Sign-off's arcs check times each table at one grid point and at its bends from what it takes for the slowest side state. For the carry gate it tries a sample of the legal states rather than all of them, and for some arcs the sample misses the state that the characteriser found slowest. The table then lies above sign-off's figure by more than its 5 % or 2 ps, and the item fails although the table is within 5 % of the slowest state. Each such item is a row of `signoff/pending` whose reason begins with `tool:`. `tests/char/slowest_check.py` stands in for them in `make check`. It simulates every failed arcs item again from sign-off's state and from the characteriser's, and passes only when the first agrees with sign-off's figure, the second is more than 1 % slower than it, and the second agrees with the table. The characteriser's state is that of the item's own table, so a slew item is timed again from the slew's state and a delay item from the delay's, as `build/char/slowest.txt` gives them. A table that lies below sign-off's figure is never explained this way and fails the check.
+Sign-off's arcs check times each table at one grid point and at its bends from what it takes for the slowest side state. For the carry gate it tries a sample of the legal states rather than all of them, and for some arcs the sample misses the state that the characteriser found slowest. The table then lies above sign-off's figure by more than its 5 % or 2 ps, and the item fails although the table is within 5 % of the slowest state. Each such item is a row of `signoff/pending` whose reason begins with `tool:`. `tests/char/slowest_check.py` stands in for them in `make check`. It simulates every failed arcs item again from sign-off's state and from the characteriser's, and passes only when the first agrees with sign-off's figure, the second is more than 1 % slower than it, and the second agrees with the table. The characteriser's states are those of the item's own table at both search points, as `build/char/slowest.txt` gives them, so a slew item is timed again from the slew's states and a delay item from the delay's, and the largest of them is the characteriser's figure. A table that lies below sign-off's figure is never explained this way and fails the check.
 
 ## What is checked where
 
-Sign-off's logic, liberty and arcs checks simulate the cells again and compare the functions, the tables at grid points and bends, the capacitances, leakage and energies. Two figures are not simulated again there: the constraints of wp_gpn_1, whose violation needs an operand to move while CLK is high and so lies outside the legal input sequences, and the least precharge time, which is not in Liberty. Each is compared with a second simulation of the project's own in `make check`.
+Sign-off's logic, liberty and arcs checks simulate the cells again and compare the functions, the tables at grid points and bends, the capacitances, leakage and energies. Two figures are not simulated again there: the constraints of wp_gpn_1, whose violation needs an operand to move while CLK is high and so lies outside the legal input sequences, and the least precharge time, which is not in Liberty. Each is compared with a second simulation of the project's own in `make check`. Sign-off times the tables from a sample of the legal states, so `make check` also times every legal state at two points of every table, at both corners, and holds each table to the slowest of them within 5 % or 2 ps, as doc/char_checks.md describes under Bounds over the legal states.
 
 ## Figures
 

@@ -11,3 +11,12 @@ The files whose names begin with `search_slew` hold two cycles of a search trans
 | search_slew_failed.txt | an empty value, as ngspice writes for a measurement that it could not make |
 | search_slew_garbled.txt | a letter A among the digits |
 | search_slew_late.txt | 2740.2 ps, longer than the window of a search cycle at the typical corner |
+
+`far_corner.txt` holds four cycles of a search at the table's far corner, each with the delay and the slew of C1. The test takes cycle 0 as the search point's delay state and cycle 1 as its slew state. Cycle 2 is 1.01 % slower than both in delay and slew, and cycle 3 is 0.99 % slower.
+
+| cycle | delay ps | slew ps |
+|---|---|---|
+| 0 | 1000.0 | 600.0 |
+| 1 | 990.0 | 620.0 |
+| 2 | 1010.1 | 626.3 |
+| 3 | 1009.9 | 626.1 |
