@@ -34,7 +34,7 @@ The description `cells/wp_railbreak/wp_railbreak.pad` cuts vdd on Metal3, Metal4
 
 ## wp_padvdd_clamp
 
-The supply pad brings the adder's supply VDD_ADD into the ring. It is 80 um by 180 um on sg13g2_ioSite, as the kit's sg13g2_IOPadVdd, and carries every band of the kit's ring at its sides, with the vdd rails, the vdd well strip and its tap and Metal1 strips on VDD_ADD. Between its rails it holds a rail clamp that an RC trigger turns on when VDD_ADD rises faster than the trigger's time constant, as in a discharge into an unpowered pad, and holds off at a steady supply. The bond pad is placed by the die flow, as with the kit's pads.
+The supply pad brings the adder's supply VDD_ADD into the ring. It is 80 um by 180 um on sg13g2_ioSite, as the kit's sg13g2_IOPadVdd, and carries every band of the kit's ring at its sides, with the vdd rails, the vdd well strip and its tap and Metal1 strips on VDD_ADD. Between its rails it holds a rail clamp that an RC trigger turns on when VDD_ADD rises faster than the trigger's time constant, as in a discharge into an unpowered pad, and holds off at a steady supply. VDD_ADD is brought up by a ramp from 0 to 1.2 V of 100 us or longer, as the power-up rows assume. A supply that switches on within nanoseconds with its current limited to a few milliamperes, and with no decoupling ahead of the bond wire, fails to bring the pad up, because the clamp fires again each time it lets go. The bond pad is placed by the die flow, as with the kit's pads.
 
 | pin | use | layers |
 |---|---|---|
@@ -80,7 +80,7 @@ Sign-off judges the pad at the four pad corners of the specification on its extr
 |---|---|---|---|---|---|
 | leakage at 1.2 V (nA) | 100 at typical, 25000 | 56.6 | 477.9 | 17.9 | 13747 |
 | peak VDD_ADD in the discharge (V) | 2.5 | 1.842 | 2.338 | 1.586 | 1.821 |
-| peak current of the power-up ramp (mA) | 1 | 0.00024 | 0.00125 | 0.00013 | 0.0166 |
+| peak current of the 100 us power-up ramp (mA) | 1 | 0.00024 | 0.00125 | 0.00013 | 0.0166 |
 | current 20 us after the ramp over leakage | 2 | 1.000 | 1.000 | 1.000 | 1.000 |
 | trigger time constant (us) | 0.5 to 10 in the plan | 1.145 | 1.239 | 0.902 | 0.616 |
 | clamp on-time (us) | none | 0.856 | 0.916 | 0.679 | 0.476 |
