@@ -186,7 +186,7 @@ BOUND_POINTS := --point 0.5 0.04 --point 0.2 0.018
 
 check-bounds:
 	$(TIMED) bound_check nice -n 19 $(PYTHON_EXE) tests/char/bound_check.py $(LIBERTY:%=--liberty %) $(BOUND_POINTS) \
-		--netlists build/extracted --cells cells --work build/second/bound --jobs 5 --pending signoff/pending $(CELLS)
+		--netlists build/extracted --cells cells --work build/second/bound --jobs 6 --pending signoff/pending $(CELLS)
 
 SIGNOFF_REPORT := build/signoff/weftpad/report.json
 KIT_LAYERS := $(KIT)/libs.tech/klayout/tech/sg13g2.lyp

@@ -792,7 +792,8 @@ Slowest slowest_states(const Options& options, const Cell& cell) {
         for (const auto& arc : searched_arcs(cell)) {
             const auto& search = *std::find_if(searches.begin(), searches.end(),
                                                [&](const Search& s) { return s.input == arc.input; });
-            auto results = results_of(options, typical, cell.function.name, point.prefix + "search_" + lower(arc.input));
+            auto results =
+                results_of(options, typical, cell.function.name, point.prefix + "search_" + lower(arc.input));
             std::vector<Cycle> cycles;
             for (const auto& side : arc.side_states) {
                 auto k = std::find(search.sides.begin(), search.sides.end(), side) - search.sides.begin();
@@ -933,8 +934,8 @@ std::vector<Plan> plans_of(const Cell& cell, const Slowest& slowest) {
     for (auto& plan : others) {
         bool slews = std::none_of(plan.kinds.begin(), plan.kinds.end(),
                                   [](const std::string& kind) { return kind.rfind("delay_", 0) == 0; });
-        std::string name = std::string(slews ? "slew_" : "state_") + (plan.clock ? "clock" : "data_" + lower(plan.input)) +
-                           joined(plan.outputs);
+        std::string name = std::string(slews ? "slew_" : "state_") +
+                           (plan.clock ? "clock" : "data_" + lower(plan.input)) + joined(plan.outputs);
         plan.name = name;
         for (int count = 2; names.count(plan.name); ++count) plan.name = name + "_" + std::to_string(count);
         names.insert(plan.name);
@@ -1271,7 +1272,8 @@ CellView cell_view(const Options& options, const Corner& corner, const Cell& cel
 
     auto bends = bends_of(options, corner, cell, plans);
     std::map<std::string, Group> groups;
-    for (const auto& plan : plans) groups[plan.name] = full_group(options, corner, cell, plan, bends.plans.at(plan.name));
+    for (const auto& plan : plans)
+        groups[plan.name] = full_group(options, corner, cell, plan, bends.plans.at(plan.name));
 
     // each entry the largest of all plans that time the table
     auto table = [&](const std::string& input, const std::string& output, const std::string& kind) {
@@ -1371,7 +1373,8 @@ CellView cell_view(const Options& options, const Corner& corner, const Cell& cel
         auto primary = std::find_if(plans.begin(), plans.end(), [&](const Plan& plan) {
             return plan.energy && std::find(plan.outputs.begin(), plan.outputs.end(), output) != plan.outputs.end();
         });
-        if (primary == plans.end()) throw std::runtime_error(cell.function.name + ": no deck times the energy of " + output);
+        if (primary == plans.end())
+            throw std::runtime_error(cell.function.name + ": no deck times the energy of " + output);
         const Group& clock = groups.at(primary->name);
 
         // supply energy in pJ, less the loads that the evaluate charges and the leakage over each window

@@ -316,7 +316,8 @@ def table_entry(library, path, cell, source, output, clock_arc, kind, edge, poin
         raise CheckError(f"{path}: {cell} has no single pin {output}")
     timing_type = "combinational" if clock_arc else "combinational_rise"
     timings = [timing for timing in pins[0].children("timing")
-               if timing.attributes.get("related_pin") == source and timing.attributes.get("timing_type") == timing_type]
+               if timing.attributes.get("related_pin") == source
+               and timing.attributes.get("timing_type") == timing_type]
     if len(timings) != 1:
         raise CheckError(f"{path}: {cell} pin {output} has {len(timings)} timing groups {timing_type} related to "
                          f"{source}, not one")

@@ -134,5 +134,9 @@ tests/char/bound_check.py --liberty views/lib/weftpad_typ_1p20V_25C.lib \
 
 `make check` runs it at these two points, which are those at which the tables of CLK to C1 were first found to lie below the cell, beside both sign-offs and at the lowest priority, so that it takes only the cores that they leave idle. The script prints one line per item with the table's entry, the worst state's figure, the difference in % of the entry, the worst state as its high inputs, and the verdict ok, FAIL, listed miss or run failed. A table of the decks, cycles and ngspice seconds of each cell, corner and point follows.
 
-A run of the command above on this machine, against the views committed with the characteriser's search at the far corner, passed every item. The largest excess was 1.4 %, the rise_transition of CLK to C1_N at 0.2 ns and 0.018 pF at the typical corner, in the state C0_N P1 P2 P3 N4. The rise_transition of CLK to C1 at 0.5 ns and 0.04 pF at the slow corner read 798.4 ps in the state C0 P1 P2 P3 P4, against the 798.0 ps that the characteriser swept from the same state, so the two simulations agree within 0.1 %. A run at these two points and at 1.2 ns and 0.04 pF against the views before that change failed 14 items, all of wp_cla4_1 and 10 of them at these two points, the largest that entry at 29.6 % over. The run took 9,228 ngspice seconds in 196 decks, 22 minutes of wall time on 7 jobs.
+In `.ci/run` on a clean clone of commit e259eff, the first with the characteriser's search at the far corner, the check passed every item. It took 11,687 ngspice seconds in 196 decks on 5 jobs and ended 6 s before the cells' sign-off beside it, after 2,358 s. The largest excess was 1.4 %, the rise_transition of CLK to C1_N at 0.2 ns and 0.018 pF at the typical corner, in the state C0_N P1 P2 P3 N4. The rise_transition of CLK to C1 at 0.5 ns and 0.04 pF at the slow corner read 798.4 ps in the state C0 P1 P2 P3 P4, against the 798.0 ps that the characteriser swept from the same state, so the two simulations agree within 0.1 %. `make check` now gives the check 6 jobs.
+
+A run at these two points and at 1.2 ns and 0.04 pF against the views before that change failed 14 items, all of wp_cla4_1 and 10 of them at these two points, the largest that entry at 29.6 % over.
+
+The other two corners of the tables are not timed in `make check`, as each costs about as much as the two points together. A run of the same command at 1.2 ns and 0.001 pF and at 0.02 ns and 0.04 pF, against the views of commit e259eff, took 9,460 ngspice seconds in 196 decks. At 0.02 ns and 0.04 pF every item passed, with 2.7 % the largest excess. At 1.2 ns and 0.001 pF, a slow edge into a small load, 13 items of wp_cla4_1 failed, 12 of them at the typical corner. The worst is the rise_transition of CLK to C4 at the typical corner, 95.2 ps in the state C0 P1 G2 G3 G4 against 87.0 ps, 9.5 % over. Both search points of the characteriser have either a fast edge or a large load, and neither finds the states that are slowest there. The miss stands in `signoff/pending` as the row `char:tables_1.2ns_0.001pF`.
 

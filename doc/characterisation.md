@@ -63,6 +63,8 @@ The far corner is searched as well because the order of the states changes acros
 
 A state found slowest at the far corner is swept only where it is more than 1 % slower there than every state that the search point chose for the same table, which for a delay table is the delay's state and for a slew table the delay's and the slew's. Otherwise the slower of those stands in for it, so that a state that differs by less adds no deck. Of the 168 tables of the three cells, three gain a state of their own at the far corner, the rise_transition of CLK to C1 and to C1_N and the cell_rise of C0 to C2, each in a state with P1 to P4 high.
 
+The tables' other two corners are not searched. At 1.2 ns and 0.001 pF, a slow edge into a small load, 13 tables of the carry gate lie 5.1 to 9.5 % below a legal state that neither search point finds slowest, as doc/char_checks.md gives under Bounds over the legal states. That miss stands in `signoff/pending`.
+
 Each table has a slowest state at each search point, the far corner's standing in as above. A delay table's state is the one with the largest delay, and a slew table's the one with the largest slew, so the states of a delay and of a slew of the same edge need not be the same. Of equal figures the first state is taken. A slew is read with the same care as a delay, so a slew measurement that is missing, that ngspice could not make or whose edge ends after its cycle's window stops the run. Every state is used at both corners, and `build/char/slowest.txt` gives them one line per table kind and search point, as in `wp_cla4_1 C0-C2 rise slew 1.2ns_0.04pF CLK&!C0&!C0_N&...`, with each state as it stands before the edge.
 
 The tables are swept in plans, each one deck at each corner. The first plan of every output or data arc holds the state of its largest delay at the search point, for the rising and the falling edge, and times every table of the output or arc and the energies. Each other slowest state has a plan that times only the tables that it is slowest for, holds that state through both edges of a clock arc, and is named for what it times, as in `slew_clock_c1` for slews alone and `state_clock_c1_c2` where a delay is among them. A second such plan of the same outputs takes a number, as in `slew_clock_c1_2`. Outputs whose plans hold the same states and time the same tables share one deck. Each entry of a Liberty table is the largest over every plan that times that table, at that point.
@@ -122,16 +124,16 @@ Sign-off's logic, liberty and arcs checks simulate the cells again and compare t
 
 ## Figures
 
-The figures below are those of `.ci/run` on a clean clone of commit 4482cc1, the first in which each slew table is swept at the state of its largest slew. The characteriser's report gave these decks, analyses and ngspice seconds. The 5,031 seconds of all three cells at both corners are 84 core-minutes, over the 60 that the architecture's budget allows, and the four stages took 659 s of wall time on 8 cores, beside the demo block's flow. The carry gate's decks of slews alone account for the growth. In the CI run of commit 73dbf09, where every slew table was swept at its delay's state, the three cells took 2,244 s, 37 core-minutes, and the stages 300 s.
+The figures below are those of `.ci/run` on a clean clone of commit e259eff, the first in which the states are also searched at the far corner of the tables. The characteriser's report gave these decks, analyses and ngspice seconds. The 4,713 seconds of all three cells at both corners are 79 core-minutes, over the 60 that the architecture's budget allows, and the four stages took 616 s of wall time on 8 cores, beside the demo block's flow. The search at the far corner took 750 of those seconds, and the search stage 241 s of wall time. The rest took less than the 5,031 s of all decks in the CI run of commit 4482cc1, whose stages took 659 s. The plans of other states are grouped differently since then, and these two runs do not show how much of the difference that makes. In the CI run of commit 73dbf09, where every slew table was swept at its delay's state, the three cells took 2,244 s, 37 core-minutes, and the stages 300 s.
 
 | cell | corner | decks | analyses | ngspice s | least precharge ps |
 |---|---|---|---|---|---|
-| wp_gpn_1 | typ_1p20V_25C | 19 | 900 | 219 | 228.9 |
-| wp_cla4_1 | typ_1p20V_25C | 131 | 2650 | 2627 | 521.9 |
-| wp_dxor2_1 | typ_1p20V_25C | 24 | 390 | 54 | 183.1 |
-| wp_gpn_1 | slow_1p08V_125C | 19 | 890 | 240 | 335.1 |
-| wp_cla4_1 | slow_1p08V_125C | 95 | 2156 | 1833 | 815.4 |
-| wp_dxor2_1 | slow_1p08V_125C | 19 | 371 | 58 | 263.4 |
+| wp_gpn_1 | typ_1p20V_25C | 20 | 901 | 159 | 228.9 |
+| wp_cla4_1 | typ_1p20V_25C | 159 | 2805 | 2778 | 521.9 |
+| wp_dxor2_1 | typ_1p20V_25C | 30 | 405 | 47 | 183.1 |
+| wp_gpn_1 | slow_1p08V_125C | 19 | 890 | 215 | 335.1 |
+| wp_cla4_1 | slow_1p08V_125C | 109 | 2281 | 1464 | 815.4 |
+| wp_dxor2_1 | slow_1p08V_125C | 20 | 381 | 50 | 263.4 |
 
 The clock arcs of the committed Liberty of commit 73dbf09, which sign-off's rebuilt check in that run held equal to the Liberty built there, at slew 0.07 ns and load 0.008 pF, the point of the Verilog delays, give the evaluate (rise) and precharge (fall) delays below, in ps.
 
