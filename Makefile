@@ -182,11 +182,11 @@ check-pads:
 		--values build/signoff/weftpad_io/spec/values.csv
 
 LIBERTY := views/lib/weftpad_typ_1p20V_25C.lib views/lib/weftpad_slow_1p08V_125C.lib
-BOUND_POINTS := --point 0.5 0.04 --point 0.2 0.018
+BOUND_POINTS := --point 0.5 0.04 --point 0.2 0.018 --clock-point 1.2 0.001
 
 check-bounds:
 	$(TIMED) bound_check nice -n 19 $(PYTHON_EXE) tests/char/bound_check.py $(LIBERTY:%=--liberty %) $(BOUND_POINTS) \
-		--netlists build/extracted --cells cells --work build/second/bound --jobs 6 --pending signoff/pending $(CELLS)
+		--netlists build/extracted --cells cells --work build/second/bound --jobs $(NPROC) --pending signoff/pending $(CELLS)
 
 SIGNOFF_REPORT := build/signoff/weftpad/report.json
 KIT_LAYERS := $(KIT)/libs.tech/klayout/tech/sg13g2.lyp

@@ -14,6 +14,12 @@ ABSOLUTE_PS = 2.0
 CYCLES_PER_DECK = 64
 STEP = 20e-12
 
+# Into a load under 8 fF the edges last under 100 ps, and with the default truncation tolerance ngspice takes
+# steps of up to 20 ps along them, which moves a slew by up to 5 ps. There the tolerance is cut, so that the
+# steps along each edge are a few ps.
+FINE_BELOW_PF = 0.008
+FINE_TRTOL = 0.03
+
 # The data inputs change this long before CLK starts to rise, late in the precharge, with edges of their own.
 LEAD = 0.3e-9
 INPUT_RAMP = 20e-12
@@ -38,18 +44,23 @@ def exact(value):
     return f"{value:.12g}"
 
 
+# At a clock point only the arcs from the clock are timed.
 class Point:
-    def __init__(self, slew_ns, load_pf):
+    def __init__(self, slew_ns, load_pf, clock_only=False):
         if not all(math.isfinite(value) and value > 0 for value in (slew_ns, load_pf)):
             raise CheckError(f"the point {slew_ns:g} ns {load_pf:g} pF needs a positive slew and load")
         self.slew_ns = slew_ns
         self.load_pf = load_pf
+        self.clock_only = clock_only
 
     def name(self):
         return f"{self.slew_ns:g}ns_{self.load_pf:g}pF"
 
     def ramp(self):
         return self.slew_ns * 1e-9 / 0.6
+
+    def truncation(self):
+        return FINE_TRTOL if self.load_pf < FINE_BELOW_PF else None
 
 
 # states and cycles
@@ -221,7 +232,11 @@ class Deck:
     def text(self):
         title = f"{self.kind} cycles {self.index} at {self.point.slew_ns:g} ns, {self.point.load_pf:g} pF"
         return deck_text(self.cell, self.corner, title, self.sources(), self.stop(), self.measures(),
-                         self.point.load_pf * 1e-12, STEP)
+                         self.point.load_pf * 1e-12, STEP, self.point.truncation())
+
+
+def cycles_at(point, clock, data):
+    return clock if point.clock_only else clock + data
 
 
 def decks_of(cell, corner, point, kind, cycles):
@@ -422,8 +437,12 @@ def read_inputs(options):
             errors.append(error)
     try:
         corners = [corner_named(name) for name in options.corner] if options.corner else list(CORNERS.values())
-        for slew_ns, load_pf in options.point:
-            point = Point(slew_ns, load_pf)
+        given = [(values, False) for values in options.point or []] + \
+            [(values, True) for values in options.clock_point or []]
+        if not given:
+            raise CheckError("no point given")
+        for (slew_ns, load_pf), clock_only in given:
+            point = Point(slew_ns, load_pf, clock_only)
             if point.name() in [known.name() for known in points]:
                 raise CheckError(f"the point {point.name()} is given twice")
             points.append(point)
@@ -440,8 +459,9 @@ def read_inputs(options):
 def main(arguments):
     parser = argparse.ArgumentParser(description="second simulation of every legal state against the timing tables")
     parser.add_argument("--liberty", action="append", required=True)
-    parser.add_argument("--point", nargs=2, type=float, action="append", required=True,
-                        metavar=("SLEW_NS", "LOAD_PF"))
+    parser.add_argument("--point", nargs=2, type=float, action="append", metavar=("SLEW_NS", "LOAD_PF"))
+    parser.add_argument("--clock-point", nargs=2, type=float, action="append", metavar=("SLEW_NS", "LOAD_PF"),
+                        help="a point at which only the clock arcs are timed")
     parser.add_argument("--corner", action="append", help="only this corner, by default every corner")
     parser.add_argument("--netlists", required=True)
     parser.add_argument("--cells", required=True)
@@ -465,15 +485,15 @@ def main(arguments):
         for corner in corners:
             library, path = libraries[corner.name]
             for point in points:
-                for item in items_of(cell, corner, point, clock + data):
+                for item in items_of(cell, corner, point, cycles_at(point, clock, data)):
                     try:
                         item.table = table_entry(library, path, cell.name, item.source, item.output,
                                                  item.source == cell.clock, item.kind, item.edge, point)
                     except CheckError as error:
                         errors.append(error)
                     items.append(item)
-                runs[(cell.name, corner.name, point.name())] = \
-                    decks_of(cell, corner, point, "clock", clock) + decks_of(cell, corner, point, "data", data)
+                runs[(cell.name, corner.name, point.name())] = decks_of(cell, corner, point, "clock", clock) + \
+                    ([] if point.clock_only else decks_of(cell, corner, point, "data", data))
     if errors:
         for error in errors:
             print(f"bound_check: {error}", file=sys.stderr)

@@ -380,14 +380,14 @@ def ramps(start_level, edges, ramp=RAMP):
     return "pwl(" + " ".join(f"{number(t)} {number(v)}" for t, v in points) + ")"
 
 
-def deck_text(cell, corner, title, sources, stop, measures, load=LOAD, step=MAX_STEP):
+def deck_text(cell, corner, title, sources, stop, measures, load=LOAD, step=MAX_STEP, truncation=None):
     kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "models")
     lines = [
         f"* {cell.name} {title} at {corner.name}",
         f".lib {os.path.join(kit, 'cornerMOSlv.lib')} {corner.section}",
         f".temp {number(corner.temperature)}",
         f".include {cell.netlist}",
-        ".option method=gear reltol=1e-4",
+        ".option method=gear reltol=1e-4" + (f" trtol={number(truncation)}" if truncation else ""),
         "xdut " + " ".join(port.lower() for port in cell.ports) + " " + cell.name,
         f"v{cell.supplies[0].lower()} {cell.supplies[0].lower()} 0 {number(corner.vdd)}",
         f"v{cell.supplies[-1].lower()} {cell.supplies[-1].lower()} 0 0",

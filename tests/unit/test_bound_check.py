@@ -94,6 +94,17 @@ class States(unittest.TestCase):
         self.assertEqual(names[4], "wp_dxor2_1/typ_1p20V_25C/delay/P-S/rise/0.5ns_0.04pF")
         self.assertEqual(bound_check.Point(1.2, 0.001).name(), "1.2ns_0.001pF")
 
+    def test_clock_point(self):
+        cell = cell_named("wp_dxor2_1")
+        _, clock, data = cycles_of("wp_dxor2_1")
+        point = bound_check.Point(1.2, 0.001, clock_only=True)
+        cycles = bound_check.cycles_at(point, clock, data)
+        self.assertEqual(cycles, clock)
+        names = [item.name() for item in bound_check.items_of(cell, TYPICAL, point, cycles)]
+        self.assertEqual(len(names), 8)
+        self.assertTrue(all("/CLK-" in name for name in names))
+        self.assertEqual(bound_check.cycles_at(POINT, clock, data), clock + data)
+
 
 class Decks(unittest.TestCase):
     def test_chunks(self):
@@ -128,6 +139,18 @@ class Decks(unittest.TestCase):
         self.assertEqual(self.levels(deck, "P4"), list(zip(times, [0.0, 0.0, 1.2])))
         clock = self.levels(deck, "CLK")
         self.assertAlmostEqual(clock[2][0] - clock[1][0], bound_check.DATA_CLOCK_RAMP * 1e12, places=2)
+
+    # the tolerance is cut below 8 fF only
+    def test_truncation(self):
+        cycles = cycles_of("wp_dxor2_1")[1][:2]
+        options = {}
+        for load in (0.001, 0.0079, 0.008, 0.04):
+            deck = bound_check.Deck(cell_named("wp_dxor2_1"), TYPICAL, bound_check.Point(1.2, load), "clock", 0, cycles)
+            options[load] = [line for line in deck.text().splitlines() if line.startswith(".option")]
+        self.assertEqual(options[0.001], [".option method=gear reltol=1e-4 trtol=0.03"])
+        self.assertEqual(options[0.0079], options[0.001])
+        self.assertEqual(options[0.008], [".option method=gear reltol=1e-4"])
+        self.assertEqual(options[0.04], options[0.008])
 
     def test_measures(self):
         names = [name for name, _ in data_deck().measures()]
@@ -316,6 +339,17 @@ class Script(unittest.TestCase):
                             "0.5", "0.040", "wp_dxor2_1")
         self.assertEqual(result.returncode, 1)
         self.assertIn("the point 0.5ns_0.04pF is given twice", result.stderr)
+
+    def test_clock_point_twice(self):
+        result = self.check("--liberty", LIBERTY, "--corner", "typ_1p20V_25C", "--point", "0.5", "0.04",
+                            "--clock-point", "0.5", "0.04", "wp_dxor2_1")
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("the point 0.5ns_0.04pF is given twice", result.stderr)
+
+    def test_no_point(self):
+        result = self.check("--liberty", LIBERTY, "--corner", "typ_1p20V_25C", "wp_dxor2_1")
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("no point given", result.stderr)
 
     def test_corner_without_liberty(self):
         result = self.check("--liberty", LIBERTY, "--point", "0.5", "0.04", "wp_dxor2_1")

@@ -31,7 +31,7 @@ make check
 
 `make` configures and builds the `weftpad` tool with CMake in `build/cmake`, derives the row template `build/tech/row_template.txt` from the kit's sg13g2_stdcell GDS, and draws every cell of the library into `build/gds` and `build/lef`. The pad-ring cells are drawn from the pad template `build/tech/pad_template.txt`, which it derives from the kit's sg13g2_io GDS, and the ring test strip is placed from them and the kit's pads. It extracts every cell with `signoff extract` into `build/extracted`, characterises the extracted cells at both corners, and writes the Liberty, Verilog and CDL views into `build/lib`, `build/verilog` and `build/cdl`. The characterisation takes most of the time, and is described in doc/characterisation.md. `make views` copies the built views over the committed ones in `views/`. Last, `make` places and routes the demo block `weftpad_demo` with OpenROAD-flow-scripts in `build/demo/flow`, which `make demo` does alone. It copies the flow's final database, GDS, DEF, parasitics and constraints into `build/demo`, and prints an OpenSTA report of the setup and hold checks at the operand pins of the generator gates. doc/demo.md describes the block.
 
-`make check` first does all that `make` does. It then runs the unit tests through CTest, among them the Icarus testbenches of the slice and the eight-bit adder on the committed Verilog models, reads every cell's GDS back with KLayout and compares it with the manifest that the tool wrote beside it, prints the characterisation report and compares the two figures that sign-off does not simulate again with a second simulation of its own, as doc/char_checks.md describes, and prints each cell's device counts. It prints the table of pair lengths that `weftpad pairs` measures in the routed demo block, and runs `signoff run signoff/weftpad.toml`, after which it compares the clock buffer's energy in the comparison with the C V² of everything that the buffer charges. Beside that sign-off, and with its output held until it ends, it compares the ring check with KLayout's own net extraction on the ring test strip and on a strip whose rail-breaks leave the well strip whole, runs the ring check on the rail-break alone between each two of its supplies, runs `signoff run signoff/weftpad_io.toml`, and compares the clamp's trigger figures with their hand calculation. Beside both sign-offs, at the lowest priority, it times every legal state of each cell at two points of the timing tables and holds each table to the slowest of them. Then it prints the ngspice time of each run of the project's benches, which the bench's own counter wrote during sign-off, and last it builds the datasheets. Both commands print the wall time of each step.
+`make check` first does all that `make` does. It then runs the unit tests through CTest, among them the Icarus testbenches of the slice and the eight-bit adder on the committed Verilog models, reads every cell's GDS back with KLayout and compares it with the manifest that the tool wrote beside it, prints the characterisation report and compares the two figures that sign-off does not simulate again with a second simulation of its own, as doc/char_checks.md describes, and prints each cell's device counts. It prints the table of pair lengths that `weftpad pairs` measures in the routed demo block, and runs `signoff run signoff/weftpad.toml`, after which it compares the clock buffer's energy in the comparison with the C V² of everything that the buffer charges. Beside that sign-off, and with its output held until it ends, it compares the ring check with KLayout's own net extraction on the ring test strip and on a strip whose rail-breaks leave the well strip whole, runs the ring check on the rail-break alone between each two of its supplies, runs `signoff run signoff/weftpad_io.toml`, and compares the clamp's trigger figures with their hand calculation. Beside both sign-offs, at the lowest priority, it times every legal state of each cell at three points of the timing tables, the third for the clock arcs alone, and holds each table to the slowest of them. Then it prints the ngspice time of each run of the project's benches, which the bench's own counter wrote during sign-off, and last it builds the datasheets. Both commands print the wall time of each step.
 
 The environment must provide three variables. `PDK_ROOT` names the folder that holds the kit `ihp-sg13g2`, `PYTHON_EXE` names a Python that has KLayout's `klayout` module, and `FLOW_HOME` names the flow folder of OpenROAD-flow-scripts, whose ihp-sg13g2 platform the routed block and its tests use. The Makefile stops at once if any of them is unset. `NPROC` sets the number of compile jobs and the cores of the flow, and defaults to the number of cores.
 

@@ -121,22 +121,32 @@ Each deck is one long transient of up to 64 cycles. In each cycle the data input
 | settle of the side state, data arcs only | 1.1 ns | 1.8 ns | 20 ns |
 | evaluate | 1.2 ns | 2.0 ns | 40 ns |
 
-The transient takes steps of up to 20 ps instead of the 2 ps of the other scripts, as 736 and 2,176 cycles at 2 ps would not fit the time that `make check` has. Against steps of 5 ps the 20 ps steps moved a delay or slew by at most 0.63 ps. A run fails when a rise, a fall or the settle of the side state ends after its window, as the edge would be timed from the wrong cycle, and when a measurement is missing, cannot be read or could not be made.
+The transient takes steps of up to 20 ps instead of the 2 ps of the other scripts, as 736 and 2,176 cycles at 2 ps would not fit the time that `make check` has. Into a load under 8 fF an edge lasts under 100 ps, and with its default truncation tolerance ngspice takes steps of the full 20 ps along it. At such a point the deck sets `trtol=0.03`, so that the steps along each edge shorten to a few ps. The table below compares the figures of 12 clock cycles and 12 data cycles of wp_cla4_1 at each point and corner, from clock cycle 300 and data cycle 1000 of the check's order, with the same cycles at steps of at most 1 ps. In those runs the cut tolerance made the decks at 1.2 ns and 0.001 pF 1.2 to 1.7 times as long to run.
 
-An item is one table at one point and corner, named `CELL/CORNER/KIND/INPUT-OUTPUT/EDGE/POINT`, as in `wp_cla4_1/slow_1p08V_125C/slew/CLK-C1/rise/0.5ns_0.04pF`. Its worst state is the slowest, the first of equals. The table's entry must be at an index point of that table, which bends may have added, and a point that is none fails the run. An item fails when its worst state exceeds the table by more than 5 % and more than 2 ps. With `--pending`, a failing item that has a row `bound:ITEM` is printed as a listed miss and does not fail the run, and a `bound:` row whose item passes or that names no item fails it.
+| point | steps | delay moved by | slew moved by |
+|---|---|---|---|
+| 0.5 ns, 0.04 pF and 0.2 ns, 0.018 pF | up to 20 ps | -0.78 to +1.51 ps | +0.05 to +1.72 ps |
+| 1.2 ns, 0.001 pF | up to 20 ps | -1.81 to +0.10 ps | +1.53 to +4.93 ps |
+| 1.2 ns, 0.001 pF | up to 20 ps, `trtol=0.03` | -0.40 to +0.05 ps | +0.14 to +0.66 ps |
+
+A run fails when a rise, a fall or the settle of the side state ends after its window, as the edge would be timed from the wrong cycle, and when a measurement is missing, cannot be read or could not be made.
+
+An item is one table at one point and corner, named `CELL/CORNER/KIND/INPUT-OUTPUT/EDGE/POINT`, as in `wp_cla4_1/slow_1p08V_125C/slew/CLK-C1/rise/0.5ns_0.04pF`. Its worst state is the slowest, the first of equals. The table's entry must be at an index point of that table, which bends may have added, and a point that is none fails the run. An item fails when its worst state exceeds the table by more than 5 % and more than 2 ps. With `--pending`, a failing item that has a row `bound:ITEM` is printed as a listed miss and does not fail the run, and a `bound:` row whose item passes or that names no item fails it. A point given with `--clock-point` instead of `--point` times the clock arcs alone.
 
 ```
 tests/char/bound_check.py --liberty views/lib/weftpad_typ_1p20V_25C.lib \
-    --liberty views/lib/weftpad_slow_1p08V_125C.lib --point 0.5 0.04 --point 0.2 0.018 \
+    --liberty views/lib/weftpad_slow_1p08V_125C.lib --point 0.5 0.04 --point 0.2 0.018 --clock-point 1.2 0.001 \
     --netlists build/extracted --cells cells --work build/second/bound --jobs 4 --pending signoff/pending \
     wp_gpn_1 wp_cla4_1 wp_dxor2_1
 ```
 
-`make check` runs it at these two points, which are those at which the tables of CLK to C1 were first found to lie below the cell, beside both sign-offs and at the lowest priority, so that it takes only the cores that they leave idle. The script prints one line per item with the table's entry, the worst state's figure, the difference in % of the entry, the worst state as its high inputs, and the verdict ok, FAIL, listed miss or run failed. A table of the decks, cycles and ngspice seconds of each cell, corner and point follows.
+`make check` runs it at these three points, beside both sign-offs and at the lowest priority, so that it takes only the cores that they leave idle. The script prints one line per item with the table's entry, the worst state's figure, the difference in % of the entry, the worst state as its high inputs, and the verdict ok, FAIL, listed miss or run failed. A table of the decks, cycles and ngspice seconds of each cell, corner and point follows.
 
-In `.ci/run` on a clean clone of commit e259eff, the first with the characteriser's search at the far corner, the check passed every item. It took 11,687 ngspice seconds in 196 decks on 5 jobs and ended 6 s before the cells' sign-off beside it, after 2,358 s. The largest excess was 1.4 %, the rise_transition of CLK to C1_N at 0.2 ns and 0.018 pF at the typical corner, in the state C0_N P1 P2 P3 N4. The rise_transition of CLK to C1 at 0.5 ns and 0.04 pF at the slow corner read 798.4 ps in the state C0 P1 P2 P3 P4, against the 798.0 ps that the characteriser swept from the same state, so the two simulations agree within 0.1 %. `make check` now gives the check 6 jobs.
+In `.ci/run` on a clean clone of commit e259eff, the first with the characteriser's search at the far corner, the check passed every item. It took 11,687 ngspice seconds in 196 decks on 5 jobs and ended 6 s before the cells' sign-off beside it, after 2,358 s. The largest excess was 1.4 %, the rise_transition of CLK to C1_N at 0.2 ns and 0.018 pF at the typical corner, in the state C0_N P1 P2 P3 N4. The rise_transition of CLK to C1 at 0.5 ns and 0.04 pF at the slow corner read 798.4 ps in the state C0 P1 P2 P3 P4, against the 798.0 ps that the characteriser swept from the same state, so the two simulations agree within 0.1 %. `make check` now gives the check one job per core.
 
 A run at these two points and at 1.2 ns and 0.04 pF against the views before that change failed 14 items, all of wp_cla4_1 and 10 of them at these two points, the largest that entry at 29.6 % over.
 
-The other two corners of the tables are not timed in `make check`, as each costs about as much as the two points together. A run of the same command at 1.2 ns and 0.001 pF and at 0.02 ns and 0.04 pF, against the views of commit e259eff, took 9,460 ngspice seconds in 196 decks. At 0.02 ns and 0.04 pF every item passed, with 2.7 % the largest excess. At 1.2 ns and 0.001 pF, a slow edge into a small load, 13 items of wp_cla4_1 failed, 12 of them at the typical corner. The worst is the rise_transition of CLK to C4 at the typical corner, 95.2 ps in the state C0 P1 G2 G3 G4 against 87.0 ps, 9.5 % over. Both search points of the characteriser have either a fast edge or a large load, and neither finds the states that are slowest there. The miss stands in `signoff/pending` as the row `char:tables_1.2ns_0.001pF`.
+At 1.2 ns and 0.001 pF, a slow edge into the smallest load, the check times the clock arcs alone, as the data arcs there would take about as long as the other two points together. Against the committed views of commit 2b60b99 it failed 9 items, all of wp_cla4_1 at the typical corner. The largest is the cell_rise of CLK to C2_N, 825.4 ps in the state C0_N P1 P2 G3 N4 against 762.9 ps in the table, 8.2 % over. The characteriser's two search points have either a fast edge or a large load, and neither finds the states that are slowest there. Each failing item stands in `signoff/pending` as a `bound:` row.
+
+The corners of the fastest edge are not timed in `make check`. A run at 0.02 ns and 0.04 pF against the views of commit e259eff passed every item, with 2.7 % the largest excess.
 
