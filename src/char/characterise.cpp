@@ -27,21 +27,24 @@ constexpr double search_slew_ns = 0.07;
 constexpr double search_load_pf = 0.008;
 
 // The order of the states changes across a table. With a slow edge and a large load, a state that discharges
-// many nodes through the shared foot is the slowest, and at the search point it is not, so the states are
-// searched at the table's far corner as well. Edges there last a nanosecond or more, so the transients take
-// steps of up to 50 ps.
+// many nodes through the shared foot is the slowest, and at the search point it is not. With a slow edge into a
+// small load the nodes of the upper bits discharge through the foot together with the chain, and another state
+// is the slowest. So the states are searched at both corners of the tables' slowest edge as well. Edges into the
+// largest load last a nanosecond or more, so that transient takes steps of up to 50 ps. Into the smallest load they
+// last under 100 ps, and that transient keeps the search point's steps of up to 20 ps.
 struct SearchPoint {
     std::string prefix;  // of the decks' names
     double slew_ns, load_pf, max_step;
 };
 
-// A state found slowest at the far corner is swept only where the search point's states fall short of it there
-// by more than this share, as most differ by under 1 %.
-constexpr double far_margin = 0.01;
+// A state found slowest at a corner is swept only where the states already chosen for the same table fall short
+// of it there by more than this share, as most differ by under 1 %.
+constexpr double corner_margin = 0.01;
 
 const std::vector<SearchPoint>& search_points() {
     static const std::vector<SearchPoint> points = {{"", search_slew_ns, search_load_pf, 20e-12},
-                                                    {"far_", slews_ns.back(), loads_pf.back(), 50e-12}};
+                                                    {"far_", slews_ns.back(), loads_pf.back(), 50e-12},
+                                                    {"light_", slews_ns.back(), loads_pf.front(), 20e-12}};
     return points;
 }
 
@@ -761,14 +764,15 @@ Slowest slowest_states(const Options& options, const Cell& cell) {
     Slowest picked;
     auto states = legal_states(cell.function);
     auto searches = searches_of(cell);
-    std::map<std::string, Pick> near;  // the search point's picks, by output and edge or by arc
+    std::map<std::string, std::vector<Pick>> chosen;  // the picks of the points so far, by output and edge or by arc
     for (const auto& point : search_points()) {
         const auto w = search_windows(typical, point);
         const double ramp = ramp_of(point.slew_ns);
         const bool first = point.prefix.empty();
         auto against = [&](const std::vector<Cycle>& cycles, const Pick& found, const std::string& name) {
-            if (first) return near[name] = found;
-            return beyond(cycles, found, near.at(name), far_margin);
+            auto& picks = chosen[name];
+            picks.push_back(first ? found : beyond(cycles, found, picks, corner_margin));
+            return picks.back();
         };
         auto chunks = chunk_results(options, typical, cell, point.prefix + "states", states.size());
         for (const auto& output : cell.function.outputs) {
@@ -1542,8 +1546,9 @@ std::vector<std::size_t> bends(const std::vector<double>& index, const std::vect
     return found;
 }
 
-Pick beyond(const std::vector<Cycle>& cycles, const Pick& far, const Pick& near, double margin) {
-    auto kept = [&](std::size_t found, const std::vector<std::size_t>& swept, bool slew) {
+Pick beyond(const std::vector<Cycle>& cycles, const Pick& found, const std::vector<Pick>& chosen, double margin) {
+    if (chosen.empty()) throw std::invalid_argument("no states chosen to hold a pick against");
+    auto kept = [&](std::size_t state, const std::vector<std::size_t>& swept, bool slew) {
         auto value = [&](std::size_t k) {
             if (k >= cycles.size() || !cycles[k].results) throw std::invalid_argument("a pick outside its cycles");
             return cycles[k].results->at(slew ? cycles[k].slew : cycles[k].delay);
@@ -1551,11 +1556,16 @@ Pick beyond(const std::vector<Cycle>& cycles, const Pick& far, const Pick& near,
         std::size_t best = swept.front();
         for (auto k : swept)
             if (value(k) > value(best)) best = k;
-        return value(found) > (1 + margin) * value(best) ? found : best;
+        return value(state) > (1 + margin) * value(best) ? state : best;
     };
-    Pick picked = far;
-    picked.delay = kept(far.delay, {near.delay}, false);
-    picked.slew = kept(far.slew, {near.delay, near.slew}, true);
+    std::vector<std::size_t> delays, slews = {chosen.front().delay};
+    for (const auto& pick : chosen) {
+        delays.push_back(pick.delay);
+        slews.push_back(pick.slew);
+    }
+    Pick picked = found;
+    picked.delay = kept(found.delay, delays, false);
+    picked.slew = kept(found.slew, slews, true);
     return picked;
 }
 

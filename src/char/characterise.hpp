@@ -60,10 +60,10 @@ struct Pick {
 // beyond limit, which would have been timed from a later cycle.
 Pick pick(const std::vector<Cycle>& cycles, double limit);
 
-// The far corner's pick, kept where it is slower there by more than margin than every state that the search
-// point chose for the same table, and otherwise the slowest of those. A delay table is swept at the search
-// point's delay state, a slew table at its delay and slew states.
-Pick beyond(const std::vector<Cycle>& cycles, const Pick& far, const Pick& near, double margin);
+// A corner's pick, kept where it is slower there by more than margin than every state already chosen for the
+// same table, and otherwise the slowest of those. The first of chosen is the search point's. A delay table is
+// swept at every chosen delay state, a slew table at every chosen slew state and at the search point's delay state.
+Pick beyond(const std::vector<Cycle>& cycles, const Pick& found, const std::vector<Pick>& chosen, double margin);
 
 // interior index points where the values bend sharply along the index: the slope changes by more than half
 // of the steeper one, and the straight line through the point and the one before it misses the next point by

@@ -202,7 +202,7 @@ std::vector<Cycle> far_cycles(const Results& results) {
 BOOST_AUTO_TEST_CASE(far_corner_state_kept_just_past_the_margin) {
     auto results = Results::read(cases("far_corner.txt"), "typ_1p20V_25C/wp_cla4_1/far_states_0");
     auto cycles = far_cycles(results);
-    Pick near{0, 1, 1e-9};
+    std::vector<Pick> near = {{0, 1, 1e-9}};
 
     auto kept = beyond(cycles, {2, 2, 1.0101e-9}, near, 0.01);
     BOOST_CHECK_EQUAL(kept.delay, 2u);
@@ -218,10 +218,27 @@ BOOST_AUTO_TEST_CASE(far_corner_state_kept_just_past_the_margin) {
 BOOST_AUTO_TEST_CASE(far_corner_falls_back_to_the_slower_search_state_in_either_order) {
     auto results = Results::read(cases("far_corner.txt"), "typ_1p20V_25C/wp_cla4_1/far_states_0");
     auto cycles = far_cycles(results);
-    BOOST_CHECK_EQUAL(beyond(cycles, {3, 3, 0}, Pick{0, 1, 0}, 0.01).slew, 1u);
-    BOOST_CHECK_EQUAL(beyond(cycles, {3, 3, 0}, Pick{1, 0, 0}, 0.01).slew, 1u);
-    BOOST_CHECK_EQUAL(beyond(cycles, {3, 3, 0}, Pick{1, 0, 0}, 0.01).delay, 3u);
-    BOOST_CHECK_EQUAL(beyond(cycles, {3, 3, 0}, Pick{1, 0, 0}, 0.03).delay, 1u);
-    BOOST_CHECK_THROW(beyond(cycles, {4, 3, 0}, Pick{1, 0, 0}, 0.01), std::invalid_argument);
+    BOOST_CHECK_EQUAL(beyond(cycles, {3, 3, 0}, {Pick{0, 1, 0}}, 0.01).slew, 1u);
+    BOOST_CHECK_EQUAL(beyond(cycles, {3, 3, 0}, {Pick{1, 0, 0}}, 0.01).slew, 1u);
+    BOOST_CHECK_EQUAL(beyond(cycles, {3, 3, 0}, {Pick{1, 0, 0}}, 0.01).delay, 3u);
+    BOOST_CHECK_EQUAL(beyond(cycles, {3, 3, 0}, {Pick{1, 0, 0}}, 0.03).delay, 1u);
+    BOOST_CHECK_THROW(beyond(cycles, {4, 3, 0}, {Pick{1, 0, 0}}, 0.01), std::invalid_argument);
+    BOOST_CHECK_THROW(beyond(cycles, {3, 3, 0}, {}, 0.01), std::invalid_argument);
+}
+
+// A third point's pick is held to every state chosen so far. Cycle 2 passes the search point's states by just over
+// 1 %, and cycle 3 by just under, and the two lie within 1 % of each other, so whichever came first stands.
+BOOST_AUTO_TEST_CASE(later_corner_held_to_every_earlier_pick_in_either_order) {
+    auto results = Results::read(cases("far_corner.txt"), "typ_1p20V_25C/wp_cla4_1/far_states_0");
+    auto cycles = far_cycles(results);
+    Pick near{0, 1, 0};
+
+    auto after_two = beyond(cycles, {3, 3, 0}, {near, Pick{2, 2, 0}}, 0.01);
+    BOOST_CHECK_EQUAL(after_two.delay, 2u);
+    BOOST_CHECK_EQUAL(after_two.slew, 2u);
+
+    auto after_three = beyond(cycles, {2, 2, 0}, {near, Pick{3, 3, 0}}, 0.01);
+    BOOST_CHECK_EQUAL(after_three.delay, 3u);
+    BOOST_CHECK_EQUAL(after_three.slew, 3u);
 }
 

@@ -1,6 +1,6 @@
 # Checks of the characterisation
 
-Sign-off does not simulate two of the characteriser's figures again. These are the least precharge time of each cell in `build/char/precharge.txt` and the setup and hold constraints of the operand pins of wp_gpn_1 in the Liberty files. `make check` compares each of them once with a second simulation by the scripts in `tests/char/`. The scripts measure the same property in a different way, and they share no code with the characteriser. The comparison is tight enough to catch a figure that is off by a factor of 2 or that belongs to the other edge. The scripts need only Python's standard library, ngspice and the kit. A third script, described under Slowest states, accounts for the arcs items that sign-off fails because its own search for the slowest state misses one. A fourth, described under Bounds over the legal states, holds each timing table to the slowest of every legal state at two points of the table.
+Sign-off does not simulate two of the characteriser's figures again. These are the least precharge time of each cell in `build/char/precharge.txt` and the setup and hold constraints of the operand pins of wp_gpn_1 in the Liberty files. `make check` compares each of them once with a second simulation by the scripts in `tests/char/`. The scripts measure the same property in a different way, and they share no code with the characteriser. The comparison is tight enough to catch a figure that is off by a factor of 2 or that belongs to the other edge. The scripts need only Python's standard library, ngspice and the kit. A third script, described under Slowest states, accounts for the arcs items that sign-off fails because its own search for the slowest state misses one. A fourth, described under Bounds over the legal states, holds each timing table to the slowest of every legal state at three points of the table.
 
 ## Simulation
 
@@ -62,7 +62,7 @@ Both scripts exit with 1 and give the reason on standard error when a file is mi
 
 Sign-off's arcs check compares each delay and slew table at some grid points with a run of its own, from the slowest of a sample of the legal states. For wp_cla4_1 the sample can miss the state that the characteriser found slowest over all of them, and the item fails with the table slower than sign-off's figure. Such an item stays in `signoff/pending` with a reason that begins `tool:`, and `slowest_check.py` shows in `make check` that the miss explains it.
 
-The script takes every failed item of the arcs check from the sign-off report. From the item's text it reads the table figure, the slew and load of the point, sign-off's ngspice figure, the difference that is allowed and sign-off's state. From `build/char/slowest.txt` it takes the characteriser's states for the same cell, arc, edge and table kind. That file gives each edge of an arc a line for its delay and a line for its slew at each of the characteriser's two search points, because the characteriser sweeps each table at every state that is slowest for it at either point and takes the largest. A slew item is therefore timed from the slew's states and a delay item from the delay's. The script simulates the arc at the item's slew and load once from sign-off's state and once from each different state of the characteriser's, and the largest of the latter is the characteriser's figure. The runs follow the conventions of the section Simulation, except that every output carries the item's load and that the switching edge has the item's slew.
+The script takes every failed item of the arcs check from the sign-off report. From the item's text it reads the table figure, the slew and load of the point, sign-off's ngspice figure, the difference that is allowed and sign-off's state. From `build/char/slowest.txt` it takes the characteriser's states for the same cell, arc, edge and table kind. That file gives each edge of an arc a line for its delay and a line for its slew at each of the characteriser's three search points, because the characteriser sweeps each table at every state that is slowest for it at any of them and takes the largest. A slew item is therefore timed from the slew's states and a delay item from the delay's. The script simulates the arc at the item's slew and load once from sign-off's state and once from each different state of the characteriser's, and the largest of the latter is the characteriser's figure. The runs follow the conventions of the section Simulation, except that every output carries the item's load and that the switching edge has the item's slew.
 
 | arc | stimulus | delay measured from |
 |---|---|---|
@@ -106,7 +106,7 @@ The script exits with 0 only when every failed item is explained and the pending
 
 ## Bounds over the legal states
 
-No timing arc of the Liberty has a `when` condition, so timing analysis reads each table as a bound over every legal state of the other inputs. At each index point and corner, no legal state may be slower than the table by more than 5 % of it and more than 2 ps. The characteriser finds its slowest states at two points of each table, and sign-off times one grid point and the bends from a sample of the states. `bound_check.py` times every legal state of each cell at the points that it is given, at both corners, and compares the slowest of them with the table's entry at that point.
+No timing arc of the Liberty has a `when` condition, so timing analysis reads each table as a bound over every legal state of the other inputs. At each index point and corner, no legal state may be slower than the table by more than 5 % of it and more than 2 ps. The characteriser finds its slowest states at three points of each table, and sign-off times one grid point and the bends from a sample of the states. `bound_check.py` times every legal state of each cell at the points that it is given, at both corners, and compares the slowest of them with the table's entry at that point.
 
 | arc | states timed | wp_cla4_1 |
 |---|---|---|
@@ -144,9 +144,9 @@ tests/char/bound_check.py --liberty views/lib/weftpad_typ_1p20V_25C.lib \
 
 In `.ci/run` on a clean clone of commit e259eff, the first with the characteriser's search at the far corner, the check passed every item. It took 11,687 ngspice seconds in 196 decks on 5 jobs and ended 6 s before the cells' sign-off beside it, after 2,358 s. The largest excess was 1.4 %, the rise_transition of CLK to C1_N at 0.2 ns and 0.018 pF at the typical corner, in the state C0_N P1 P2 P3 N4. The rise_transition of CLK to C1 at 0.5 ns and 0.04 pF at the slow corner read 798.4 ps in the state C0 P1 P2 P3 P4, against the 798.0 ps that the characteriser swept from the same state, so the two simulations agree within 0.1 %. `make check` now gives the check one job per core.
 
-A run at these two points and at 1.2 ns and 0.04 pF against the views before that change failed 14 items, all of wp_cla4_1 and 10 of them at these two points, the largest that entry at 29.6 % over.
+A run at the first two of these points and at 1.2 ns and 0.04 pF, against the views built before the characteriser searched the far corner, failed 14 items, all of wp_cla4_1 and 10 of them at those two points, the largest that entry at 29.6 % over.
 
-At 1.2 ns and 0.001 pF, a slow edge into the smallest load, the check times the clock arcs alone, as the data arcs there would take about as long as the other two points together. Against the committed views of commit 2b60b99 it failed 9 items, all of wp_cla4_1 at the typical corner. The largest is the cell_rise of CLK to C2_N, 825.4 ps in the state C0_N P1 P2 G3 N4 against 762.9 ps in the table, 8.2 % over. The characteriser's two search points have either a fast edge or a large load, and neither finds the states that are slowest there. Each failing item stands in `signoff/pending` as a `bound:` row.
+At 1.2 ns and 0.001 pF, a slow edge into the smallest load, the check times the clock arcs alone, as the data arcs there would take about as long as the other two points together.
 
 The corners of the fastest edge are not timed in `make check`. A run at 0.02 ns and 0.04 pF against the views of commit e259eff passed every item, with 2.7 % the largest excess.
 

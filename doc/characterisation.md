@@ -30,7 +30,7 @@ The extraction holds capacitors only, so the kit's resistor and capacitor corner
 
 | stage | decks |
 |---|---|
-| search | the legal states and side states at the typical corner at both search points, leakage, pin capacitance, and the constraints of wp_gpn_1 |
+| search | the legal states and side states at the typical corner at the three search points, leakage, pin capacitance, and the constraints of wp_gpn_1 |
 | tables | the 5 by 5 tables of every arc at both corners, at each slowest state that the search found, and the restore times at the slow corner |
 | bends | the rows and columns added where a table bends sharply |
 | views | no decks: reads every result and writes the views and the report |
@@ -57,15 +57,23 @@ A group is a set of inputs of which no legal state raises two, such as a pair or
 
 The clock arcs are searched over every legal state, 768 for the carry gate, not only over the 162 complete ones. A precharge is slowest when few other nodes share the foot's charge. With a single group arrived, the node of that output is the only one that charges the foot through the device that is still on, so the precharge of a carry after its own generate input alone, with the other bits not arrived, can be slower than after any complete state.
 
-The search runs at the typical corner only, at two points of the tables. At the search point the slew is 0.07 ns and every output carries 8 fF. At the far corner of the tables the slew is 1.2 ns and every output carries 0.04 pF. One long transient steps through the states, one clock cycle each, and times the delay and the 20 to 80 % slew of every output that rises, and of the same output as it falls in the next precharge. The inputs change 0.3 ns before CLK rises, late in the precharge, so that they do not disturb the nodes that are still being restored. The data arcs of one input share a transient, and each cycle times every output that the input raises in that side state. In the data arcs' search at the far corner the input rises with the slew of 1.2 ns and CLK keeps the search slew.
+The search runs at the typical corner only, at three points of the tables.
 
-The far corner is searched as well because the order of the states changes across a table. With P2 to P4 high, the node under C1 discharges together with the nodes of bits 2 to 4 through the shared foot, and with a slow CLK and a large load this makes C1's edge slower than in any state that is slowest at the search point. The cycles at the far corner wait the ramp and 40 ns per pF of load longer than those at the search point, and the side states are given the load's share of that to evaluate. Edges there last a nanosecond or more, so that transient takes steps of up to 50 ps instead of 20 ps.
+| search point | slew | load on every output | steps up to |
+|---|---|---|---|
+| the search point | 0.07 ns | 0.008 pF | 20 ps |
+| the far corner | 1.2 ns | 0.04 pF | 50 ps |
+| the light corner | 1.2 ns | 0.001 pF | 20 ps |
 
-A state found slowest at the far corner is swept only where it is more than 1 % slower there than every state that the search point chose for the same table, which for a delay table is the delay's state and for a slew table the delay's and the slew's. Otherwise the slower of those stands in for it, so that a state that differs by less adds no deck. Of the 168 tables of the three cells, three gain a state of their own at the far corner, the rise_transition of CLK to C1 and to C1_N and the cell_rise of C0 to C2, each in a state with P1 to P4 high.
+One long transient steps through the states, one clock cycle each, and times the delay and the 20 to 80 % slew of every output that rises, and of the same output as it falls in the next precharge. The inputs change 0.3 ns before CLK rises, late in the precharge, so that they do not disturb the nodes that are still being restored. The data arcs of one input share a transient, and each cycle times every output that the input raises in that side state. In the data arcs' search at either corner the input rises with the slew of 1.2 ns and CLK keeps the search slew.
 
-The tables' other two corners are not searched. At 1.2 ns and 0.001 pF, a slow edge into a small load, 13 tables of the carry gate lie 5.1 to 9.5 % below a legal state that neither search point finds slowest, as doc/char_checks.md gives under Bounds over the legal states. That miss stands in `signoff/pending`.
+The two corners of the slowest edge are searched as well because the order of the states changes across a table. With P2 to P4 high, the node under C1 discharges together with the nodes of bits 2 to 4 through the shared foot, and with a slow CLK and a large load this makes C1's edge slower than in any state that is slowest at the search point. With a slow CLK into the smallest load, the slowest state of a lower carry is one in which the generate or kill nodes of the upper bits discharge through the foot at the same time as the chain, as with P1, G2, G3 and N4 high for C1. The cycles at either corner wait the ramp and 40 ns per pF of load longer than those at the search point, and the side states are given the load's share of that to evaluate. Edges into 0.04 pF last a nanosecond or more, so that transient takes steps of up to 50 ps. Edges into 0.001 pF last under 100 ps, so the light corner keeps the steps of the search point.
 
-Each table has a slowest state at each search point, the far corner's standing in as above. A delay table's state is the one with the largest delay, and a slew table's the one with the largest slew, so the states of a delay and of a slew of the same edge need not be the same. Of equal figures the first state is taken. A slew is read with the same care as a delay, so a slew measurement that is missing, that ngspice could not make or whose edge ends after its cycle's window stops the run. Every state is used at both corners, and `build/char/slowest.txt` gives them one line per table kind and search point, as in `wp_cla4_1 C0-C2 rise slew 1.2ns_0.04pF CLK&!C0&!C0_N&...`, with each state as it stands before the edge.
+The corners are taken in the order of the table above. A state found slowest at a corner is swept only where it is more than 1 % slower there than every state that the points before it chose for the same table. For a delay table these are the delay's states, and for a slew table the slew's states and the search point's delay state. Otherwise the slowest of those stands in for it, so that a state that differs by less adds no deck. Of the 168 tables of the three cells, three gain a state of their own at the far corner, the rise_transition of CLK to C1 and to C1_N and the cell_rise of C0 to C2, each in a state with P1 to P4 high. Fifteen gain one at the light corner, all of them clock arcs of the carry gate, six delays of the evaluate and nine slews, six of them of the precharge. No data arc gains a state there.
+
+The two corners of the fastest edge, 0.02 ns with 0.001 pF and with 0.04 pF, are not searched. Their edge is close to that of the search point, and doc/char_checks.md gives under Bounds over the legal states what a run at one of them found.
+
+Each table has a slowest state at each search point, a corner's standing in as above. A delay table's state is the one with the largest delay, and a slew table's the one with the largest slew, so the states of a delay and of a slew of the same edge need not be the same. Of equal figures the first state is taken. A slew is read with the same care as a delay, so a slew measurement that is missing, that ngspice could not make or whose edge ends after its cycle's window stops the run. Every state is used at both corners, and `build/char/slowest.txt` gives them one line per table kind and search point, as in `wp_cla4_1 C0-C2 rise slew 1.2ns_0.04pF CLK&!C0&!C0_N&...`, with each state as it stands before the edge.
 
 The tables are swept in plans, each one deck at each corner. The first plan of every output or data arc holds the state of its largest delay at the search point, for the rising and the falling edge, and times every table of the output or arc and the energies. Each other slowest state has a plan that times only the tables that it is slowest for, holds that state through both edges of a clock arc, and is named for what it times, as in `slew_clock_c1` for slews alone and `state_clock_c1_c2` where a delay is among them. A second such plan of the same outputs takes a number, as in `slew_clock_c1_2`. Outputs whose plans hold the same states and time the same tables share one deck. Each entry of a Liberty table is the largest over every plan that times that table, at that point.
 
@@ -116,11 +124,11 @@ Each model assigns every output its Liberty function and carries a specify block
 
 ## Sign-off's search for the slowest state
 
-Sign-off's arcs check times each table at one grid point and at its bends from what it takes for the slowest side state. For the carry gate it tries a sample of the legal states rather than all of them, and for some arcs the sample misses the state that the characteriser found slowest. The table then lies above sign-off's figure by more than its 5 % or 2 ps, and the item fails although the table is within 5 % of the slowest state. Each such item is a row of `signoff/pending` whose reason begins with `tool:`. `tests/char/slowest_check.py` stands in for them in `make check`. It simulates every failed arcs item again from sign-off's state and from the characteriser's, and passes only when the first agrees with sign-off's figure, the second is more than 1 % slower than it, and the second agrees with the table. The characteriser's states are those of the item's own table at both search points, as `build/char/slowest.txt` gives them, so a slew item is timed again from the slew's states and a delay item from the delay's, and the largest of them is the characteriser's figure. A table that lies below sign-off's figure is never explained this way and fails the check.
+Sign-off's arcs check times each table at one grid point and at its bends from what it takes for the slowest side state. For the carry gate it tries a sample of the legal states rather than all of them, and for some arcs the sample misses the state that the characteriser found slowest. The table then lies above sign-off's figure by more than its 5 % or 2 ps, and the item fails although the table is within 5 % of the slowest state. Each such item is a row of `signoff/pending` whose reason begins with `tool:`. `tests/char/slowest_check.py` stands in for them in `make check`. It simulates every failed arcs item again from sign-off's state and from the characteriser's, and passes only when the first agrees with sign-off's figure, the second is more than 1 % slower than it, and the second agrees with the table. The characteriser's states are those of the item's own table at every search point, as `build/char/slowest.txt` gives them, so a slew item is timed again from the slew's states and a delay item from the delay's, and the largest of them is the characteriser's figure. A table that lies below sign-off's figure is never explained this way and fails the check.
 
 ## What is checked where
 
-Sign-off's logic, liberty and arcs checks simulate the cells again and compare the functions, the tables at grid points and bends, the capacitances, leakage and energies. Two figures are not simulated again there: the constraints of wp_gpn_1, whose violation needs an operand to move while CLK is high and so lies outside the legal input sequences, and the least precharge time, which is not in Liberty. Each is compared with a second simulation of the project's own in `make check`. Sign-off times the tables from a sample of the legal states, so `make check` also times every legal state at two points of every table, at both corners, and holds each table to the slowest of them within 5 % or 2 ps, as doc/char_checks.md describes under Bounds over the legal states.
+Sign-off's logic, liberty and arcs checks simulate the cells again and compare the functions, the tables at grid points and bends, the capacitances, leakage and energies. Two figures are not simulated again there: the constraints of wp_gpn_1, whose violation needs an operand to move while CLK is high and so lies outside the legal input sequences, and the least precharge time, which is not in Liberty. Each is compared with a second simulation of the project's own in `make check`. Sign-off times the tables from a sample of the legal states, so `make check` also times every legal state at three points of every table, at both corners, the clock arcs alone at the third, and holds each table to the slowest of them within 5 % or 2 ps, as doc/char_checks.md describes under Bounds over the legal states.
 
 ## Figures
 
