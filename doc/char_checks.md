@@ -142,11 +142,13 @@ tests/char/bound_check.py --liberty views/lib/weftpad_typ_1p20V_25C.lib \
 
 `make check` runs it at these three points, beside both sign-offs and at the lowest priority, so that it takes only the cores that they leave idle. The script prints one line per item with the table's entry, the worst state's figure, the difference in % of the entry, the worst state as its high inputs, and the verdict ok, FAIL, listed miss or run failed. A table of the decks, cycles and ngspice seconds of each cell, corner and point follows.
 
-In `.ci/run` on a clean clone of commit e259eff, the first with the characteriser's search at the far corner, the check passed every item. It took 11,687 ngspice seconds in 196 decks on 5 jobs and ended 6 s before the cells' sign-off beside it, after 2,358 s. The largest excess was 1.4 %, the rise_transition of CLK to C1_N at 0.2 ns and 0.018 pF at the typical corner, in the state C0_N P1 P2 P3 N4. The rise_transition of CLK to C1 at 0.5 ns and 0.04 pF at the slow corner read 798.4 ps in the state C0 P1 P2 P3 P4, against the 798.0 ps that the characteriser swept from the same state, so the two simulations agree within 0.1 %. `make check` now gives the check one job per core.
+In `.ci/run` on a clean clone of commit f07882b, the first with the characteriser's search at the light corner, the check passed all 784 items. It ran 224 decks on 8 jobs and ended 18 s after the cells' sign-off beside it, after 2,166 s. The decks reported 17,205 ngspice seconds, which include the time that they waited at the lowest priority. The largest excess was 3.5 %, the rise_transition of CLK to C1 at 1.2 ns and 0.001 pF at the typical corner, 114.3 ps in the state C0 P1 P2 G3 P4 against 110.5 ps. At the other two points it was 1.4 %, the rise_transition of CLK to C1_N at 0.2 ns and 0.018 pF at the typical corner, in the state C0_N P1 P2 P3 N4. The rise_transition of CLK to C1 at 0.5 ns and 0.04 pF at the slow corner read 798.4 ps in the state C0 P1 P2 P3 P4, against the 798.0 ps that the characteriser swept from the same state, so the two simulations agree within 0.1 %. The whole of `.ci/run` took 3,407 s.
 
-A run at the first two of these points and at 1.2 ns and 0.04 pF, against the views built before the characteriser searched the far corner, failed 14 items, all of wp_cla4_1 and 10 of them at those two points, the largest that entry at 29.6 % over.
+A run at the first two of these points and at 1.2 ns and 0.04 pF, against the views built before the characteriser searched the far corner, failed 14 items, all of wp_cla4_1 and 10 of them at those two points, the largest the rise_transition of CLK to C1 at 0.5 ns and 0.04 pF at the slow corner, at 29.6 % over.
 
-At 1.2 ns and 0.001 pF, a slow edge into the smallest load, the check times the clock arcs alone, as the data arcs there would take about as long as the other two points together.
+At 1.2 ns and 0.001 pF, a slow edge into the smallest load, the check times the clock arcs alone, as `make check` has no room for the data arcs there. A run against the views of commit f07882b that timed the data arcs at that point as well, and the clock arcs at 0.02 ns and 0.001 pF and at 1.2 ns and 0.003 pF, passed every item at both corners. Its largest excesses were 3.5 % at 1.2 ns and 0.001 pF, where no data arc passed 0.7 %, 3.0 % at 0.02 ns and 0.001 pF and 2.6 % at 1.2 ns and 0.003 pF. It took 9,594 ngspice seconds in 154 decks on 8 jobs. A run of the clock arcs alone at 1.2 ns and 0.001 pF, against the same views, took 1,494, so the data arcs there cost about 5,300.
 
-The corners of the fastest edge are not timed in `make check`. A run at 0.02 ns and 0.04 pF against the views of commit e259eff passed every item, with 2.7 % the largest excess.
+The check applies each state 0.3 ns before CLK rises, late in the precharge, where the characteriser's table decks hold it from the start of the run. At 1.2 ns and 0.001 pF the cell is about 1 % faster the first way. In the CI run above the cell_rise of CLK to C2_N at the slow corner read 1194.1 ps in the state C0_N P1 P2 G3 N4, where the table, swept with the same state held, gives 1206.7 ps, and the cell_rise of CLK to C1_N read 965.7 ps against 977.6 ps. So at that point a table can lie up to about 1 % further below a held state than the limit allows and still pass.
+
+The corners of the fastest edge are not timed in `make check`. A run at 0.02 ns and 0.04 pF against the views of commit e259eff passed every item, with 2.7 % the largest excess, and the tables have only grown since.
 

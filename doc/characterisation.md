@@ -132,16 +132,16 @@ Sign-off's logic, liberty and arcs checks simulate the cells again and compare t
 
 ## Figures
 
-The figures below are those of `.ci/run` on a clean clone of commit e259eff, the first in which the states are also searched at the far corner of the tables. The characteriser's report gave these decks, analyses and ngspice seconds. The 4,713 seconds of all three cells at both corners are 79 core-minutes, over the 60 that the architecture's budget allows, and the four stages took 616 s of wall time on 8 cores, beside the demo block's flow. The search at the far corner took 750 of those seconds, and the search stage 241 s of wall time. The rest took less than the 5,031 s of all decks in the CI run of commit 4482cc1, whose stages took 659 s. The plans of other states are grouped differently since then, and these two runs do not show how much of the difference that makes. In the CI run of commit 73dbf09, where every slew table was swept at its delay's state, the three cells took 2,244 s, 37 core-minutes, and the stages 300 s.
+The figures below are those of `.ci/run` on a clean clone of commit f07882b, the first in which the states are also searched at the light corner of the tables. The characteriser's report gave these decks, analyses and ngspice seconds. The 7,986 seconds of all three cells at both corners are 133 core-minutes, over the 60 that the architecture's budget allows, and the four stages took 1,043 s of wall time on 8 cores, beside the demo block's flow. The searches took 863 s at the search point, 950 s at the far corner and 1,212 s at the light corner. A run of `make` at commit 2b60b99 on the same machine had 86 decks fewer, the 26 of the light corner's search and 60 plans, which took 934 s in the CI run. In the CI run of commit 73dbf09, where every slew table was swept at its delay's state, the three cells took 2,244 s, 37 core-minutes, and the stages 300 s.
 
 | cell | corner | decks | analyses | ngspice s | least precharge ps |
 |---|---|---|---|---|---|
-| wp_gpn_1 | typ_1p20V_25C | 20 | 901 | 159 | 228.9 |
-| wp_cla4_1 | typ_1p20V_25C | 159 | 2805 | 2778 | 521.9 |
-| wp_dxor2_1 | typ_1p20V_25C | 30 | 405 | 47 | 183.1 |
-| wp_gpn_1 | slow_1p08V_125C | 19 | 890 | 215 | 335.1 |
-| wp_cla4_1 | slow_1p08V_125C | 109 | 2281 | 1464 | 815.4 |
-| wp_dxor2_1 | slow_1p08V_125C | 20 | 381 | 50 | 263.4 |
+| wp_gpn_1 | typ_1p20V_25C | 21 | 902 | 191 | 228.9 |
+| wp_cla4_1 | typ_1p20V_25C | 209 | 3485 | 5058 | 521.9 |
+| wp_dxor2_1 | typ_1p20V_25C | 35 | 410 | 54 | 183.1 |
+| wp_gpn_1 | slow_1p08V_125C | 19 | 890 | 226 | 335.1 |
+| wp_cla4_1 | slow_1p08V_125C | 139 | 2836 | 2405 | 815.4 |
+| wp_dxor2_1 | slow_1p08V_125C | 20 | 381 | 52 | 263.4 |
 
 The clock arcs of the committed Liberty of commit 73dbf09, which sign-off's rebuilt check in that run held equal to the Liberty built there, at slew 0.07 ns and load 0.008 pF, the point of the Verilog delays, give the evaluate (rise) and precharge (fall) delays below, in ps.
 
